@@ -1,0 +1,33 @@
+"""hortune measurements"""
+
+from measure.errors import MeasurementError, RawFileError
+from measure.rawfile import read_raw, read_plots
+from measure.thd import thd_dbc
+from measure.noise import integrated_noise_vrms
+from measure.response import (
+    low_frequency_gain,
+    gain_db,
+    f3db_hz,
+    peaking_db,
+    q_estimate,
+    q_rise_pct,
+    response_figures,
+)
+from measure.corners import worst_corner
+
+__all__ = [
+    "MeasurementError",
+    "RawFileError",
+    "read_raw",
+    "read_plots",
+    "thd_dbc",
+    "integrated_noise_vrms",
+    "low_frequency_gain",
+    "gain_db",
+    "f3db_hz",
+    "peaking_db",
+    "q_estimate",
+    "q_rise_pct",
+    "response_figures",
+    "worst_corner",
+]

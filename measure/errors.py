@@ -1,0 +1,9 @@
+"""Measurement errors"""
+
+
+class MeasurementError(ValueError):
+    """A figure cannot be taken from the data given."""
+
+
+class RawFileError(MeasurementError):
+    """A rawfile is missing, empty, truncated or garbled."""
