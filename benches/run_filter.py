@@ -16,7 +16,7 @@ from measure import MeasurementError, integrated_noise_vrms, read_raw, response_
 # Bench references
 VCM = 0.90
 VCAL = VCM - 0.050
-VTHR = 1.284
+VTHR = 1.275
 IREF = 10e-6
 CLOCK_PERIOD = 100e-9
 RESET_RELEASE = 1.25e-6
@@ -131,7 +131,7 @@ def tied_deck(env, code, analysis):
         control = f"save v(vout)\ntran 2n {stop} 0 5n\nwrite analysis.raw"
     elif analysis == "noise":
         source = f"Vin vin_source 0 dc {VCM} ac 1"
-        control = "noise v(vout) vin_source dec 40 1k 10meg\nsetplot noise1\nwrite analysis.raw onoise_spectrum"
+        control = "noise v(vout) vin dec 40 1k 10meg\nsetplot noise1\nwrite analysis.raw onoise_spectrum"
     else:
         source = f"Vin vin_source 0 dc {VCM} ac 1"
         # The offset is taken at code 0, before calibration, and the sources go back to the code for .ac

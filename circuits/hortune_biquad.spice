@@ -12,8 +12,7 @@ XC1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C1 = 4 units for Q = 1/sq
 XC1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ a fifth unit and a trim balance the gate loads on vout, which would raise Q by about 12%
-XC1bal v1 vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF trim
+XC1e v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ a fifth unit balances the gate loads on vout, which would raise Q by about 10%
 XC2a vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C2 = 2 units, 1.0 pF each
 XC2b vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 

@@ -2,10 +2,10 @@
 
 .subckt hortune_dac iref code0 code1 code2 code3 code4 nbias vdd vss
 * reference diode
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=56 l=2 ad=16.24 as=16.24 pd=112.6 ps=112.6 $ 56 units of w=1, so one unit carries 10 uA / 56 = 0.179 uA
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=38 l=2 ad=11.02 as=11.02 pd=76.58 ps=76.58 $ 38 units of w=1, so one unit carries 10 uA / 38 = 0.263 uA
 
 * base segment
-XMbase base iref vss vss sky130_fd_pr__nfet_01v8 w=11 l=2 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ fixed 11 units sets the bottom of the trim range
+XMbase base iref vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fixed 9 units: the tail runs from 2.4 to 10.5 uA, a 4.4:1 current span for about 2.2:1 in gm
 XSbase sum vdd base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the drop of the code switches
 
 * code bit 0
@@ -33,7 +33,7 @@ XMsum sum sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 
 XMcopy nbias sum vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 1:1 copy into the tail-bias diode
 
 * tail-bias diode
-XMbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same size as each tail, so a tail carries the summed current
+XMbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ same size as each tail, so a tail carries the summed current
 
 * wire load
 Cwr iref vss 5f $ estimated wiring to the pin

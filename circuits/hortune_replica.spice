@@ -16,10 +16,25 @@ Xrstinn inn vcm rst vdd vss hortune_tgate
 Xazloop ramp inn az vdd vss hortune_tgate
 
 * reference step
-XMstepn stepb step vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter for the vcm side of x
-XMstepp stepb step vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xxcm x vcm stepb vdd vss hortune_tgate
-Xxcal x vcal step vdd vss hortune_tgate
+XMstepn stepb step vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter for the vcm side of x, drives eight gates
+XMstepp stepb step vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* eight gates a side hold x within 2 kohm of its reference, so the step reaches Caz in a few ns at every corner
+Xxcm1 x vcm stepb vdd vss hortune_tgate
+Xxcm2 x vcm stepb vdd vss hortune_tgate
+Xxcm3 x vcm stepb vdd vss hortune_tgate
+Xxcm4 x vcm stepb vdd vss hortune_tgate
+Xxcm5 x vcm stepb vdd vss hortune_tgate
+Xxcm6 x vcm stepb vdd vss hortune_tgate
+Xxcm7 x vcm stepb vdd vss hortune_tgate
+Xxcm8 x vcm stepb vdd vss hortune_tgate
+Xxcal1 x vcal step vdd vss hortune_tgate
+Xxcal2 x vcal step vdd vss hortune_tgate
+Xxcal3 x vcal step vdd vss hortune_tgate
+Xxcal4 x vcal step vdd vss hortune_tgate
+Xxcal5 x vcal step vdd vss hortune_tgate
+Xxcal6 x vcal step vdd vss hortune_tgate
+Xxcal7 x vcal step vdd vss hortune_tgate
+Xxcal8 x vcal step vdd vss hortune_tgate
 
 * threshold sample
 Xthrrst thr vthr rst vdd vss hortune_tgate
@@ -30,5 +45,5 @@ Cwr ramp vss 10f $ estimated wiring to the comparator
 Cwi inn vss 5f $ estimated wiring
 Cwx x vss 34f $ bottom-plate parasitic of Caz, about 17 fF a unit, with wiring
 Cwt thr vss 10f $ estimated wiring to the comparator
-Cws stepb vss 2f $ estimated wiring
+Cws stepb vss 5f $ estimated wiring to eight gates
 .ends hortune_replica
