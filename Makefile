@@ -9,18 +9,18 @@ JOBS ?= $(shell nproc)
 
 include $(wildcard mk/*.mk)
 
-.PHONY: build typ corners mc test signoff clean
+.PHONY: setup build typ corners mc test check clean
 
 # Build the cosimulation library from source
 build: $(COSIM_LIB)
 
 # Run the whole filter with calibration at typical
 typ: build
-	signoff sim $(CONFIG) cal thd --corner tt_1v80_27 --out build/typ -j 2
+	signoff sim $(CONFIG) cal thd --corner tt_1v80_27 --samples 0 --out build/typ -j 2
 
 # Run one corner, e.g. make corners CORNER=ss_1v62_m40
 corners: build
-	signoff sim $(CONFIG) cal thd noise ota dac comparator --corner $(CORNER) --out build/corners/$(CORNER) -j $(JOBS)
+	signoff sim $(CONFIG) cal thd noise ota dac comparator --corner $(CORNER) --samples 0 --out build/corners/$(CORNER) -j $(JOBS)
 
 # Run the mismatch set at typical
 mc: build
@@ -30,9 +30,18 @@ mc: build
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Run the whole sign-off
-signoff: build
-	signoff run $(CONFIG)
+# Install the Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Run the tests, then the whole sign-off of every configuration
+check: build test
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "check: signoff run $$config"; \
+	  signoff run -j $(JOBS) $$config || exit 1; \
+	done
+	@echo "check: open items in signoff/pending"
+	@cat signoff/pending
 
 clean:
 	rm -rf build spec

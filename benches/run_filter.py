@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasurementError, integrated_noise_vrms, read_raw, response_figures, thd_dbc  # noqa: E402
+from measure import MeasurementError, integrated_noise_vrms, read_raw, response_figures, thd_dbc, tone_amplitude  # noqa: E402
 
 # Bench references
 VCM = 0.90
@@ -27,6 +27,11 @@ THD_FREQUENCY = 200e3
 THD_AMPLITUDE = 0.050
 THD_PERIODS = 4
 THD_SETTLE = 10e-6
+
+# Tone check of the .ac result
+TONE_FREQUENCY = 1e6
+TONE_AMPLITUDE = 0.010
+TONE_PERIODS = 4
 
 # Noise band
 NOISE_LOW = 10e3
@@ -129,6 +134,10 @@ def tied_deck(env, code, analysis):
         source = f"Vin vin_source 0 dc {VCM} sin({VCM} {THD_AMPLITUDE} {THD_FREQUENCY})"
         stop = THD_SETTLE + THD_PERIODS / THD_FREQUENCY
         control = f"save v(vout)\ntran 2n {stop} 0 5n\nwrite analysis.raw"
+    elif analysis == "tone":
+        source = f"Vin vin_source 0 dc {VCM} ac 1 sin({VCM} {TONE_AMPLITUDE} {TONE_FREQUENCY})"
+        control = (f"ac lin 1 {TONE_FREQUENCY} {TONE_FREQUENCY}\nlet ac_gain = db(v(vout))\nprint ac_gain\n"
+                   f"save v(vout)\ntran 1n 8u 0 2n\nwrite analysis.raw v(vout)")
     elif analysis == "noise":
         source = f"Vin vin_source 0 dc {VCM} ac 1"
         control = "noise v(vout) vin dec 40 1k 10meg\nsetplot noise1\nwrite analysis.raw onoise_spectrum"
@@ -220,8 +229,8 @@ def check_same_sample(found, offset_mv):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("cal", "thd", "noise"):
-        raise BenchError("usage: run_filter.py cal|thd|noise")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("cal", "thd", "noise", "tone"):
+        raise BenchError("usage: run_filter.py cal|thd|noise|tone")
     analysis = sys.argv[1]
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -243,13 +252,20 @@ def main():
     elif analysis == "thd":
         _, vectors = read_raw(folder / "analysis.raw")
         figures["thd_dbc"] = thd_dbc(vectors["time"], vectors["v(vout)"], THD_FREQUENCY, periods=THD_PERIODS)
+    elif analysis == "tone":
+        _, vectors = read_raw(folder / "analysis.raw")
+        amplitude = tone_amplitude(vectors["time"], vectors["v(vout)"], TONE_FREQUENCY, periods=TONE_PERIODS)
+        figures["ac_gain_db"] = operating_point(output, "ac_gain")
+        figures["tone_gain_db"] = 20 * np.log10(amplitude / TONE_AMPLITUDE)
+        figures["error_db"] = figures["tone_gain_db"] - figures["ac_gain_db"]
     else:
         _, vectors = read_raw(folder / "analysis.raw")
         density = np.abs(vectors["onoise_spectrum"])
         figures["noise_uvrms"] = 1e6 * integrated_noise_vrms(vectors["frequency"], density, NOISE_LOW, NOISE_HIGH)
 
     keep = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv"],
-            "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"]}[analysis]
+            "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"],
+            "tone": ["code", "ac_gain_db", "tone_gain_db", "error_db"]}[analysis]
     for name in keep:
         print(f"{name} = {float(figures[name]):.6g}")
 

@@ -2,7 +2,7 @@
 
 from measure.errors import MeasurementError, RawFileError
 from measure.rawfile import read_raw, read_plots
-from measure.thd import thd_dbc
+from measure.thd import thd_dbc, tone_amplitude
 from measure.noise import integrated_noise_vrms
 from measure.response import (
     low_frequency_gain,
@@ -21,6 +21,7 @@ __all__ = [
     "read_raw",
     "read_plots",
     "thd_dbc",
+    "tone_amplitude",
     "integrated_noise_vrms",
     "low_frequency_gain",
     "gain_db",

@@ -12,6 +12,31 @@ def thd_dbc(time, value, frequency, periods=10, highest_harmonic=9, samples_per_
     Harmonics 2 to highest_harmonic are summed in power against the
     fundamental at frequency (Hz). The time steps can be non-uniform.
     """
+    if highest_harmonic < 2 or samples_per_period <= 2 * highest_harmonic:
+        raise MeasurementError("samples_per_period must exceed twice the highest harmonic")
+    uniform, periods = _last_periods(time, value, frequency, periods, samples_per_period)
+
+    # Sum the harmonics
+    count = uniform.size
+    spectrum = np.abs(np.fft.rfft(uniform))
+    fundamental = 2 * spectrum[periods] / count
+    if fundamental <= 1e-9 * np.max(np.abs(uniform)):
+        raise MeasurementError("no fundamental in the waveform")
+    bins = periods * np.arange(2, int(highest_harmonic) + 1)
+    ratio = np.sum(spectrum[bins] ** 2) / spectrum[periods] ** 2
+    with np.errstate(divide="ignore"):
+        return float(10 * np.log10(ratio))
+
+
+def tone_amplitude(time, value, frequency, periods=4, samples_per_period=64):
+    """Return the peak amplitude of the component at frequency in the last whole periods."""
+    uniform, periods = _last_periods(time, value, frequency, periods, samples_per_period)
+    spectrum = np.fft.rfft(uniform)
+    return float(2 * np.abs(spectrum[periods]) / uniform.size)
+
+
+def _last_periods(time, value, frequency, periods, samples_per_period):
+    """The last whole periods of a waveform, resampled uniformly, and their count."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
 
@@ -26,8 +51,6 @@ def thd_dbc(time, value, frequency, periods=10, highest_harmonic=9, samples_per_
         raise MeasurementError(f"bad fundamental frequency {frequency!r}")
     if int(periods) != periods or periods < 1:
         raise MeasurementError(f"periods must be a whole number, not {periods!r}")
-    if highest_harmonic < 2 or samples_per_period <= 2 * highest_harmonic:
-        raise MeasurementError("samples_per_period must exceed twice the highest harmonic")
     periods = int(periods)
 
     # Place the window at the end
@@ -48,14 +71,4 @@ def thd_dbc(time, value, frequency, periods=10, highest_harmonic=9, samples_per_
     count = periods * samples_per_period
     samples = start + window * np.arange(count) / count
     samples = np.clip(samples, time[0], time[-1])
-    uniform = CubicSpline(time, value)(samples)
-
-    # Sum the harmonics
-    spectrum = np.abs(np.fft.rfft(uniform))
-    fundamental = 2 * spectrum[periods] / count
-    if fundamental <= 1e-9 * np.max(np.abs(uniform)):
-        raise MeasurementError("no fundamental in the waveform")
-    bins = periods * np.arange(2, int(highest_harmonic) + 1)
-    ratio = np.sum(spectrum[bins] ** 2) / spectrum[periods] ** 2
-    with np.errstate(divide="ignore"):
-        return float(10 * np.log10(ratio))
+    return CubicSpline(time, value)(samples), periods

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasurementError, thd_dbc
+from measure import MeasurementError, thd_dbc, tone_amplitude
 
 FUNDAMENTAL_HZ = 200e3
 AMPLITUDE = 0.05
@@ -99,3 +99,22 @@ def test_flat_waveform():
         thd_dbc(time, np.full_like(time, VCM), FUNDAMENTAL_HZ)
     with pytest.raises(MeasurementError, match="no fundamental"):
         thd_dbc(time, np.zeros_like(time), FUNDAMENTAL_HZ)
+
+
+def test_tone_amplitude():
+    time, value = _tone({3: -20.0}, settle=0.5)
+    amplitude = tone_amplitude(time, value, FUNDAMENTAL_HZ, periods=4)
+    print(f"tone of {AMPLITUDE * 1e3:.1f} mV reads {amplitude * 1e3:.4f} mV")
+    assert amplitude == pytest.approx(AMPLITUDE, rel=1e-3)
+
+
+def test_tone_amplitude_half():
+    time, value = _tone({})
+    half = tone_amplitude(time, VCM + (value - VCM) / 2, FUNDAMENTAL_HZ, periods=4)
+    assert half == pytest.approx(AMPLITUDE / 2, rel=1e-3)
+
+
+def test_tone_too_short():
+    time, value = _tone({}, periods=3.5)
+    with pytest.raises(MeasurementError):
+        tone_amplitude(time, value, FUNDAMENTAL_HZ, periods=4)
