@@ -56,12 +56,12 @@ The plan of hortune was reviewed before design work by reviewers who had no part
      - StrongARM kickback of about 16 fC lands on the ramp only and can move the decision by 2%.
      - medium
      - vthr is held on a unit capacitor through gates that open with the integration, so the kickback is common mode.
-     - comparator bench with the ramp on its capacitor and thr through its network, at ss_1v62_m40 and ff_1v98_85: see kick_mv and kick_shift_mv in the comparator results of the README.
+     - comparator bench at the five corners: the peak kick on the ramp is 63 to 92 mV (fC on 1 pF), four to six times the estimate, and all but 2.5 to 3.8 fC return at precharge. With thr floating on its own unit the offset is within 0.09 mV of zero. With thr held stiff the decision moves by -9.5 mV at ss_1v62_m40 and -15.2 mV at ff_1v98_85, so the ramp and thr must keep equal capacitance.
    * - DR10
      - The run count and the THD transient were left out of the CPU budget.
      - medium
      - Runs counted from the locked rows. The calibration transient is 7.6 us: supply ramp, reset, the 57.5-cycle search and 0.6 us of idle for the supply current.
-     - One cal run at ss_1v62_m40 takes 27 s and one thd run 33 s on one core. The whole sign-off run on 8 cores is timed in the README.
+     - One cal run at ss_1v62_m40 takes 27 s and one thd run 33 s on one core. The whole sign-off run, with 20 cal samples and 30 comparator samples, takes 183 s on 8 cores.
    * - DR11
      - The bench sank 10 uA from iref, which cannot feed an nfet diode.
      - low
