@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of hortune was reviewed before design work by reviewers who had no part in it. They worked concrete cases by hand and reported only faults they could show. A second reading of the plan added cases C1 to C3. The table gives each finding, the fix, and the run that covers it now. Every figure comes from the schematic (estimated wire loads, no layout) and names its bench. A corner or run that is not covered yet says so.
+Before design work the plan was worked through with concrete cases, by hand and from the kit's model files: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Only faults with a failing case were kept, as DR1 to DR11, and a second reading of the plan added C1 to C3. The table gives each finding, the fix, and the run that covers it now. Every figure comes from the schematic (estimated wire loads, no layout) and names its bench. A corner or run that is not covered yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -71,7 +71,7 @@ The plan of hortune was reviewed before design work by reviewers who had no part
      - Auto-zero of two cycles is 1.2 time constants (3 pF over 17.8 uS), so 31% of G5's offset stays in the ramp current.
      - high
      - Auto-zero lengthened to 5 cycles (11 a bit). Done rises 57.5 cycles after reset release.
-     - replica bench: the start level moves by less than 0.05 mV over the last half cycle of auto-zero at every corner run (tt_1v80_27, ss_1v62_85, ff_1v98_m40). cal_cycles reads 57.53 at every corner.
+     - replica bench, row auto_zero_settled: the start level moves by -0.039 to +0.012 mV over the last half cycle of auto-zero at the five corners, on start levels of -4.4 to +1.3 mV. cal_cycles reads 57.53 at every corner.
    * - C2
      - The extracted-core rows can pass on a schematic core, with no DRC or LVS gate.
      - high

@@ -111,7 +111,7 @@ Only SIGNOFF PASS, the last line of `signoff run`, means signed off. While rows 
 | dac | gm of one transconductor at codes 0, 1, 10, 11, 12, 30 and 31 | gm_span, step_low_pct, step_mid_pct, step_high_pct |
 | comparator | slow ramp on the real ramp capacitor, thr floating on its own | offset_mv, kick_mv, kick_shift_mv, idd_ua |
 | cosim | the logic with a forced comparator pattern | code_error, cycles, idd_driver_na |
-| replica | one bit of the sequence at a fixed code (design bench, not in the sign-off) | ramp_height_mv, ramp_ratio, start_level_mv, az_residue_mv |
+| replica | one bit of the sequence at a fixed code | ramp_height_mv, ramp_ratio, start_level_mv, az_residue_mv |
 
 The measurement code is the Python package `measure` (rawfile reader, THD, integrated noise, response figures, worst-corner pick), with its tests under tests/.
 
