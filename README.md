@@ -71,6 +71,9 @@ The figures below come from the schematic, with estimated wire loads and no layo
 | phase margin of G4 | at least 60 deg | 88.2 to 89.1 deg | all five | ota |
 | mirror pole (reported) | | 22.6 to 31.8 MHz | all five | ota |
 | output offset sigma before calibration (reported) | | 5.28 mV | tt_1v80_27 | cal |
+| code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim |
+| 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone |
+| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.039 to +0.012 mV | all five | replica |
 
 The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The THD and noise of the drawn core, the model rows, the logic's own bench and flow, and the planted faults are not built yet. signoff/pending lists each of them with its reason, together with the mismatch row that is not met.
 
@@ -84,7 +87,7 @@ The same run gives, at each corner:
 | ff_1v98_m40 | 2 | 1.030 MHz | -42.9 dBc | 97.8 uVrms | 24.2 uA |
 | ff_1v98_85 | 8 | 1.004 MHz | -51.7 dBc | 131.8 uVrms | 37.5 uA |
 
-The whole run took 183 s on 8 cores.
+The whole run took 183 s on 8 cores, before the replica row was added. Its five short runs add a few seconds.
 
 ## Getting started
 
