@@ -262,6 +262,7 @@ def main():
         _, vectors = read_raw(folder / "analysis.raw")
         density = np.abs(vectors["onoise_spectrum"])
         figures["noise_uvrms"] = 1e6 * integrated_noise_vrms(vectors["frequency"], density, NOISE_LOW, NOISE_HIGH)
+        log("the noise is an estimate from .noise at the found code with the clocks stopped, not a periodic noise analysis")
 
     keep = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv"],
             "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"],
