@@ -242,24 +242,21 @@ def main():
     figures = {"code": code}
 
     output = run_ngspice(tied_deck(env, code, analysis), "analysis", folder)
+    _, vectors = read_raw(folder / "analysis.raw")
     if analysis == "cal":
-        _, vectors = read_raw(folder / "analysis.raw")
         figures.update(response_figures(vectors["frequency"], vectors["v(vout)"]))
         figures["cycles"] = found["cycles"]
         figures["idd_ua"] = found["idd_ua"]
         figures["offset_mv"] = 1e3 * operating_point(output, "reset_offset")
         check_same_sample(found, 1e3 * operating_point(output, "found_offset"))
     elif analysis == "thd":
-        _, vectors = read_raw(folder / "analysis.raw")
         figures["thd_dbc"] = thd_dbc(vectors["time"], vectors["v(vout)"], THD_FREQUENCY, periods=THD_PERIODS)
     elif analysis == "tone":
-        _, vectors = read_raw(folder / "analysis.raw")
         amplitude = tone_amplitude(vectors["time"], vectors["v(vout)"], TONE_FREQUENCY, periods=TONE_PERIODS)
         figures["ac_gain_db"] = operating_point(output, "ac_gain")
         figures["tone_gain_db"] = 20 * np.log10(amplitude / TONE_AMPLITUDE)
         figures["error_db"] = figures["tone_gain_db"] - figures["ac_gain_db"]
     else:
-        _, vectors = read_raw(folder / "analysis.raw")
         density = np.abs(vectors["onoise_spectrum"])
         figures["noise_uvrms"] = 1e6 * integrated_noise_vrms(vectors["frequency"], density, NOISE_LOW, NOISE_HIGH)
         log("the noise is an estimate from .noise at the found code with the clocks stopped, not a periodic noise analysis")

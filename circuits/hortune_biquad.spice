@@ -8,7 +8,7 @@ XG3 v1 vcm vout nbias vdd vss hortune_ota $ second integrator
 XG4 vcm vout vout nbias vdd vss hortune_ota $ damping, unity feedback
 
 * integrating capacitors, bottom plate on vss
-XC1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C1 = 4 units for Q = 1/sqrt(2), plus the balance below
+XC1a v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C1 = 4 units for Q = 1/sqrt(2), and a fifth below
 XC1b v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC1c v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC1d v1 vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
