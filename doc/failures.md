@@ -32,6 +32,12 @@ With the base of 11 units, ss_1v62_85 railed at code 31 in the cal run while ff_
 
 Fix: a base of 9 units (4.4 to 1 in current) and a reference diode of 38 units. The codes now run from 2 (ff_1v98_m40) to 24 (ss_1v62_85), and the typical corner lands at code 10.
 
+## Corner frequency 3% high everywhere
+
+With vthr at 1.284 V, taken from the replica bench's ramp at the code that gave 1.0 MHz in an .ac run, the cal run read 1.024 to 1.046 MHz at the five corners. The comparator decides on a ramp that is still rising at about 1 mV/ns, and the final code is always rounded down, so the estimate sat high.
+
+Fix: vthr was lowered to 1.275 V, which places the rounding on both sides of 1.00 MHz. The five corners now read 1.004 to 1.030 MHz.
+
 ## Transconductor gain below the plan
 
 The ota bench reads 40 dB of gain at every corner, where the plan asks for 50 dB for the replica's sake. The nfet_01v8_lvt output conductance has a floor near Id/17 V for any length (sweeps at 1.95 uA from L = 2 to 16 um), and the five-transistor pair allows no cascode.
