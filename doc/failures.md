@@ -34,7 +34,7 @@ Fix: a base of 9 units (4.4 to 1 in current) and a reference diode of 38 units. 
 
 ## Corner frequency 3% high everywhere
 
-With vthr at 1.284 V, taken from the replica bench's ramp at the code that gave 1.0 MHz in an .ac run, the cal run read 1.024 to 1.046 MHz at the five corners. The comparator decides on a ramp that is still rising at about 1 mV/ns, and the final code is always rounded down, so the estimate sat high.
+vthr of 1.284 V was taken from the replica bench's ramp at the code that gave 1.0 MHz in an .ac run of an earlier sizing (input pair w=5, no fifth C1 unit). After the pair and C1 changed, the cal run read 1.024 to 1.046 MHz at the five corners with the same vthr.
 
 Fix: vthr was lowered to 1.275 V, which places the rounding on both sides of 1.00 MHz. The five corners now read 1.004 to 1.030 MHz.
 
