@@ -1,6 +1,8 @@
 * hortune comparator offset and kickback
 
-.param vthr=1.275 vspan=10m iramp=2n stiff=0
+.include references.inc
+
+.param vspan=10m iramp=4n stiff=0
 .param tper=100n tfirst=700n
 
 * supplies
@@ -20,7 +22,8 @@ Xendrv enin en vdd 0 hortune_driver
 Vstart startsrc 0 {vthr-vspan}
 Rstart startsrc startin 1k
 Xrampreset startin inp en vdd 0 hortune_tgate
-Xcramp inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcramp0 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcramp1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cwramp inp 0 5f
 Iramp 0 inp pwl(0 0 {tfirst+tper} 0 {tfirst+tper+1n} {iramp})
 
@@ -29,7 +32,8 @@ Iramp 0 inp pwl(0 0 {tfirst+tper} 0 {tfirst+tper+1n} {iramp})
 Vthr thrsrc 0 {vthr}
 Rthr thrsrc thrin 1k
 Xthrgate thrin thr en vdd 0 hortune_tgate
-Xcthr thr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcthr0 thr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcthr1 thr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 Cwthr thr 0 5f
 Rstiff thrsrc thr {stiff > 0.5 ? 50 : 1e12}
 
@@ -74,7 +78,7 @@ print offset_mv kick_mv kick_left_mv
 * repeat with thr held by a stiff source
 * The kick then lands on inp alone and moves the decision by 10 to 15 mV, so this ramp is five times steeper.
 alterparam stiff=1
-alterparam iramp=10n
+alterparam iramp=20n
 reset
 tran 0.1n 6u 0 2n
 let diff = v(inp) - v(thr)

@@ -50,14 +50,24 @@ Cload_cmp_clk cmp_clk 0 20f
 Cload_done done 0 20f
 
 .control
-save v(vdd) v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) vsupply#branch
+save v(vdd) v(rst_n) v(rst_logic) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) vsupply#branch
 tran 0.5n 7.5u
+
+* stop if the logic did not load
+* ngspice only logs a d_cosim load failure and runs on with the logic's
+* outputs at 0. Only the logic drives rst_logic, which rises at the first
+* clock edge of reset, so a low rst_logic means no logic and no figures.
+meas tran supply find v(vdd) at=7.4u > /dev/null
+let half = supply / 2
+meas tran rst_peak max v(rst_logic) > /dev/null
+if rst_peak < half
+  echo "Error: the logic never drove rst, so d_cosim did not load $ROOT/build/cosim/hortune_sar_cosim.so; build it with make build"
+  quit 1
+end
 
 * read the final code
 * Each meas prints its own line, which would add figures, so it is discarded.
 echo "Reading the final code"
-meas tran supply find v(vdd) at=7.4u > /dev/null
-let half = supply / 2
 meas tran bit0 find v(code0) at=7.4u > /dev/null
 meas tran bit1 find v(code1) at=7.4u > /dev/null
 meas tran bit2 find v(code2) at=7.4u > /dev/null

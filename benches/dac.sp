@@ -1,8 +1,9 @@
 hortune dac bench: transconductor gm against code
 
+.include references.inc
 .include trim_bias.inc
 
-.param vcm=0.9 code=0
+.param code=0
 
 * supplies and references
 Vdd vdd 0 {vdd}

@@ -1,8 +1,9 @@
 hortune replica bench: ramp height after four clock periods
 
+.include references.inc
 .include trim_bias.inc
 
-.param vcm=0.9 step_mv=50 code=11
+.param step_mv={1000*(vcm-vcal)} code=11
 
 * supplies, references and bias
 Vdd vdd 0 {vdd}
@@ -10,7 +11,7 @@ Vcm vcm_src 0 {vcm}
 Rcm vcm_src vcm 100
 Vcal vcal_src 0 {vcm-step_mv/1000}
 Rcal vcal_src vcal 100
-Vthr vthr_src 0 1.275
+Vthr vthr_src 0 {vthr}
 Rthr vthr_src vthr 100
 
 * one bit of the sequence: reset 100 ns, auto-zero 500 ns, integrate 400 ns
@@ -45,7 +46,7 @@ let start_mv = 1000*(start_v - vcm_v)
 let az_settle_mv = 1000*(start_v - settle_v)
 let step_v = vcm_v - vcal_v
 
-* compare the ramp with the small-signal integrator, one unit (1.0 pF) of Crep
+* compare the ramp with the small-signal integrator, two units (2.0 pF) of Crep
 ac lin 1 10k 10k
 let gm = abs(i(vgm_out))
 let gm_us = 1e6*gm
@@ -56,7 +57,7 @@ print ramp_height_mv start_level_mv az_residue_mv gm_us
 
 * with no step, the ramp height is the drift of the auto-zeroed replica
 if tran1.step_v > 1m
-  let ideal_mv = 1e3*gm*tran1.step_v*400e-9/1.0e-12
+  let ideal_mv = 1e3*gm*tran1.step_v*400e-9/2.0e-12
   let ramp_ratio = tran1.ramp_mv/ideal_mv
   print ramp_ratio
 end

@@ -1,6 +1,6 @@
 """hortune measurements"""
 
-from measure.errors import MeasurementError, RawFileError
+from measure.errors import CosimLoadError, MeasurementError, RawFileError
 from measure.rawfile import read_raw, read_plots
 from measure.thd import thd_dbc, tone_amplitude
 from measure.noise import integrated_noise_vrms
@@ -14,8 +14,11 @@ from measure.response import (
     response_figures,
 )
 from measure.corners import worst_corner
+from measure.references import read_params, read_references
+from measure.ngspice_log import check_cosim_loaded
 
 __all__ = [
+    "CosimLoadError",
     "MeasurementError",
     "RawFileError",
     "read_raw",
@@ -31,4 +34,7 @@ __all__ = [
     "q_rise_pct",
     "response_figures",
     "worst_corner",
+    "read_params",
+    "read_references",
+    "check_cosim_loaded",
 ]

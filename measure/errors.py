@@ -7,3 +7,7 @@ class MeasurementError(ValueError):
 
 class RawFileError(MeasurementError):
     """A rawfile is missing, empty, truncated or garbled."""
+
+
+class CosimLoadError(RuntimeError):
+    """ngspice ran without the cosimulated logic."""

@@ -1,0 +1,29 @@
+hortune calibration transient
+
+.include signoff.inc
+.include levels.inc
+.include references.inc
+.include filter_bench.inc
+
+* supply and reference current, ramped together
+Vsupply vdd 0 pwl(0 0 0.5u {vdd})
+Iref 0 iref pwl(0 0 0.5u 10u)
+
+* signal input at the common mode
+Vin vin_source 0 {vcm}
+Rin vin_source vin 1k
+
+* clock and reset, 1 ns edges through 1 kohm
+Vclk clk_source 0 pulse(0 {vdd} 0.6u 1n 1n 49n 100n)
+Rclk clk_source clk 1k
+Vrst_n rst_n_source 0 pwl(0 0 1.25u 0 1.251u {vdd})
+Rrst_n rst_n_source rst_n 1k
+
+Xdut vin vout vcm vcal vthr iref clk rst_n done code0 code1 code2 code3 code4 vdd 0 hortune
+
+.control
+save v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vout) v(vcm) i(vsupply)
+tran 1n 7.6u uic
+write calibration.raw
+.endc
+.end
