@@ -40,7 +40,7 @@ the same ngspice options. The folder of a finished cal run already holds the
 includes. The tied decks also need found_code.inc, a single line .param code=N"""
 
 # Hierarchy levels above the kit cells, in the order the decks include them
-LEVELS = ["hortune_biquad", "hortune_replica", "hortune_core", "hortune_analog", "hortune_logic", "hortune"]
+LEVELS = ["hortune_analog", "hortune_logic", "hortune"]
 
 # Timing of benches/calibration.sp
 CLOCK_PERIOD = 100e-9

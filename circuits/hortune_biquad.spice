@@ -22,9 +22,4 @@ XC2_0 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C2 = 4 units of 1.0 pF
 XC2_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC2_2 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC2_3 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-
-* wire load
-Cw1 v1 vss 30f $ estimated wiring across ten units and three transconductors
-Cwo vout vss 25f $ estimated wiring across four units and three transconductors
-Cwi vin vss 5f $ estimated wiring to the pin
 .ends hortune_biquad

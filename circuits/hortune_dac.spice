@@ -2,10 +2,10 @@
 
 .subckt hortune_dac iref code0 code1 code2 code3 code4 nbias vdd vss
 * reference diode
-XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=47 l=4 ad=13.63 as=13.63 pd=94.58 ps=94.58 $ 47 units of w=1 l=4, so one unit carries 10 uA / 47 = 0.213 uA and typical lands near code 12; W/L of 1/4 holds a unit within about 2.5%, and 350 um2 on iref charges in 0.2 us after power-up
+XMref iref iref vss vss sky130_fd_pr__nfet_01v8 w=37 l=4 ad=10.73 as=10.73 pd=74.58 ps=74.58 $ 37 units of w=1 l=4, so one unit carries 10 uA / 37 = 0.270 uA; the extracted core needs 11.5 to 36 units over the corners, which leaves about 2.5 codes below ff_1v98_m40 and 4 above ss_1v62_85; W/L of 1/4 holds a unit within about 2.5%, and 310 um2 on iref charges in 0.2 us after power-up
 
 * base segment
-XMbase base iref vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fixed 9 units: a tail runs from 3.8 to 17 uA, a 4.4:1 current span for about 2.2:1 in gm
+XMbase base iref vss vss sky130_fd_pr__nfet_01v8 w=9 l=4 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ fixed 9 units: a tail runs from 4.9 to 22 uA, a 4.4:1 current span for about 2.2:1 in gm
 XSbase sum vdd base vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, matches the drop of the code switches
 
 * code bit 0

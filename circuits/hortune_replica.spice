@@ -31,11 +31,4 @@ Xxcalp x stepb vcal vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 
 * threshold sample
 Xthrrst thr vthr rst vdd vss hortune_tgate
 Xthraz thr vthr az vdd vss hortune_tgate
-
-* wire load
-Cwr ramp vss 15f $ estimated wiring to the comparator
-Cwi inn vss 5f $ estimated wiring
-Cwx x vss 70f $ bottom-plate parasitic of Caz, about 17 fF a unit, with wiring
-Cwt thr vss 15f $ estimated wiring to the comparator
-Cws stepb vss 5f $ estimated wiring to two switches
 .ends hortune_replica

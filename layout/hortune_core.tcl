@@ -1,0 +1,368 @@
+# hortune_core layout
+
+set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out_dir
+
+# Capacitor array, interior slots
+# One word per MIM unit, bottom row first (next to the routing channel).
+# A unit changes net by changing its word; spare slots are drawn as dummies.
+# A column may hold the top plates of two nets at most.
+set cap_rows {
+    {spare C1    C2    C1    spare Caz   Cthr}
+    {C1    C1    C2    C1    Crep  Caz   Cthr}
+    {C1    C1    C2    C1    Crep  Caz   spare}
+    {spare C1    C2    C1    spare Caz   spare}
+}
+set plates {
+    C1    {v1 vss}
+    C2    {vout vss}
+    Crep  {ramp vss}
+    Caz   {inn x}
+    Cthr  {thr vss}
+    spare {vss vss}
+    dummy {vss vss}
+}
+
+# Routing channel, one m4 bus per net, lowest first
+# The filter and replica nets come first, for the shortest verticals.
+set buses {ramp inn vout v1 x thr vin vcm nbias vthr vcal step stepb rst az enb1 enb2 enb3 enb4 enb5 vdd vss}
+set ports {vin vout vcm vcal vthr ramp thr rst az step nbias vdd vss}
+
+# Tail length of the transconductors, in um
+set tail_l 2
+
+# Floorplan, in um
+set channel_y 40.0
+set bus_pitch 3.0
+set ota_pitch 40.0
+set switch_x 290.0
+set switch_pitch 4.5
+set switch_y 28.0
+set unit_pitch_x 33.0
+set unit_pitch_y 25.0
+set array_x 70.0
+set array_y 118.0
+
+# Geometry helpers
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    set left [grid [expr {min($x1, $x2)}]]
+    set right [grid [expr {max($x1, $x2)}]]
+    set bottom [grid [expr {min($y1, $y2)}]]
+    set top [grid [expr {max($y1, $y2)}]]
+    box ${left}um ${bottom}um ${right}um ${top}um
+    paint $layer
+}
+
+# Vias are queued and painted last so that no later wire covers them.
+set via_queue {}
+proc via {kind x y {along v}} { lappend ::via_queue [list $kind $x $y $along] }
+
+proc paint_vias {} {
+    foreach entry $::via_queue {
+        lassign $entry kind x y along
+        switch $kind {
+            via1 {
+                if {$along eq "v"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
+                rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+                rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
+                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            }
+            via2 {
+                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+            }
+            via3 {
+                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            }
+            via4 {
+                rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + 0.6}] [expr {$y + 0.6}]
+                rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+                rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+            }
+        }
+    }
+}
+
+proc bus_y {net} { return [expr {$::channel_y + $::bus_pitch * [lsearch -exact $::buses $net]}] }
+
+# Record a point where a vertical meets its bus
+proc tap_bus {net x layer} {
+    dict lappend ::bus_taps $net $x
+    via [expr {$layer eq "metal3" ? "via3" : "via4"}] $x [bus_y $net]
+}
+set bus_taps [dict create]
+
+# Place a kit device; every one has its guard ring, with metal on its top and bottom sides
+proc device {model x y args} {
+    set key [list $model {*}$args]
+    if {![info exists ::device_cells($key)]} {
+        set ::device_cells($key) [magic::gencell_makecell sky130::$model {*}$args guard 1 viagt 100 viagb 100]
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $::device_cells($key) child 0 0
+}
+
+# Draw straps and their m3 verticals for one column
+# Each strap is {group net y via_xs along}; straps of one group share a vertical at
+# the group's slot, and a strap with no via_xs is a stack onto a guard ring.
+proc route_column {x0 slots straps} {
+    set spans [dict create]
+    foreach strap $straps {
+        lassign $strap group net y xs along
+        set slot [expr {$x0 + [dict get $slots $group]}]
+        set ends [list $slot]
+        foreach x $xs {
+            lappend ends [expr {$x0 + $x}]
+            via via1 [expr {$x0 + $x}] $y $along
+        }
+        if {$xs eq {}} { via via1 $slot $y h }
+        rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.13}] [expr {$y - 0.16}] \
+            [expr {[tcl::mathfunc::max {*}$ends] + 0.13}] [expr {$y + 0.16}]
+        via via2 $slot $y
+        dict lappend spans [list $group $net] $y
+    }
+    dict for {key ys} $spans {
+        lassign $key group net
+        set slot [expr {$x0 + [dict get $slots $group]}]
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [tcl::mathfunc::max {*}$ys]
+        if {$net in $::buses} {
+            set high [bus_y $net]
+            tap_bus $net $slot metal3
+        }
+        rect metal3 [expr {$slot - 0.2}] [expr {$low - 0.2}] [expr {$slot + 0.2}] [expr {$high + 0.2}]
+    }
+}
+
+# Transconductor column
+# tail: w=128 as 8 fingers; pair: ABBA fingers of 4 um; mirror: ABBA fingers of 12 um
+proc ota {x0 inp inn out {dummy 0}} {
+    set tail_y 0.0
+    set pair_y 14.5
+    set load_y 27.5
+    set tail_pitch [expr {$::tail_l + 0.29}]
+    device sky130_fd_pr__nfet_01v8 $x0 $tail_y w 16 l $::tail_l nf 8
+    device sky130_fd_pr__nfet_01v8_lvt $x0 $pair_y w 4 l 8 nf 4
+    device sky130_fd_pr__pfet_01v8 $x0 $load_y w 12 l 2 nf 4
+
+    set drains {}
+    set sources {}
+    set gates {}
+    foreach k {0 1 2 3 4 5 6 7 8} {
+        if {$k % 2} { lappend sources [expr {($k - 4) * $tail_pitch}] } else { lappend drains [expr {($k - 4) * $tail_pitch}] }
+        if {$k < 8} { lappend gates [expr {($k - 3.5) * $tail_pitch}] }
+    }
+    set straps [list \
+        [list tail tail [expr {$tail_y + 3}] $drains v] \
+        [list vss vss [expr {$tail_y - 3}] $sources v] \
+        [list nbias nbias [expr {$tail_y + 8.275}] $gates h] \
+        [list vss vss [expr {$tail_y + 8.785}] {} h] \
+        [list out out [expr {$pair_y + 1.2}] {0} v] \
+        [list tail tail $pair_y {-8.29 8.29} v] \
+        [list mirror mirror [expr {$pair_y - 1.2}] {-16.58 16.58} v] \
+        [list inp inp [expr {$pair_y + 2.275}] {-12.435 12.435} h] \
+        [list inn inn [expr {$pair_y - 2.275}] {-4.145 4.145} h] \
+        [list vss vss [expr {$pair_y + 2.785}] {} h] \
+        [list out_load out [expr {$load_y + 2}] {0} v] \
+        [list vdd vdd $load_y {-2.29 2.29} v] \
+        [list mirror_load mirror [expr {$load_y - 2}] {-4.58 4.58} v] \
+        [list mirror_load mirror [expr {$load_y + 6.32}] {-3.435 -1.145 1.145 3.435} h] \
+        [list vdd vdd [expr {$load_y + 6.83}] {} h] \
+    ]
+    set slots {vss -5 vdd 1 out 5 inp -6 inn -7 nbias -8 tail 3 mirror -3}
+
+    # Tie a dummy's NMOS terminals to vss and its PMOS terminals to vdd
+    set names [dict create tail "g[incr ::ota_count]_tail" mirror "g${::ota_count}_mirror" \
+        out $out inp $inp inn $inn nbias nbias vss vss vdd vdd]
+    set routed {}
+    foreach strap $straps {
+        lassign $strap group net y xs along
+        if {$dummy} {
+            set group [expr {$group in {vdd out_load mirror_load} ? "vdd" : "vss"}]
+            set net $group
+        } else {
+            set group [string map {_load ""} $group]
+            set net [dict get $names $net]
+        }
+        lappend routed [list $group $net $y $xs $along]
+    }
+    route_column $x0 $slots $routed
+}
+set ota_count 0
+
+# Switch column: one device with gate, drain, body and source verticals
+proc switch_device {x0 model w l drain gate source body} {
+    set polarity [string index [string map {sky130_fd_pr__ ""} $model] 0]
+    set gate_y [expr {$::switch_y + $w / 2.0 + ($polarity eq "p" ? 0.32 : 0.275)}]
+    set ring_y [expr {$::switch_y + $w / 2.0 + ($polarity eq "p" ? 0.83 : 0.785)}]
+    set contact [expr {($l + 0.29) / 2.0}]
+    device $model $x0 $::switch_y w $w l $l
+
+    # Grow the unused bottom gate contact's metal to the minimum area
+    set pad_y [expr {2 * $::switch_y - $gate_y}]
+    rect metal1 [expr {$x0 - 0.145}] [expr {$pad_y - 0.205}] [expr {$x0 + 0.145}] [expr {$pad_y + 0.115}]
+    route_column $x0 {gate -2.0 drain -1.2 body 0.0 source 1.2} [list \
+        [list drain $drain $::switch_y [list -$contact] v] \
+        [list source $source $::switch_y [list $contact] v] \
+        [list gate $gate $gate_y {0} h] \
+        [list body $body $ring_y {} h] \
+    ]
+}
+
+# Transmission gate: enable inverter and switch pair
+proc tgate {x0 index a b en} {
+    set enb enb$index
+    set pitch $::switch_pitch
+    switch_device $x0 sky130_fd_pr__nfet_01v8 0.42 0.15 $enb $en vss vss
+    switch_device [expr {$x0 + $pitch}] sky130_fd_pr__pfet_01v8 0.84 0.15 $enb $en vdd vdd
+    switch_device [expr {$x0 + 2 * $pitch}] sky130_fd_pr__nfet_01v8_lvt 1 0.15 $a $en $b vss
+    switch_device [expr {$x0 + 3 * $pitch}] sky130_fd_pr__pfet_01v8_lvt 2 0.35 $a $enb $b vdd
+}
+
+# MIM array
+# Units of equal bottom net are joined on m3; other bottoms and every top plate
+# go down to the channel on m5.
+proc unit_center {col row} {
+    return [list [expr {$::array_x + $col * $::unit_pitch_x}] [expr {$::array_y + $row * $::unit_pitch_y}]]
+}
+
+proc cap_array {} {
+    set cols [expr {[llength [lindex $::cap_rows 0]] + 2}]
+    set rows [expr {[llength $::cap_rows] + 2}]
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
+    set gap 12.12
+
+    # Fill the grid, with the ring of dummies
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            set kind dummy
+            if {$row > 0 && $row < $rows - 1 && $col > 0 && $col < $cols - 1} {
+                set kind [lindex $::cap_rows [expr {$row - 1}] [expr {$col - 1}]]
+            }
+            set nets($col,$row) [dict get $::plates $kind]
+        }
+    }
+
+    # Place units and tie dummy plates together
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set col 0} {$col < $cols} {incr col} {
+            lassign [unit_center $col $row] x y
+            box ${x}um ${y}um ${x}um ${y}um
+            getcell $unit child 0 0
+            lassign $nets($col,$row) top bottom
+            if {$top eq $bottom} {
+                rect metal4 [expr {$x + 10.1}] [expr {$y - 5}] [expr {$x + 11.6}] [expr {$y + 5}]
+            }
+            if {$col + 1 < $cols && $bottom eq [lindex $nets([expr {$col + 1}],$row) 1]} {
+                rect metal3 [expr {$x + 12.0}] [expr {$y - 5}] [expr {$x + $::unit_pitch_x - 12.0}] [expr {$y + 5}]
+            }
+            if {$row + 1 < $rows && $bottom eq [lindex $nets($col,[expr {$row + 1}]) 1]} {
+                rect metal3 [expr {$x - 5}] [expr {$y + 11.25}] [expr {$x + 5}] [expr {$y + $::unit_pitch_y - 11.25}]
+            }
+        }
+    }
+
+    # Run top plates and odd bottoms down to their buses
+    # Top plates reach m5 lanes in the gap left of their column, so that no lane
+    # passes over a plate.
+    set ground_taps [list 0 [expr {$cols - 1}]]
+    for {set col 0} {$col < $cols} {incr col} {
+        set reach [dict create]
+        set lanes {}
+        for {set row 0} {$row < $rows} {incr row} {
+            lassign [unit_center $col $row] x y
+            lassign $nets($col,$row) top bottom
+            if {$top ne $bottom} {
+                if {$top ni $lanes} { lappend lanes $top }
+                if {[llength $lanes] > 2} { error "column $col holds the top plates of more than two nets" }
+                set lane [expr {$x - 14.4 - 3.2 * [lsearch -exact $lanes $top]}]
+                set stub_y [expr {$y + 8.0}]
+                rect metal4 [expr {$lane - 0.6}] [expr {$stub_y - 0.6}] [expr {$x - 11.0}] [expr {$stub_y + 0.6}]
+                via via4 $lane $stub_y
+                dict set reach $top $lane $stub_y
+            }
+            if {$bottom ne "vss" || ($row == 0 && $col in $ground_taps)} {
+                rect metal4 [expr {$x + 11.53}] [expr {$y - 0.59}] [expr {$x + 12.71}] [expr {$y + 0.59}]
+                via via4 [expr {$x + $gap}] $y
+                dict set reach $bottom [expr {$x + $gap}] $y
+            }
+        }
+        dict for {net ends} $reach {
+            dict for {track high} $ends {
+                rect metal5 [expr {$track - 0.8}] [expr {[bus_y $net] - 0.8}] [expr {$track + 0.8}] [expr {$high + 0.8}]
+                tap_bus $net $track metal5
+            }
+        }
+    }
+}
+
+# Build
+load hortune_core
+
+for {set index 0} {$index < 7} {incr index} {
+    set x [expr {20.0 + $index * $ota_pitch}]
+    switch $index {
+        0 - 6 { ota $x vss vss vss 1 }
+        1 { ota $x vin vcm v1 }
+        2 { ota $x vcm vout v1 }
+        3 { ota $x v1 vcm vout }
+        4 { ota $x vcm vout vout }
+        5 { ota $x vcm inn ramp }
+    }
+}
+
+set x $switch_x
+foreach {index a b en} {
+    1 ramp inn  az
+    2 ramp vcm  rst
+    3 inn  vcm  rst
+    4 thr  vthr rst
+    5 thr  vthr az
+} {
+    tgate $x $index $a $b $en
+    set x [expr {$x + 4 * $switch_pitch}]
+}
+foreach {model w l drain gate source body} {
+    sky130_fd_pr__nfet_01v8     2  0.15 stepb step  vss  vss
+    sky130_fd_pr__pfet_01v8     4  0.15 stepb step  vdd  vdd
+    sky130_fd_pr__nfet_01v8_lvt 8  0.15 x     stepb vcm  vss
+    sky130_fd_pr__pfet_01v8_lvt 16 0.35 x     step  vcm  vdd
+    sky130_fd_pr__nfet_01v8_lvt 8  0.15 x     step  vcal vss
+    sky130_fd_pr__pfet_01v8_lvt 16 0.35 x     stepb vcal vdd
+} {
+    switch_device $x $model $w $l $drain $gate $source $body
+    set x [expr {$x + $switch_pitch}]
+}
+
+cap_array
+
+# Draw each bus between its outermost taps
+dict for {net xs} $bus_taps {
+    set y [bus_y $net]
+    set left [expr {[tcl::mathfunc::min {*}$xs] - 0.6}]
+    set right [expr {max([tcl::mathfunc::max {*}$xs] + 0.6, $left + 4.0)}]
+    rect metal4 $left [expr {$y - 0.6}] $right [expr {$y + 0.6}]
+    set bus_left($net) $left
+}
+
+paint_vias
+
+# Label the ports on their buses
+set number 0
+foreach net $ports {
+    set y [bus_y $net]
+    rect metal4 $bus_left($net) [expr {$y - 0.6}] [expr {$bus_left($net) + 1.2}] [expr {$y + 0.6}]
+    label $net c metal4
+    port make [incr number]
+}
+
+# Write the layout
+select top cell
+puts "hortune_core: [llength $via_queue] vias, bounding box [box values]"
+gds write $out_dir/hortune_core.gds
+quit -noprompt
