@@ -22,9 +22,9 @@ typ: build
 corners: build
 	signoff sim $(CONFIG) cal thd noise ota dac comparator --corner $(CORNER) --samples 0 --out build/corners/$(CORNER) -j $(JOBS)
 
-# Run the mismatch set at typical
+# Run the mismatch set, at typical unless CORNER is given
 mc: build
-	signoff sim $(CONFIG) cal comparator --corner tt_1v80_27 --out build/mc -j $(JOBS)
+	signoff sim $(CONFIG) cal comparator --corner $(CORNER) --out build/mc/$(CORNER) -j $(JOBS)
 
 # Run the measurement tests
 test:
