@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design work the plan was worked through with concrete cases, by hand and from the kit's model files: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Only faults with a failing case were kept, as DR1 to DR11, and a second reading of the plan added C1 to C3. The table gives each finding, the fix, and the run that covers it now. Every figure comes from the schematic (estimated wire loads, no layout) and names its bench. A corner or run that is not covered yet says so.
+Before design work the plan was worked through with concrete cases, by hand and from the kit's model files: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Only faults with a failing case were kept, as DR1 to DR11, and a second reading of the plan added C1 to C3. The table gives each finding, the fix, and the run that covers it now. Unless a row says otherwise, every figure comes from `signoff run signoff/hortune.toml` on revision 2: the cal, thd, noise and tone benches simulate the extracted core with the other blocks from their schematics, and the ota, dac, comparator, cosim and replica benches are schematic only. A corner or run that is not covered yet says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,52 +16,52 @@ Before design work the plan was worked through with concrete cases, by hand and 
      - A 100 mV replica step compresses Gm by 7 to 12% at ff_1v98_m40, so one fixed vthr leaves f-3dB 4 to 7% high there.
      - high
      - 50 mV step on Crep = C2/2, four clock periods.
-     - replica bench at codes 0, 11 and 31 (ramp over the small-signal ramp of one 1.0 pF unit): 0.859, 0.854, 0.830 at tt_1v80_27; 0.946, 0.940, 0.909 at ff_1v98_m40; 0.772, 0.771, 0.750 at ss_1v62_85. The corner offsets are the capacitor corner of Crep (-11.6% and +12.4%). cal reads 1.030 MHz at ff_1v98_m40, 1.010 MHz at tt_1v80_27 and 1.016 MHz at ss_1v62_85.
+     - replica bench ramp_ratio at its fixed code: 0.885 at tt_1v80_27, 0.788 at ss_1v62_m40, 0.795 at ss_1v62_85, 0.984 at ff_1v98_m40, 1.001 at ff_1v98_85; the corner offsets are mostly the capacitor corner of Crep. cal reads 1.017 MHz at ff_1v98_m40, 0.989 MHz at tt_1v80_27 and 1.002 MHz at ss_1v62_85.
    * - DR2
      - The replica's output conductance gives a ramp error of -5.3% to +0.2% over the corners at 40 dB of gain, which the filter does not share.
      - high
      - G5 is auto-zeroed in unity feedback before each integration, and the typical droop is taken into vthr.
-     - replica bench with vcal = vcm: drift at 400 ns of -0.72 mV (tt_1v80_27), -0.02 mV (ss_1v62_m40) and -1.43 mV (ff_1v98_85) on a ramp near 390 mV. ota bench gain_db is 39.3 to 41.1 dB at the five corners, below the 50 dB of the plan (doc/failures.md).
+     - The drift with vcal = vcm (-0.72 to -0.02 mV at 400 ns on a ramp near 390 mV) was measured on the first circuit and not rerun on revision 2. ota bench gain is 44.3 to 45.3 dB at code 0 and 42.0 to 44.3 dB at code 31 over the five corners, below the 50 dB of the plan (doc/failures.md).
    * - DR3
      - Default bridge levels (1.0 and 2.0 V) never read a 1.62 to 1.98 V clock or comparator as 1.
      - high
      - Bridge levels follow the corner's vdd (0.3 vdd, 0.7 vdd, out_high = vdd).
-     - cosim bench with a forced comparator pattern for code 10110 (row sequence_code): code_error 0 and 57.53 cycles at the five corners; driver static current 0.08 nA at tt_1v80_27 and 1.4 nA at ff_1v98_85. The cal runs at the five corners calibrate through the same bridges.
+     - cosim bench with a forced comparator pattern for code 10110 (row sequence_code): code_error 0 and 57.53 cycles at the five corners; driver static current 0.08 nA at tt_1v80_27 and 1.45 nA at ff_1v98_85. The cal runs at the five corners calibrate through the same bridges.
    * - DR4
      - The mismatch budget left out G5's PMOS mirror, giving 3% sigma and 8% at 2.3 sigma.
      - high
      - Auto-zero removes G5's offset from the slope. The remaining budget was 1.4% sigma.
-     - cal over 20 samples at tt_1v80_27: 0.851 to 1.084 MHz, sigma 5.3%, three samples outside 0.93 to 1.07 MHz. Still open: the filter's own mirrors dominate (doc/failures.md), and the row stays pending. The same set at ff_1v98_m40 is not run yet.
+     - cal over 20 samples at tt_1v80_27: 0.936 to 1.058 MHz, sigma 2.77%, all inside 0.93 to 1.07 MHz (the first circuit read 0.851 to 1.084 MHz, sigma 5.3%; see R1). The same set at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) reads 0.954 to 1.105 MHz with one sample outside, and stays listed in signoff/pending.
    * - DR5
      - THD near -42 dBc at ff_1v98_m40 at the old operating point, with no cancellation between G1/G2 and G3/G4.
      - medium
      - Operating point raised, THD budgeted at ff_1v98_m40 on one transconductor.
-     - thd at the calibrated code: -42.9 dBc at ff_1v98_m40, -44.2 dBc at ss_1v62_m40, -49.3 dBc at tt_1v80_27. The extracted core and the schematic THD at codes 0 and 31 are not run yet.
+     - thd at the calibrated code on the extracted core: -43.9 dBc at ff_1v98_m40, -45.3 dBc at ss_1v62_m40, -49.9 dBc at tt_1v80_27. THD at codes 0 and 31 away from calibration is not run.
    * - DR6
      - With typical at code 16 and a base of 11, ss_1v62_85 rails at code 31 and reads about 0.95 MHz.
      - high
-     - Range centred: base of 9 units, 0.263 uA a unit, typical at code 10.
-     - dac bench gm_span 2.11 to 2.28 at the five corners; cal at ss_1v62_85 ends at code 24.
+     - Range centred: base of 9 units; after the extracted core, a reference diode of 37 units (0.270 uA a unit), typical at code 11.
+     - dac bench gm_span 2.07 to 2.28 at the five corners; cal ends at code 27 at ss_1v62_85 and code 3 at ff_1v98_m40.
    * - DR7
      - The code step is 5.4 to 6% of gm at code 0, so rounding leaves up to 3% at ff_1v98_m40.
      - medium
      - 5 bits are fixed by the specification; vthr is centred so that rounding falls on both sides.
-     - dac bench at ff_1v98_m40: 5.6% from code 0 to 1, 1.06% from 30 to 31. cal at ff_1v98_m40 reads 1.030 MHz at code 2.
+     - dac bench at ff_1v98_m40: 5.3% from code 0 to 1, 0.99% from 30 to 31. cal at ff_1v98_m40 reads 1.017 MHz at code 3. Over the 20 mismatch samples at ff_1v98_m40 the rounding is what leaves one sample outside (DR4).
    * - DR8
      - .ac and .noise restart the cosimulated logic at its reset code, so they measure the wrong code.
      - medium
      - cal, thd, noise and tone read code[4:0] after the transient and tie the drivers' inputs to it.
-     - tone bench at tt_1v80_27: a 1 MHz sine reads -3.107 dB, .ac at the same code -3.104 dB (0.003 dB, 0.03% in frequency).
+     - tone bench at tt_1v80_27: the 1 MHz sine and .ac at the same code differ by -0.003 dB (0.03% in frequency).
    * - DR9
      - StrongARM kickback of about 16 fC lands on the ramp only and can move the decision by 2%.
      - medium
      - vthr is held on a unit capacitor through gates that open with the integration, so the kickback is common mode.
-     - comparator bench at the five corners: the peak kick on the ramp is 63 to 92 mV (fC on 1 pF), four to six times the estimate, and all but 2.5 to 3.8 fC return at precharge. With thr floating on its own unit the offset is within 0.09 mV of zero. With thr held stiff the decision moves by -9.5 mV at ss_1v62_m40 and -15.2 mV at ff_1v98_85, so the ramp and thr must keep equal capacitance.
+     - comparator bench, first circuit at the five corners: the peak kick on the ramp was 63 to 92 mV on one unit, and all but 2.5 to 3.8 fC returned at precharge. On revision 2's two-unit ramp, the 30 samples at tt_1v80_27 read a kick of -36.2 to -36.4 mV, and the four crossings -32.8 to -43.4 mV. With thr floating on its own capacitor the nominal offset is within 0.1 mV of zero at the crossings. With thr held stiff the decision moves by -5.2 to -6.9 mV at the crossings, so the ramp and thr must keep equal capacitance.
    * - DR10
      - The run count and the THD transient were left out of the CPU budget.
      - medium
      - Runs counted from the locked rows. The calibration transient is 7.6 us: supply ramp, reset, the 57.5-cycle search and 0.6 us of idle for the supply current.
-     - One cal run at ss_1v62_m40 takes 27 s and one thd run 33 s on one core. The whole sign-off run, with 20 cal samples and 30 comparator samples, takes 183 s on 8 cores.
+     - On revision 2 with the extracted core, one cal run takes about 60 s on one core, and the spec step of the sign-off run, with 20 cal samples and 30 comparator samples, takes 183 s on 8 cores.
    * - DR11
      - The bench sank 10 uA from iref, which cannot feed an nfet diode.
      - low
@@ -71,14 +71,88 @@ Before design work the plan was worked through with concrete cases, by hand and 
      - Auto-zero of two cycles is 1.2 time constants (3 pF over 17.8 uS), so 31% of G5's offset stays in the ramp current.
      - high
      - Auto-zero lengthened to 5 cycles (11 a bit). Done rises 57.5 cycles after reset release.
-     - replica bench, row auto_zero_settled: the start level moves by -0.039 to +0.012 mV over the last half cycle of auto-zero at the five corners, on start levels of -4.4 to +1.3 mV. cal_cycles reads 57.53 at every corner.
+     - replica bench, row auto_zero_settled: the start level moves by -0.020 to +0.007 mV over the last half cycle of auto-zero at the five corners, on start levels of -2.8 to +0.8 mV. cal_cycles reads 57.53 at every corner.
    * - C2
      - The extracted-core rows can pass on a schematic core, with no DRC or LVS gate.
      - high
-     - Not built yet. The core layout will get its own configuration of kind analog, and cal and thd will load its extracted netlist.
-     - Listed in signoff/pending (core_layout). Until then f3db and thd are judged on the schematic and say so.
+     - The core is drawn (layout/hortune_core.tcl) and has its own configuration of kind analog, signoff/hortune_core.toml, with DRC, LVS and the row corner_to_slope. hortune_core is a listed cell with its layout key in signoff/hortune.toml, so cal, thd, noise and tone load its extracted netlist.
+     - `signoff run signoff/hortune_core.toml`: DRC 0 errors, LVS match, corner_to_slope 1.062 to 1.126 at the five corners; the planted fault c1_unit_open is caught by LVS.
    * - C3
      - Switching Crep with C1 and C2 cancels the second corner frequency.
      - high
      - Not built yet. The mode will switch only C1 and C2, and keep Crep, vthr and the integration time.
      - Listed in signoff/pending (second_corner).
+
+Review of the first circuit
+---------------------------
+
+The first circuit on transistors was read device by device, its calibration waveforms were read at ss_1v62_m40, two crossings were run with the cal and thd benches, and a fixed-code mismatch probe (the biquad's f-3dB at code 10 over the gm of a separate G5 copy on the same bias, 20 samples at tt_1v80_27) was run on the first circuit and six resized transconductors. R1 to R5 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R1
+     - f3db_mismatch: 20 samples at tt_1v80_27 read 0.851 to 1.084 MHz (sigma 5.3%), three outside. The pfet_01v8 mirror near weak inversion carries about 3.7 of the probe's 3.9%; a larger mirror at the same current lowers its pole until the pole alone raises Q by several percent.
+     - high
+     - Revision 2: twice the current for twice the gm, every capacitor doubled, pair w=8 l=8, mirror w=24 l=2, tail and bias diode w=128 l=2 with the diode at a full tail current, DAC units w=1 l=4, vcm 0.82 V. Three attempts are recorded in doc/failures.md.
+     - cal over 20 samples at tt_1v80_27 on the extracted core: 0.936 to 1.058 MHz, sigma 2.77%, all inside (met). At ff_1v98_m40, outside CI: 0.954 to 1.105 MHz, one outside (not met, in signoff/pending). Mirror pole at code 0 9.77 to 12.49 MHz (ota bench), whose own Q rise is at most 7.2% by the first-order estimate in the README.
+   * - R2
+     - With the cosimulation library missing, ngspice logs "d_cosim failed to load simulation binary" and runs on; the cal bench then fails with a message that points away from the cause.
+     - medium
+     - The benches that use the logic check the log for that line and stop with a message that names the library and make build; cosim.sp stops when rst_logic never rises.
+     - tests/test_ngspice_log.py feeds the check logs from tests/cases/ that hold the line and that do not.
+   * - R3
+     - The ota bench ran at code 11 at every corner, while the lowest current sets the lowest mirror pole and phase margin.
+     - low
+     - The ota bench runs at codes 0 and 31 and prints the worse phase margin and mirror pole, and each code's figures.
+     - ota bench: phase margin 86.4 to 87.5 deg, mirror pole at code 0 9.77 to 12.49 MHz and at code 31 21.6 to 30.7 MHz over the five corners.
+   * - R4
+     - The integration goes on through the compare cycle, so the comparator's decision delay adds to the integral; at ss_1v62_m40 it was under about 3 ns, under 1%.
+     - low
+     - None; the delay is inside the vthr centring.
+     - cal at the five corners on the extracted core reads 0.989 to 1.017 MHz. The decision delay itself was not measured again on the extracted core.
+   * - R5
+     - Against an ideal Butterworth response normalised at f-3dB, the calibrated response is 0.1 to 0.17 dB low at f0/2 and 0.4 to 0.75 dB high at 2 f0.
+     - low
+     - None required by the specification; the datasheet is to plot the response against the ideal.
+     - Not covered yet: the datasheet and its plots are listed in signoff/pending.
+
+The same review also asked for the rows plan_phases, plan_gain, vlnggen_name and inv_1_redefined to leave signoff/pending, since the plan and the tool notes now carry them, for the bench decks to move out of run_filter.py (benches/calibration.sp and the tied_*.sp decks), and for the sixteen gates on node x to become one wider switch (four devices in hortune_replica).
+
+Review of revision 2
+--------------------
+
+Revision 2 (twice the current, the capacitors doubled, the mirror and pair above, vcm 0.85 V and a 47-unit reference diode at the time) was given to a fresh reviewer with only the specification and the changed plan. It worked headroom at ss_1v62_m40 and ss_1v62_85 at codes 0 and 31, THD at ff_1v98_m40, noise, supply current and CPU time, and kept only faults that it could show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - V1
+     - With vcm at 0.85 V, the input device on the mirror side at ss_1v62_m40, with its input at vcm + 50 mV, is 39 mV from triode at code 8 and in triode at code 31; the biquad's THD there is -41.5 dBc, mostly second harmonic.
+     - medium
+     - vcm moved to 0.82 V, and the tail to a W/L of 64 (w=128 l=2) so that ss_1v62_85 keeps its lower input limit.
+     - thd on the extracted core: -45.3 dBc at ss_1v62_m40 and -45.9 dBc at ss_1v62_85.
+   * - V2
+     - THD at ff_1v98_m40 reads -41.4 dBc at code 1, and 0.2 dB of margin at code 0, where the calibration then landed.
+     - medium
+     - The DAC was re-centred so that ff_1v98_m40 calibrates above the lowest codes; THD follows the tail current that the calibration sets.
+     - thd on the extracted core: -43.9 dBc at ff_1v98_m40, at code 3.
+   * - V3
+     - Charge left on Caz from power-up could sit on the first trial's start level.
+     - low
+     - None needed: while rst is high, inn is shorted to vcm through Xrstinn and x sits at vcm, so Caz is emptied during reset.
+     - cal_cycles and the calibrated f-3dB at the five corners; the first trial is not measured apart.
+
+The reviewer also worked, and found no fault in: the output swing margin of G5 (0.24 to 0.30 V), gm against the common mode (within 1.4%), noise (worst 94.8 uVrms by its estimate), supply current (61.9 uA at typical by its estimate), CPU time (about 2.2 s of transient a run without the logic), the mirror doublet's equivalent pole (7.3 to 8.3 MHz at code 0 on ss) and the Q rise (at most 6% by its estimate). The later changes, vcm 0.82 V, the tail W/L of 64, the 37-unit reference diode and vthr 1.183 V, came from V1, V2 and the extracted core; they were checked by the runs named above, not by a second review.

@@ -2,7 +2,7 @@
 
 hortune is a self-calibrating second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver. Its -3 dB corner is 1.00 MHz and is held within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C) by a replica gm/C calibration that runs once after reset. You supply a 10 uA reference current, a 10 MHz clock and three reference voltages.
 
-The design is a first cut on transistors. Every block is a SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. No block is drawn yet.
+Every block is a hand-written SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The filter core (the four filter transconductors, the replica integrator and every capacitor) is drawn in Magic from the kit's device generators and extracted; the DAC, the comparator, the drivers and the logic are simulated from their schematics.
 
 ## Block diagram
 
@@ -12,7 +12,7 @@ The design is a first cut on transistors. Every block is a SPICE subcircuit on t
               |      ^ G2 <-------------'  ^ G4 (damping)               |
               |                                                          |
   vcm, vcal ->| x --Caz--> G5 -> ramp (Crep) ---------+                  |
-  vthr ------>| -> thr (unit capacitor) ------------+ |                  |
+  vthr ------>| -> thr (two units) -----------------+ |                  |
               +-------------------------------------|-|------------------+
                        nbias (five tails)            | |
   iref ---> hortune_dac <-- code[4:0]            hortune_comparator
@@ -24,11 +24,11 @@ The design is a first cut on transistors. Every block is a SPICE subcircuit on t
 
 | Cell | Contents |
 |---|---|
-| hortune_ota | five-transistor pair: nfet_01v8_lvt input pair, pfet_01v8 mirror, nfet_01v8 tail |
-| hortune_biquad | G1 to G4, C1 (five 1.0 pF MIM units), C2 (two units) |
-| hortune_replica | G5, Crep, Caz, the thr capacitor and their gates |
-| hortune_core | biquad and replica, the block to be drawn |
-| hortune_dac | reference diode, base of 9 units, binary segments of 1 to 16 units, tail-bias diode |
+| hortune_ota | five-transistor pair: nfet_01v8_lvt input pair w=8 l=8, pfet_01v8 mirror w=24 l=2, nfet_01v8 tail w=128 l=2 |
+| hortune_biquad | G1 to G4, C1 (ten cap_mim_m3_1 units of 22.2 x 22.2 um, about 1.0 pF each), C2 (four units) |
+| hortune_replica | G5, Crep (two units), Caz (four), the thr capacitor (two) and their switches |
+| hortune_core | biquad and replica, drawn in layout/hortune_core.tcl |
+| hortune_dac | reference diode of 37 units, base of 9 units, binary segments of 1 to 16 units (units w=1 l=4), 2:1 pfet copy into a tail-bias diode the size of a tail |
 | hortune_comparator | StrongARM latch with a NOR SR latch |
 | hortune_tgate, hortune_driver | switches and the kit inverters between the logic and the switches |
 | hortune_logic | bridges and the d_cosim instance of rtl/hortune_sar.sv |
@@ -40,10 +40,10 @@ The design is a first cut on transistors. Every block is a SPICE subcircuit on t
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vin | input | DC at vcm, 100 mVpp |
-| vout | output | DC at vcm, at most one transconductor input of load (about 50 fF) |
-| vcm | reference | 0.900 V |
+| vout | output | DC at vcm, at most one hortune_ota input of load (a w=8 l=8 gate), as in the benches |
+| vcm | reference | 0.820 V |
 | vcal | reference | vcm - 50 mV; 1 mV of error moves f-3dB by about 2% |
-| vthr | reference | 1.275 V, a design constant |
+| vthr | reference | 1.183 V, a design constant |
 | iref | input | 10 uA into the pin |
 | clk | input | 10 MHz |
 | rst_n | input | low resets; calibration starts on release |
@@ -53,41 +53,114 @@ After rst_n rises, the logic tries each bit of the code from the top down. A bit
 
 ## Results
 
-The figures below come from the schematic, with estimated wire loads and no layout. Each comes from the run named in its row: `signoff run signoff/hortune.toml`, which runs every bench at the five corners of signoff/hortune.limits.toml and the mismatch rows at tt_1v80_27.
+Unless a row says otherwise, every figure below comes from one run, `signoff run signoff/hortune.toml` (its folder is build/signoff/hortune), which runs every bench at the five corners of signoff/hortune.limits.toml and the mismatch rows at tt_1v80_27. The cal, thd, noise and tone benches simulate the extracted core (hortune_core, capacitance extracted by Magic from the drawn layout) with the DAC, comparator, drivers and logic from their schematics; the sign-off tool labels these figures "on the schematic", since the bench also holds blocks that are not drawn. The ota, dac, comparator, cosim and replica benches are schematic only.
 
-| Row | Limit | Result | Corner | Bench |
-|---|---|---|---|---|
-| f-3dB after calibration | 0.95 to 1.05 MHz | 1.004 to 1.030 MHz | all five | cal |
-| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.851 to 1.084 MHz, 3 of 20 outside (not met) (not met) | tt_1v80_27 | cal |
-| calibration time | at most 64 cycles | 57.53 | all five | cal |
-| THD, 100 mVpp at 200 kHz | at most -40 dBc | -42.9 dBc | ff_1v98_m40 | thd |
-| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 131.8 uVrms | ff_1v98_85 | noise |
-| gain at 100 kHz | 0 +/- 1 dB | -0.25 to -0.15 dB | all five | cal |
-| peaking | at most 1 dB | 0 dB | all five | cal |
-| supply current | at most 80 uA | 37.9 uA | tt_1v80_27 | cal |
-| Q rise over 1/sqrt(2) | at most 10% | -1.9 to +1.5% | all five | cal |
-| gm span, code 31 over code 0 | at least 1.9 | 2.11 to 2.28 | all five | dac |
-| comparator offset sigma, 30 samples | at most 2 mV | 1.37 mV | tt_1v80_27 | comparator |
-| phase margin of G4 | at least 60 deg | 88.2 to 89.1 deg | all five | ota |
-| mirror pole (reported) | | 22.6 to 31.8 MHz | all five | ota |
-| output offset sigma before calibration (reported) | | 5.28 mV | tt_1v80_27 | cal |
-| code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim |
-| 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone |
-| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.039 to +0.012 mV | all five | replica |
-
-The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The THD and noise of the drawn core, the model rows, the logic's own bench and flow, and the planted faults are not built yet. signoff/pending lists each of them with its reason, together with the mismatch row that is not met.
-
-The same run gives, at each corner:
-
-| Corner | Code | f-3dB | THD | Noise | Supply current |
+| Row | Limit | Result | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| tt_1v80_27 | 10 | 1.010 MHz | -49.3 dBc | 112.0 uVrms | 37.9 uA |
-| ss_1v62_m40 | 10 | 1.021 MHz | -44.2 dBc | 91.1 uVrms | 34.7 uA |
-| ss_1v62_85 | 24 | 1.016 MHz | -51.0 dBc | 122.8 uVrms | 61.8 uA |
-| ff_1v98_m40 | 2 | 1.030 MHz | -42.9 dBc | 97.8 uVrms | 24.2 uA |
-| ff_1v98_85 | 8 | 1.004 MHz | -51.7 dBc | 131.8 uVrms | 37.5 uA |
+| f-3dB after calibration | 0.95 to 1.05 MHz | 0.989 to 1.017 MHz | all five | cal | extracted core |
+| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.936 to 1.058 MHz (sigma 2.77%), all inside | tt_1v80_27 | cal | extracted core |
+| calibration time | at most 64 cycles | 57.53 | all five | cal | extracted core |
+| THD, 100 mVpp at 200 kHz | at most -40 dBc | -43.9 dBc | ff_1v98_m40 | thd | extracted core |
+| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 92.0 uVrms | ff_1v98_85 | noise | extracted core |
+| gain at 100 kHz | 0 +/- 1 dB | -0.19 to -0.13 dB | all five | cal | extracted core |
+| peaking | at most 1 dB | 0 dB | all five | cal | extracted core |
+| supply current | at most 80 uA at typical | 62.3 uA | tt_1v80_27 | cal | extracted core |
+| Q rise over 1/sqrt(2) | at most 10% | 1.9 to 4.9% | all five | cal | extracted core |
+| gm span, code 31 over code 0 | at least 1.9 | 2.07 to 2.28 | all five | dac | schematic |
+| comparator offset sigma, 30 samples | at most 2 mV | 1.34 mV | tt_1v80_27 | comparator | schematic |
+| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 86.4 to 87.5 deg | all five | ota | schematic |
+| mirror pole at code 0 (reported) | | 9.77 to 12.49 MHz | all five | ota | schematic |
+| output offset sigma before calibration (reported) | | 2.80 mV | tt_1v80_27 | cal | extracted core |
+| code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim | schematic |
+| 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted core |
+| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.020 to +0.007 mV | all five | replica | schematic |
+| core f-3dB over replica ramp slope | 1.041 to 1.149 MHz/(V/us) | 1.062 to 1.126 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
 
-The whole run took 183 s on 8 cores, before the replica row was added. Its five short runs add a few seconds.
+The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model rows, the logic's own bench and flow, and two of the four planted faults are not built yet; signoff/pending lists each with its reason, so the run ends in SIGNOFF OPEN.
+
+The same run gives, at each corner (extracted core):
+
+| Corner | Code | f-3dB | THD | Noise | Supply current | Q rise |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 11 | 0.989 MHz | -49.9 dBc | 78.8 uVrms | 62.3 uA | 2.6% |
+| ss_1v62_m40 | 11 | 1.009 MHz | -45.3 dBc | 63.7 uVrms | 56.8 uA | 2.3% |
+| ss_1v62_85 | 27 | 1.002 MHz | -45.9 dBc | 84.4 uVrms | 108.8 uA | 1.9% |
+| ff_1v98_m40 | 3 | 1.017 MHz | -43.9 dBc | 69.6 uVrms | 37.1 uA | 4.9% |
+| ff_1v98_85 | 10 | 1.005 MHz | -50.4 dBc | 92.0 uVrms | 64.0 uA | 3.8% |
+
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for twice the typical tail current. The spec step of the run took 183 s on 8 cores.
+
+### Mismatch
+
+| Set | Run | f-3dB over 20 samples | Sigma | Mean | Outside 0.93 to 1.07 MHz |
+|---|---|---|---|---|---|
+| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.936 to 1.058 MHz | 2.77% | 0.982 MHz | none: met |
+| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.954 to 1.105 MHz | 3.77% | 1.008 MHz | sample 13 (code 4, 1.105 MHz): not met |
+
+Both sets are the extracted core with the same fixed seeds. The search keeps the last code whose ramp stays under thr, so it rounds down by half a code step on average; at ff_1v98_m40 the calibrated codes are 2 to 4, where one step is 5.3% of gm (dac bench), and rounding alone spans about 5%. The ff_1v98_m40 set stays listed in signoff/pending as mismatch_ff. The attempts that brought the row from 5.3% to 2.8% are in doc/failures.md.
+
+### Mirror pole margin
+
+The doublet of each transconductor's mirror (pole p, zero 2p) adds an excess phase of about f0/(2p) at f0 to each integrator, so it alone raises Q by about 2 Q f0/(2p) = 0.71 f0/p. At code 0, where the pole is lowest, the ota bench reads (schematic):
+
+| Corner | Mirror pole, code 0 | Mirror pole, code 31 | Q rise from the pole alone, code 0 | Margin to 10% |
+|---|---|---|---|---|
+| tt_1v80_27 | 10.99 MHz | 25.59 MHz | 6.4% | 3.6 points |
+| ss_1v62_m40 | 10.02 MHz | 24.02 MHz | 7.1% | 2.9 points |
+| ss_1v62_85 | 9.77 MHz | 21.58 MHz | 7.2% | 2.8 points |
+| ff_1v98_m40 | 12.49 MHz | 30.70 MHz | 5.7% | 4.3 points |
+| ff_1v98_85 | 10.57 MHz | 24.99 MHz | 6.7% | 3.3 points |
+
+This is a first-order estimate, not a simulation of the pole alone. The calibrated codes sit above code 0 at every corner (ff_1v98_m40, the lowest-current corner, at code 3), and the whole biquad's Q rise, which also holds the gate loads and the finite gain, reads 1.9 to 4.9% on the extracted core.
+
+### Range crossings, outside CI
+
+`make crossings` adds four corners to a copy of the configuration (build/crossings/hortune.toml) and runs the ota, dac, comparator, replica and cosim benches and the calibrated cal and thd benches at each (extracted core, run into build/crossings). The run exits 1, because `signoff sim` holds the supply-current row at every corner it runs, while the specification bounds it at typical only: that is the only miss.
+
+| Crossing | Code | f-3dB | THD | Q rise | Supply | gm span | PM, worse code | Mirror pole, code 0 | Ramp ratio | Comparator offset | Cosim code error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| xss_1v62_m40_typ (ss, 1.62 V, -40 C, passives typical) | 7 | 0.975 MHz | -43.8 dBc | 3.9% | 43.6 uA | 2.25 | 86.9 deg | 10.00 MHz | 0.876 | -0.07 mV | 0 |
+| xff_1v62_85_low (ff, 1.62 V, 85 C, res and cap low) | 11 | 1.012 MHz | -50.7 dBc | 4.2% | 65.1 uA | 2.11 | 86.7 deg | 9.73 MHz | 0.991 | 0.10 mV | 0 |
+| xff_1v62_85_high (ff, 1.62 V, 85 C, res and cap high) | 22 | 0.990 MHz | -51.0 dBc | 1.2% | 100.3 uA | 2.11 | 87.5 deg | 9.76 MHz | 0.796 | 0.07 mV | 0 |
+| xss_1v98_m40_low (ss, 1.98 V, -40 C, res and cap low) | 4 | 1.023 MHz | -44.2 dBc | 5.0% | 38.7 uA | 2.25 | 86.4 deg | 12.41 MHz | 0.981 | 0.07 mV | 0 |
+
+Every crossing calibrates inside 0.95 to 1.05 MHz and meets every row that these benches print, apart from the supply current above. The noise and tone benches and the mismatch sets were not run at the crossings. The comparator offset here is the nominal one, without mismatch.
+
+### The drawn core
+
+`make layout` draws hortune_core with layout/hortune_core.tcl (Magic, the kit's device generators, one script that places and routes), then runs `signoff run signoff/hortune_core.toml`: DRC, netgen LVS, extraction of capacitance, and the core bench on the extracted netlist at the five corners. The five transconductors stand side by side in one orientation with dummies at the ends; each input pair (four fingers) and each mirror (four fingers) is interdigitated ABBA. Every MIM unit of C1, C2, Crep, Caz and the thr capacitor sits in one 7 by 4 array with a ring of dummy units, so that Crep sees the surroundings of a filter unit; six spare slots are drawn as units tied to vss.
+
+| Check | Result |
+|---|---|
+| DRC (Magic, the kit's rules) | 0 errors; antenna and density rules are not run |
+| LVS (netgen) | match |
+| Area | 105,760 um2 (402 x 263 um) |
+| corner_to_slope (core bench, extracted) | 1.088 tt_1v80_27, 1.081 ss_1v62_m40, 1.062 ss_1v62_85, 1.126 ff_1v98_m40, 1.098 ff_1v98_85 |
+| corner_to_slope (same bench, schematic, outside the sign-off) | 1.044, 1.040, 1.025, 1.073, 1.050 |
+
+The row's limits are the extracted envelope widened by 2% on each side; it guards the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio.
+
+Extracted wiring against the schematic's former estimates (total to every other net; the estimates were removed from the drawn blocks):
+
+| Net | Schematic estimate | Extracted | Of which to vss |
+|---|---|---|---|
+| v1 | 30 fF | 575 fF (5.8% of C1) | 544 fF |
+| vout | 25 fF | 273 fF (6.8% of C2) | 232 fF |
+| ramp | 15 fF | 146 fF (7.3% of Crep) | 121 fF |
+| thr | 15 fF | 146 fF | 111 fF |
+| inn (G5 gate side of Caz) | 5 fF | 255 fF | 44 fF |
+| x (step side of Caz) | 70 fF | 291 fF | 68 fF |
+
+The wiring is four to twenty times the estimates; which stretch of the route carries most of it was not measured. It moved the calibrated codes up by four and ss_1v62_85 to the top code, until the DAC and vthr were re-centred (doc/failures.md).
+
+### Planted faults
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| dac_segment_weight: the 16-unit DAC segment drawn w=1.6 | tests/faults/dac_segment_weight.patch | spec:gm_span in `signoff run signoff/hortune.toml` |
+| c1_unit_open: one C1 unit's top plate left unconnected in the layout | tests/faults/c1_unit_open.patch | lvs:hortune_core in `signoff run signoff/hortune_core.toml` |
+
+The circuit fault that moves a figure of the model and the logic fault are not built yet.
 
 ## Getting started
 
@@ -98,9 +171,9 @@ make setup typ      # install the Python packages, build the logic, run the typi
 make setup check    # the same set-up, then the tests and the whole sign-off
 ```
 
-`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner, and `make mc` runs the mismatch set. `make test` runs the tests of the measurement code alone.
+`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, and `make mc CORNER=ff_1v98_m40` at another corner. `make layout` draws the core and signs it off alone, and `make crossings` runs the range crossings. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library and draws the core, which every filter bench needs.
 
-Only SIGNOFF PASS, the last line of `signoff run`, means signed off. While rows stay open in signoff/pending, the run ends in SIGNOFF OPEN.
+The project needs the sign-off command `signoff` and does not contain it. `make check` runs `signoff run` on each configuration in signoff/: hortune.toml (the filter, kind models) and hortune_core.toml (the drawn core, kind analog). Only SIGNOFF PASS, the last line of `signoff run`, means signed off. While rows stay open in signoff/pending, the run ends in SIGNOFF OPEN.
 
 ## Benches
 
@@ -110,16 +183,17 @@ Only SIGNOFF PASS, the last line of `signoff run`, means signed off. While rows 
 | thd | calibration, then a 200 kHz, 100 mVpp transient at the found code | thd_dbc |
 | noise | calibration, then .noise at the found code | noise_uvrms |
 | tone | calibration, then a 1 MHz sine against .ac at the found code | error_db |
-| ota | G4 loaded as in the biquad, loop broken for AC | pm_deg, gain_db, mirror_pole_mhz |
+| ota | G4 loaded as in the biquad, loop broken for AC, at codes 0 and 31 | pm_deg and mirror_pole_mhz (the worse code), gain_db, and each figure per code |
 | dac | gm of one transconductor at codes 0, 1, 10, 11, 12, 30 and 31 | gm_span, step_low_pct, step_mid_pct, step_high_pct |
 | comparator | slow ramp on the real ramp capacitor, thr floating on its own | offset_mv, kick_mv, kick_shift_mv, idd_ua |
 | cosim | the logic with a forced comparator pattern | code_error, cycles, idd_driver_na |
 | replica | one bit of the sequence at a fixed code | ramp_height_mv, ramp_ratio, start_level_mv, az_residue_mv |
+| core | benches/core.sp in signoff/hortune_core.toml: the core alone at a fixed bench bias, .ac of the biquad and one replica integration | f3db_per_slope, f0_per_slope |
 
 The measurement code is the Python package `measure` (rawfile reader, THD, integrated noise, response figures, worst-corner pick), with its tests under tests/.
 
 ## Documents
 
-doc/design_review.rst holds the findings of the plan's review and the run that covers each. doc/failures.md keeps each design failure with its cause and fix.
+doc/design_review.rst holds the findings of the reviews of the plan, of the first circuit and of revision 2, and the run that covers each. doc/failures.md keeps each design failure with its cause and fix.
 
 The sizing of the transconductor follows *Analysis and Design of MOS Differential Amplifier* (technical report, October 2016), section Design of Differential Amplifier: tail current from gm and slew, output resistance from gain, mirror W/L from the upper common-mode limit and tail W/L from the lower one. The mirror pole follows its section Frequency Response.

@@ -46,6 +46,63 @@ Not fixed. The replica loses about 3.5% of its ramp to the droop, the typical pa
 
 ## f-3dB spread over the mismatch set
 
+### Attempt 1: first circuit
+
 The 20 mismatch samples of the cal bench at tt_1v80_27 read 0.851 to 1.084 MHz (sigma 5.3%), and three fall outside 0.93 to 1.07 MHz. The PMOS mirror runs in weak inversion (Vsg near Vth at 2 uA, needed for the upper input limit at ss_1v62_m40), so its current mismatch is about 5%. A transconductor whose mirror is off by a fraction d has its gm off by about d/2, and f-3dB depends on g2 + g3 - g4 - g5 in relative terms, so its sigma is close to d. An .ac run of the biquad at a fixed code gave a gm sigma of 2.6%. The same run with a mirror of four times the area gave 1.8%, and larger tails or input pairs changed little.
 
-Not fixed. The row stays pending. A larger mirror lowers the mirror pole in proportion to its area, so the fix must trade the Q rise against the mismatch, or raise the mirror current.
+Not fixed in that circuit. A larger mirror lowers the mirror pole in proportion to its area, so the fix must trade the Q rise against the mismatch, or raise the mirror current.
+
+### Attempt 2: twice the current and capacitance
+
+A fixed-code probe (f-3dB of the biquad at code 10 over the gm of a separate G5 copy on the same bias, 20 samples at tt_1v80_27, run with `signoff sim --samples 20` on a scratch configuration) was used to choose the sizes. It gave a sigma of 3.85% on the first circuit. At twice the current, with every capacitor doubled, it gave:
+
+| Pair | Mirror | Tail | vcm | Probe sigma | Mirror pole at tt, code 11 |
+|---|---|---|---|---|---|
+| w=11.3 l=11.3 | w=24 l=2 | w=128 l=4 | 0.90 V | 1.24% | 12 to 13 MHz |
+| w=8 l=8 | w=8 l=2 | w=128 l=4 | 0.90 V | 1.29% | 23 to 26 MHz |
+| w=8 l=8 | w=24 l=2 | w=128 l=4 | 0.85 V | 1.40% | 18 to 20 MHz |
+| w=8 l=8 | w=48 l=4 | w=128 l=4 | 0.85 V | 0.82% | 6 to 7 MHz |
+| w=16 l=16 | w=24 l=2 | w=128 l=4 | 0.85 V | 1.10% | 8 to 9 MHz |
+| w=8 l=8 | w=24 l=2 | w=128 l=2 | 0.85 V | 1.52% | 17 to 19 MHz |
+
+The mirror's length matters more than its area at l=2, and a larger pair loads the mirror node and lowers the pole. The pair w=8 l=8 and mirror w=24 l=2 were kept, with the mirror pole above 8.5 MHz at code 0 at every corner. Its input limit at ss_1v62_m40 required vcm to move down from 0.90 V.
+
+The first whole calibration of this point (vcm 0.85 V, 20 samples at tt_1v80_27) read 0.905 to 1.035 MHz (sigma 3.8%), two outside. The samples that ended at code 7 read 0.905 to 0.97 MHz, because the 7 to 8 carry of the DAC (units of w=1 l=2) was off by more than a step in those samples. DAC units of 16 um2 then gave 0.922 to 1.042 MHz (sigma 2.9%, one outside). A fixed-code breakdown of that run (the analysis deck of each sample at code 8, with a transient of one replica integration) gave a sigma of 1.67% for the filter's f-3dB, 1.47% for the replica's ramp height and 0.54% for its start level, with a correlation of 0.26 between filter and replica.
+
+### Attempt 3: bias line, common mode and DAC centre
+
+The runs of attempt 2 left the bias line slow (next entry), the mirror side of the pair short of headroom at ss_1v62_m40 (review case V1) and the typical code at 8, where a code step is about 4% of f-3dB. The tail and its bias diode became w=128 l=2 with the diode carrying a full tail current, vcm moved to 0.82 V, and a reference diode of 47 units placed the typical code at 14.
+
+The cal bench over the 20 samples at tt_1v80_27 (`signoff sim signoff/hortune.toml cal --corner tt_1v80_27`, schematic) read 0.944 to 1.053 MHz, sigma 2.46% around a mean of 0.995 MHz, and every sample was inside 0.93 to 1.07 MHz. The row was met on the schematic, with a margin of 1.4% at the low end.
+
+On the extracted core, after the DAC and vthr were re-centred for it (entry below), the same set (`make mc`, run into build/mc/tt_1v80_27) read 0.936 to 1.058 MHz, sigma 2.77% around a mean of 0.982 MHz, every sample inside: the row is met with 0.6% to spare at the low end. The mean sits 1.8% under the five corners' average, since the search keeps the last code whose ramp stays under thr and so rounds down by half a step on average; vthr was not moved for it, because the highest sample (1.058 MHz, sample 13, code 13 where the others end at 9 to 11) would then leave the window. The same 20 samples at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) read 0.954 to 1.105 MHz, sigma 3.77% around 1.008 MHz, with sample 13 outside at code 4: there a code step is 5.3% of gm, so rounding alone spans about 5%. That set is not met and is listed in signoff/pending.
+
+## DAC carries off by more than a step
+
+In the first whole calibration at twice the current, every sample that ended at code 7 read 0.905 to 0.97 MHz, against 0.99 to 1.04 MHz for code 8. The DAC units were w=1 l=2 (2 um2 in weak inversion), about 7% each, so the 8-unit segment differed from the 7 units below it by more than one unit in several samples.
+
+Fix: units of w=2 l=8, later w=1 l=4 (4 um2 at a W/L of 1/4, about 2.5% a unit), which keeps the carry error near a tenth of a step.
+
+## Bias line too slow for the first trial
+
+With tails of w=128 l=4 over a diode of half their size, calibration read 1.141 MHz at ss_1v62_m40 (code 16) and 0.819 MHz at ss_1v62_85 (code 15), while the other corners were within 2%. The compare levels of each trial showed the first trial wrong: the ramp at code 16 was 66 mV low at ss_1v62_m40 and 16 mV high at ss_1v62_85, and nbias was still moving by 50 to 60 mV during the first auto-zero. The six gates on nbias held about 17 pF against the diode's gm at 4.5 uA, a time constant near 160 ns, and the reference diode (l=8 units, about 8 pF on iref) was still charging after power-up.
+
+Fix: the tail-bias diode carries a full tail current (pfet copy of 2:1), the tails are w=128 l=2, and the DAC units are l=4. nbias now settles in about 40 ns. The five corners then read 0.992 to 1.028 MHz.
+
+## Next-stage load counted in the supply current
+
+The cal bench took the supply current from the one source that also fed the next-stage transconductor on vout. Once the tail grew to w=128, its bench bias (a w=24 l=2 diode at 4 uA) gave it 21 uA, and the supply current read 76.4 uA at tt_1v80_27. The first circuit carried the same error, about 5 uA.
+
+Fix: the next stage has its own supply, which follows vdd, and its bias diode is the size of a tail at 9 uA. The supply current at tt_1v80_27 now reads 57.2 uA.
+
+## Mirror side short of headroom at ss_1v62_m40
+
+With vcm at 0.85 V, the review of the changed plan (case V1) found the input device on the mirror side 39 mV from triode at ss_1v62_m40 with its input at vcm + 50 mV, and a biquad THD of -41.5 dBc there, mostly second harmonic. The thd bench read -42.0 dBc at ss_1v62_m40.
+
+Fix: vcm moved to 0.82 V, and the tail went to a W/L of 64 so that ss_1v62_85 keeps its lower limit at code 31. The thd bench reads -44.1 dBc at ss_1v62_m40 and -43.0 dBc at ff_1v98_m40 on the schematic.
+
+## Extracted core: codes four higher and ss_1v62_85 at the top code
+
+The first calibration on the extracted core (`signoff sim signoff/hortune.toml cal thd --samples 0` at the five corners, reference diode of 47 units, vthr 1.195 V) ended at codes 18, 17, 31, 7 and 16 (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85) and read 1.034, 1.044, 0.947, 1.041 and 1.031 MHz; the schematic had ended at 14, 14, 29, 5 and 12. The drawn wiring adds 575 fF to v1 (5.8% of C1), 273 fF to vout (6.8% of C2) and 146 fF to ramp (7.3% of Crep), and 255 fF on inn divides the 50 mV step that Caz passes to G5. So the replica's slope falls by more than the filter's f0: the core bench's f-3dB over ramp slope reads 1.062 to 1.126 extracted against 1.025 to 1.073 on the schematic, 3.6 to 4.9% higher at each corner. The calibration then asks for more current everywhere, ss_1v62_85 runs out of code, and the others land about 4% high.
+
+Fix: vthr went to 1.183 V for the ratio, and the reference diode to 37 units (0.270 uA a unit), so that the 11.5 to 36 units that the corners need leave about 2.5 codes below ff_1v98_m40 and 4 above ss_1v62_85. The same run then ends at codes 11, 11, 27, 3 and 10 and reads 0.989, 1.009, 1.002, 1.017 and 1.005 MHz. The core's own row, corner_to_slope, now holds the extracted ratio within 2%.
