@@ -1,0 +1,26 @@
+# hortune_sar on sky130hd
+
+FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+CELL_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# Design
+export DESIGN_NAME = hortune_sar
+export PLATFORM = sky130hd
+export VERILOG_FILES = $(abspath $(FLOW_DIR)/../rtl/hortune_sar.sv)
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Read the SystemVerilog with read_slang
+export SYNTH_HDL_FRONTEND = slang
+
+# Floorplan
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 5 5 65 65
+export PLACE_DENSITY = 0.45
+
+# Repair at both corners
+# Minus 40 C is the slower ss corner of this kit at 1.6 V (temperature inversion).
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES = $(CELL_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT = 100
