@@ -28,7 +28,7 @@ mc: build
 
 # Run the measurement tests
 test:
-	$(PYTHON) -m pytest -v tests
+	$(PYTHON) -m pytest -v -rx tests
 
 # Install the Python packages that the benches and tests import
 setup:

@@ -1,15 +1,17 @@
-"""ngspice rawfile reader"""
+"""ngspice rawfile reading"""
 
-import re
+import logging
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from spicelib import RawRead
+from spicelib.raw.raw_classes import SpiceReadException
 
 from measure.errors import RawFileError
 
-HEADER_KEY = re.compile(r"^[A-Za-z][A-Za-z. ]*$")
-REQUIRED_FIELDS = ("plotname", "flags", "no. variables", "no. points")
+# Keep spicelib's progress messages out of the bench logs
+logging.getLogger("spicelib").setLevel(logging.ERROR)
 
 
 @dataclass
@@ -19,19 +21,31 @@ class Plot:
 
 
 def read_plots(path):
-    """Return every plot in an ngspice rawfile (binary or ASCII) as a list of Plot."""
+    """Return every plot in a binary ngspice rawfile as a list of Plot."""
+    path = Path(path)
     try:
-        data = Path(path).read_bytes()
+        data = path.read_bytes()
     except OSError as error:
         raise RawFileError(f"{path}: cannot read ({error.strerror})") from error
     if not data.strip():
         raise RawFileError(f"{path}: empty file")
 
-    plots = []
-    position = 0
-    while data[position:].strip():
-        plot, position = _read_plot(data, position, path)
-        plots.append(plot)
+    # Refuse ASCII rawfiles, on which spicelib 1.6.4 does not return
+    binary = data.find(b"Binary:")
+    values = data.find(b"Values:")
+    if values >= 0 and (binary < 0 or values < binary):
+        raise RawFileError(f"{path}: ASCII rawfile, only binary rawfiles are read (set filetype=binary)")
+
+    # Read every trace now, since spicelib otherwise reads them from the file on demand
+    try:
+        raw = RawRead(path, traces_to_read="*", dialect="ngspice", verbose=False)
+        plots = [_plot(item, path) for item in raw.plots]
+    except SpiceReadException as error:
+        raise RawFileError(f"{path}: {error}") from error
+    except (AssertionError, KeyError, IndexError, ValueError, RuntimeError) as error:
+        raise RawFileError(f"{path}: unreadable ({type(error).__name__}: {error})") from error
+    if not plots:
+        raise RawFileError(f"{path}: no plot found")
     return plots
 
 
@@ -68,147 +82,36 @@ def read_raw(path, plot=None):
     return chosen.name, chosen.vectors
 
 
-def _read_plot(data, position, path):
-    fields, names, binary, position = _read_header(data, position, path)
-    count = len(names)
-    points = _integer(fields, "no. points", path)
-
-    # Decode the flags
-    flags = fields["flags"].lower().split()
+def _plot(item, path):
+    name = item.get_plot_name()
+    flags = item.get_raw_property("Flags").lower().split()
     is_complex = "complex" in flags
-    if is_complex == ("real" in flags) or "unpadded" in flags:
-        raise RawFileError(f"{path}: unsupported flags {fields['flags']!r}")
 
-    if binary:
-        columns, position = _read_binary(data, position, points, count, is_complex, path)
-    else:
-        columns, position = _read_ascii(data, position, points, count, is_complex, path)
+    # Check the declared size against what was read
+    declared = item.get_raw_property("No. Points")
+    try:
+        points = int(declared)
+    except ValueError:
+        raise RawFileError(f"{path}: bad 'no. points' field {declared!r} in {name!r}") from None
+    if points < 1:
+        raise RawFileError(f"{path}: 'no. points' is {points} in {name!r}")
 
-    # Reject non-finite values
-    name = fields["plotname"]
-    for index, vector in enumerate(names):
-        if not np.all(np.isfinite(columns[:, index])):
-            raise RawFileError(f"{path}: non-finite value in {vector!r} of {name!r}")
-
-    # Keep the sweep variable real
-    vectors = {vector: columns[:, index].copy() for index, vector in enumerate(names)}
-    scale = names[0]
-    if is_complex:
-        vectors[scale] = columns[:, 0].real.copy()
+    # Copy each vector, with the sweep variable kept real
+    names = [trace.lower() for trace in item.get_trace_names()]
+    if len(set(names)) != len(names):
+        raise RawFileError(f"{path}: repeated vector name in {name!r}")
+    vectors = {}
+    for index, (trace, key) in enumerate(zip(item.get_trace_names(), names)):
+        values = np.array(item.get_trace(trace).get_wave(), dtype=complex if is_complex else float)
+        if len(values) != points:
+            raise RawFileError(f"{path}: {key!r} of {name!r} holds {len(values)} of {points} points")
+        if not np.all(np.isfinite(values)):
+            raise RawFileError(f"{path}: non-finite value in {key!r} of {name!r}")
+        vectors[key] = values.real.copy() if index == 0 and is_complex else values
 
     # Check the sweep order
+    scale = names[0]
     if scale in ("time", "frequency") and np.any(np.diff(vectors[scale]) < 0):
         raise RawFileError(f"{path}: {scale} is not monotonic in {name!r}")
 
-    return Plot(name, vectors), position
-
-
-def _read_header(data, position, path):
-    fields = {}
-
-    # Read fields up to the variable list
-    while True:
-        line, position = _read_line(data, position, path)
-        if not fields and not line.strip():
-            continue
-        key, colon, value = line.partition(":")
-        key = key.strip()
-        if not colon or not HEADER_KEY.match(key):
-            raise RawFileError(f"{path}: garbled header line {line[:60]!r}")
-        key = key.lower()
-        if not fields and key != "title":
-            raise RawFileError(f"{path}: plot header does not start with Title")
-        if key == "variables":
-            break
-        fields[key] = value.strip()
-
-    missing = [field for field in REQUIRED_FIELDS if field not in fields]
-    if missing:
-        raise RawFileError(f"{path}: header lacks {', '.join(missing)}")
-    count = _integer(fields, "no. variables", path)
-
-    # Read the variable list
-    names = []
-    pending = value.strip()
-    for index in range(count):
-        if pending:
-            line, pending = pending, ""
-        else:
-            line, position = _read_line(data, position, path)
-        parts = line.split()
-        if len(parts) < 3 or parts[0] != str(index):
-            raise RawFileError(f"{path}: garbled variable line {line[:60]!r}")
-        names.append(parts[1].lower())
-    if len(set(names)) != len(names):
-        raise RawFileError(f"{path}: repeated vector name in {fields['plotname']!r}")
-
-    # Read the data marker
-    line, position = _read_line(data, position, path)
-    marker = line.strip().lower()
-    if marker not in ("binary:", "values:"):
-        raise RawFileError(f"{path}: expected Binary: or Values:, found {line[:60]!r}")
-
-    return fields, names, marker == "binary:", position
-
-
-def _read_binary(data, position, points, count, is_complex, path):
-    width = 2 if is_complex else 1
-    total = points * count * width
-    end = position + 8 * total
-    if end > len(data):
-        raise RawFileError(
-            f"{path}: truncated, {len(data) - position} of {8 * total} data bytes present"
-        )
-
-    values = np.frombuffer(data, dtype="<f8", count=total, offset=position)
-    values = values.reshape(points, count, width)
-    if is_complex:
-        return values[..., 0] + 1j * values[..., 1], end
-    return values[..., 0].copy(), end
-
-
-def _read_ascii(data, position, points, count, is_complex, path):
-    columns = np.empty((points, count), dtype=complex if is_complex else float)
-
-    # Read one point per block of lines
-    for point in range(points):
-        line, position = _read_line(data, position, path)
-        parts = line.split()
-        if len(parts) != 2 or parts[0] != str(point):
-            raise RawFileError(f"{path}: garbled value line {line[:60]!r} at point {point}")
-        columns[point, 0] = _number(parts[1], is_complex, path)
-        for column in range(1, count):
-            line, position = _read_line(data, position, path)
-            parts = line.split()
-            if len(parts) != 1:
-                raise RawFileError(f"{path}: garbled value line {line[:60]!r} at point {point}")
-            columns[point, column] = _number(parts[0], is_complex, path)
-
-    return columns, position
-
-
-def _read_line(data, position, path):
-    end = data.find(b"\n", position)
-    if end < 0:
-        raise RawFileError(f"{path}: truncated at byte {position}")
-    return data[position:end].decode("latin-1").rstrip("\r"), end + 1
-
-
-def _integer(fields, key, path):
-    try:
-        number = int(fields[key])
-    except ValueError:
-        raise RawFileError(f"{path}: bad {key!r} field {fields[key]!r}") from None
-    if number < 1:
-        raise RawFileError(f"{path}: {key!r} is {number}")
-    return number
-
-
-def _number(text, is_complex, path):
-    try:
-        if is_complex:
-            real, imaginary = text.split(",")
-            return complex(float(real), float(imaginary))
-        return float(text)
-    except ValueError:
-        raise RawFileError(f"{path}: bad number {text[:40]!r}") from None
+    return Plot(name, vectors)

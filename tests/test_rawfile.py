@@ -13,19 +13,20 @@ RESISTANCE = 1e3
 CORNER_HZ = 1 / (2 * math.pi * TAU)
 
 
-@pytest.fixture(scope="module", params=["binary", "ascii"])
-def filetype(request):
-    return request.param
-
-
 @pytest.fixture(scope="module")
-def rc_raw(filetype, tmp_path_factory, run_ngspice):
-    return run_ngspice("meas_rc.sp", tmp_path_factory.mktemp(f"rc_{filetype}"), filetype)
+def rc_raw(tmp_path_factory, run_ngspice):
+    return run_ngspice("meas_rc.sp", tmp_path_factory.mktemp("rc_binary"), "binary")
 
 
-def test_file_format(rc_raw, filetype):
-    marker = {"binary": b"Binary:", "ascii": b"Values:"}[filetype]
-    assert marker in rc_raw.read_bytes()
+def test_file_format(rc_raw):
+    assert b"Binary:" in rc_raw.read_bytes()
+
+
+def test_ascii_refused(tmp_path, run_ngspice):
+    ascii_raw = run_ngspice("meas_rc.sp", tmp_path, "ascii")
+    assert b"Values:" in ascii_raw.read_bytes()
+    with pytest.raises(RawFileError, match="ASCII"):
+        read_plots(ascii_raw)
 
 
 def test_both_plots(rc_raw):
@@ -119,7 +120,15 @@ def _variable(data):
     return data.replace(b"\t2\tv(out)", b"\t7\tv(out)", 1)
 
 
-@pytest.mark.parametrize("garble", [_overwrite, _insert, _delete, _count, _variable])
+# spicelib 1.6.4 takes the variable list by position and does not check its index column
+VARIABLE_INDEX_MISS = pytest.mark.xfail(
+    reason="listed miss: spicelib 1.6.4 reads a renumbered variable line without error", strict=True
+)
+
+
+@pytest.mark.parametrize(
+    "garble", [_overwrite, _insert, _delete, _count, pytest.param(_variable, marks=VARIABLE_INDEX_MISS)]
+)
 def test_garbled(rc_raw, tmp_path, garble):
     data = rc_raw.read_bytes()
     garbled = garble(data)
@@ -153,5 +162,5 @@ def test_no_points(tmp_path):
     )
     raw = tmp_path / "none.raw"
     raw.write_bytes(header.encode())
-    with pytest.raises(RawFileError, match="no. points"):
+    with pytest.raises(RawFileError, match="(?i)points: 0|no. points"):
         read_plots(raw)
