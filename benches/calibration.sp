@@ -23,6 +23,8 @@ Xdut vin vout vcm vcal vthr iref clk rst_n done code0 code1 code2 code3 code4 vd
 
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vout) v(vcm) i(vsupply)
+* ramp, threshold and compare clock for the datasheet plot
+save v(xdut.xanalog.ramp) v(xdut.xanalog.thr) v(xdut.xanalog.cmp_clk) v(xdut.cmp)
 tran 1n 7.6u uic
 write calibration.raw
 .endc
