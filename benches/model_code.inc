@@ -1,0 +1,2 @@
+* hortune model bench code
+.param code=11
