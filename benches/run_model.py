@@ -429,6 +429,14 @@ def main(figures):
     corner = env["SIGNOFF_CORNER"]
     references = read_references(BENCHES / "references.inc")
     code = int(read_params(BENCHES / "model_code.inc")["code"])
+
+    # Take another code by hand, e.g. the calibrated one; the decks read the run folder's copy first
+    override = os.environ.get("MODEL_CODE", "").strip()
+    if override:
+        if not override.isdigit() or not 0 <= int(override) <= 31:
+            raise BenchError(f"MODEL_CODE must be a code from 0 to 31, not {override!r}")
+        code = int(override)
+    (folder / "model_code.inc").write_text(f"* hortune model bench code\n.param code={code}\n")
     log(f"model at {corner}, code {code}, vcm {references['vcm']:g} V")
     check_model()
     write_signoff_include(env, folder)

@@ -120,8 +120,8 @@ The first circuit on transistors was read device by device, its calibration wave
    * - R5
      - Against an ideal Butterworth response normalised at f-3dB, the calibrated response is 0.1 to 0.17 dB low at f0/2 and 0.4 to 0.75 dB high at 2 f0.
      - low
-     - None required by the specification; the datasheet is to plot the response against the ideal.
-     - Not covered yet: the datasheet and its plots are listed in signoff/pending.
+     - None required by the specification; the datasheet plots the response against the ideal.
+     - doc/plots/response.png in doc/datasheet.md: the calibrated response of the extracted core at the five corners against an ideal Butterworth response at 1.00 MHz.
 
 The same review also asked for the rows plan_phases, plan_gain, vlnggen_name and inv_1_redefined to leave signoff/pending, since the plan and the tool notes now carry them, for the bench decks to move out of run_filter.py (benches/calibration.sp and the tied_*.sp decks), and for the sixteen gates on node x to become one wider switch (four devices in hortune_replica).
 

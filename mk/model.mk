@@ -17,8 +17,9 @@ $(MODEL_OSDI): models/hortune_gm.va
 build: $(MODEL_OSDI)
 
 # Fit the model at one corner and compare it with the transistors, e.g. make model CORNER=ss_1v62_m40
+# MODEL_CODE=N runs it at another code than 11, such as the corner's calibrated code
 model: $(MODEL_OSDI)
-	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/$(CORNER)
+	MODEL_CODE=$(MODEL_CODE) signoff sim $(CONFIG) model --corner $(CORNER) --samples 0 --out $(MODEL_DIR)/$(CORNER)$(if $(MODEL_CODE),_code$(MODEL_CODE))
 
 # Fit the model at the five corners, then sweep its THD and spectrum into doc/sweep
 sweep: $(MODEL_OSDI)

@@ -1,0 +1,8 @@
+# hortune datasheet plots
+
+.PHONY: plots
+
+# Redraw the datasheet plots from the last sign-off run, make mc CORNER=ff_1v98_m40 and make sweep
+plots:
+	$(PYTHON) scripts/plot_datasheet.py
+	$(or $(PYTHON_EXE),python3) scripts/plot_core_layout.py

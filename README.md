@@ -2,7 +2,9 @@
 
 hortune is a self-calibrating second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver. Its -3 dB corner is 1.00 MHz and is held within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C) by a replica gm/C calibration that runs once after reset. You supply a 10 uA reference current, a 10 MHz clock and three reference voltages.
 
-Every block is a hand-written SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The filter core (the four filter transconductors, the replica integrator and every capacitor) is drawn in Magic from the kit's device generators and extracted; the DAC, the comparator, the drivers and the logic are simulated from their schematics.
+Every block is a hand-written SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The filter core (the four filter transconductors, the replica integrator and every capacitor) is drawn in Magic from the kit's device generators and extracted; the DAC, the comparator, the drivers and the logic are simulated from their schematics. A Verilog-A model of the transconductor, fitted at each corner from block runs, carries the records too long for CI. The logic has its own self-checking testbench and goes through the kit's stock OpenROAD flow.
+
+doc/datasheet.md is the user's guide: pins, references and their accuracy, the calibration sequence, and the characteristics per corner with plots.
 
 ## Block diagram
 
@@ -75,8 +77,17 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 | 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted core |
 | replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.020 to +0.007 mV | all five | replica | schematic |
 | core f-3dB over replica ramp slope | 1.041 to 1.149 MHz/(V/us) | 1.062 to 1.126 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
+| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.52 to 1.21% | all five | model | model and schematic |
+| Q rise from the mirror pole alone, code 11 (own row) | at most 10% | 7.5 to 9.9% | all five | model | model |
+| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -43.5 to -32.5 dBc, three corners not met | all five | model | model |
+| dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude (stretch) | at least 50 dB | 56.8 to 60.4 dB | all five | model | model |
+| self-checking logic testbench, failures | 0 | 0 (32 target codes, 288 searches) | none | logic | RTL, Icarus |
+| unknown or high-impedance outputs from the first clock edge in reset | 0 | 0 (818 checks) | none | logic | RTL, Icarus |
+| routing and antenna violations | 0 | 0 | none | flow | routed, ORFS sky130hd |
+| worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.647 ns (hold) | ss_n40C_1v60 | flow | routed, ORFS sky130hd |
+| worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.159 ns (hold) | ff_n40C_1v95 | flow | routed, ORFS sky130hd |
 
-The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model rows, the logic's own bench and flow, and two of the four planted faults are not built yet; signoff/pending lists each with its reason, so the run ends in SIGNOFF OPEN.
+The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model bench runs at code 11, the calibrated code at tt_1v80_27 and ss_1v62_m40 only. The run ends in SIGNOFF PASS, and `signoff run signoff/hortune_core.toml` does too. What stays open is listed at the end of this page and in signoff/pending.
 
 The same run gives, at each corner (extracted core):
 
@@ -101,17 +112,17 @@ Both sets are the extracted core with the same fixed seeds. The search keeps the
 
 ### Mirror pole margin
 
-The doublet of each transconductor's mirror (pole p, zero 2p) adds an excess phase of about f0/(2p) at f0 to each integrator, so it alone raises Q by about 2 Q f0/(2p) = 0.71 f0/p. At code 0, where the pole is lowest, the ota bench reads (schematic):
+The doublet of each transconductor's mirror (pole p, zero 2p) adds excess phase to each integrator and raises Q. The model bench measures that share alone: the model biquad's Q with the fitted p against the same biquad with p 1000 times higher. At code 11 the sign-off run reads, and at each corner's calibrated code `make model CORNER=... MODEL_CODE=...` reads (outside CI, schematic biquad without the core's wiring):
 
-| Corner | Mirror pole, code 0 | Mirror pole, code 31 | Q rise from the pole alone, code 0 | Margin to 10% |
-|---|---|---|---|---|
-| tt_1v80_27 | 10.99 MHz | 25.59 MHz | 6.4% | 3.6 points |
-| ss_1v62_m40 | 10.02 MHz | 24.02 MHz | 7.1% | 2.9 points |
-| ss_1v62_85 | 9.77 MHz | 21.58 MHz | 7.2% | 2.8 points |
-| ff_1v98_m40 | 12.49 MHz | 30.70 MHz | 5.7% | 4.3 points |
-| ff_1v98_85 | 10.57 MHz | 24.99 MHz | 6.7% | 3.3 points |
+| Corner | Code 11: pole, Q rise | Calibrated code | Biquad f-3dB there | Pole there | Q rise from the pole alone | Margin to 10% |
+|---|---|---|---|---|---|---|
+| tt_1v80_27 | 12.91 MHz, 8.5% | 11 | 1.053 MHz | 12.91 MHz | 8.5% | 1.5 points |
+| ss_1v62_m40 | 12.94 MHz, 8.6% | 11 | 1.073 MHz | 12.94 MHz | 8.6% | 1.4 points |
+| ss_1v62_85 | 11.41 MHz, 7.5% | 27 | 1.072 MHz | 14.38 MHz | 7.8% | 2.2 points |
+| ff_1v98_m40 | 15.09 MHz, 9.9% | 3 | 1.081 MHz | 10.93 MHz | 10.1% | none at 1.081 MHz; about 0.5 points at the calibrated 1.017 MHz |
+| ff_1v98_85 | 12.37 MHz, 9.1% | 10 | 1.076 MHz | 12.09 MHz | 9.1% | 0.9 points |
 
-This is a first-order estimate, not a simulation of the pole alone. The calibrated codes sit above code 0 at every corner (ff_1v98_m40, the lowest-current corner, at code 3), and the whole biquad's Q rise, which also holds the gate loads and the finite gain, reads 1.9 to 4.9% on the extracted core.
+The share follows f0/p closely, about 1.03 f0/p at every corner, against the 0.71 f0/p of the first-order estimate 2 Q f0/(2p). The model's biquad has no layout wiring, so it sits 6 to 8% above the extracted core's 1 MHz at the calibrated code. Scaled to the extracted core's 1.017 MHz, the lowest-current corner, ff_1v98_m40 at code 3, reads about 9.5%: the margin there is about half a point, and it is listed in signoff/pending. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads 1.9 to 4.9% on the extracted core.
 
 ### Range crossings, outside CI
 
@@ -159,8 +170,16 @@ The wiring is four to twenty times the estimates; which stretch of the route car
 |---|---|---|
 | dac_segment_weight: the 16-unit DAC segment drawn w=1.6 | tests/faults/dac_segment_weight.patch | spec:gm_span in `signoff run signoff/hortune.toml` |
 | c1_unit_open: one C1 unit's top plate left unconnected in the layout | tests/faults/c1_unit_open.patch | lvs:hortune_core in `signoff run signoff/hortune_core.toml` |
+| ota_mirror_length: the transconductor's mirror drawn l=4 for l=2 | tests/faults/ota_mirror_length.patch | spec:mirror_q_rise (the model bench fits a mirror pole near 7 MHz, and its own Q rise reads 13.6 to 18.6%) |
+| sar_bit_decision: hortune_sar stores cmp in place of ~cmp | tests/faults/sar_bit_decision.patch | spec:logic_bench (288 failures) |
 
-The circuit fault that moves a figure of the model and the logic fault are not built yet.
+Each patch is applied by the sign-off tool to a copy of the project, and its first lines say that it is a deliberate test bug.
+
+### The logic and its flow
+
+tests/logic/hortune_sar_tb.sv runs hortune_sar around a behavioural replica and comparator (tests/logic/hortune_replica_model.sv: the ramp grows by 9 + code units a cycle of integration, and the comparator decides 10 ns after cmp_clk rises). For every target code from 0 to 31 it checks the found code, that done rises within 64 cycles of reset release and stays, that the code holds after done, and that a reset at eight points of a search restarts it cleanly. tests/logic/hortune_sar_reset_tb.sv counts every unknown or high-impedance output in Icarus from the first clock edge with rst_n low onward. `make logic-bench` runs both, and `verilator --lint-only -Wall` reports nothing on the RTL.
+
+flow/run_flow.py takes rtl/hortune_sar.sv through the stock OpenROAD-flow-scripts flow on sky130hd (read with read_slang, a 70 x 70 um die, 88 cells), repairing at the slow and fast corners. It then counts the detailed router's violations and check_antennas on the final design, and times the routed design with its extracted SPEF in OpenSTA one corner at a time (ss_n40C_1v60, which a register-to-register test showed slower than the ss library at 100 C, and ff_n40C_1v95) with a 5% derate on cells and nets. The hold check from rst_n into its two-flop synchroniser is cut, and recovery keeps its 20 ns budget. Both corners use the flow's one nominal RC extraction. The flow's own `make lvs` fails as installed, so it is not run, and no LVS or DRC deck is run on the block's GDS. `make flow` runs the script, and `make flow-image` draws doc/flow_layout.png.
 
 ## Getting started
 
@@ -171,9 +190,9 @@ make setup typ      # install the Python packages, build the logic, run the typi
 make setup check    # the same set-up, then the tests and the whole sign-off
 ```
 
-`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, and `make mc CORNER=ff_1v98_m40` at another corner. `make layout` draws the core and signs it off alone, and `make crossings` runs the range crossings. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library and draws the core, which every filter bench needs.
+`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, and `make mc CORNER=ff_1v98_m40` at another corner. `make layout` draws the core and signs it off alone, and `make crossings` runs the range crossings. `make model CORNER=...` fits and compares the model at one corner (MODEL_CODE=N for another code than 11), and `make sweep` records THD against amplitude and long spectra on the model at the five corners into doc/sweep. `make logic-bench` and `make flow` run the logic's testbench and flow alone, and `make plots` redraws the datasheet plots from the last sign-off run. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library, compiles the model and draws the core.
 
-The project needs the sign-off command `signoff` and does not contain it. `make check` runs `signoff run` on each configuration in signoff/: hortune.toml (the filter, kind models) and hortune_core.toml (the drawn core, kind analog). Only SIGNOFF PASS, the last line of `signoff run`, means signed off. While rows stay open in signoff/pending, the run ends in SIGNOFF OPEN.
+The project needs the sign-off command `signoff` and does not contain it. `make check` runs `signoff run` on each configuration in signoff/: hortune.toml (the filter, kind models) and hortune_core.toml (the drawn core, kind analog). Only SIGNOFF PASS, the last line of `signoff run`, means signed off. A row listed in signoff/pending that fails ends the run in SIGNOFF OPEN.
 
 ## Benches
 
@@ -189,11 +208,23 @@ The project needs the sign-off command `signoff` and does not contain it. `make 
 | cosim | the logic with a forced comparator pattern | code_error, cycles, idd_driver_na |
 | replica | one bit of the sequence at a fixed code | ramp_height_mv, ramp_ratio, start_level_mv, az_residue_mv |
 | core | benches/core.sp in signoff/hortune_core.toml: the core alone at a fixed bench bias, .ac of the biquad and one replica integration | f3db_per_slope, f0_per_slope |
+| model | benches/run_model.py: hortune_ota block runs at code 11, the Verilog-A fit, and the model biquad against the transistor biquad | f3db_error_pct, mirror_q_rise_pct, thd_200mvpp_dbc, dynamic_range_db, and every fitted parameter |
+| logic | benches/run_logic.py: the self-checking testbench and the reset test in Icarus | failures, reset_unknowns |
+| flow | flow/run_flow.py: the stock ORFS flow on sky130hd and OpenSTA at two corners | violations, slack_slow_ns, slack_fast_ns |
 
-The measurement code is the Python package `measure` (rawfile reader, THD, integrated noise, response figures, worst-corner pick), with its tests under tests/.
+The measurement code is the Python package `measure` (THD, integrated noise, response figures, worst-corner pick), with its tests under tests/. It reads ngspice's binary rawfiles through spicelib's RawRead and refuses ASCII rawfiles, on which spicelib 1.6.4 does not return. One test case is a listed miss, marked as an expected failure: spicelib does not notice a renumbered variable line.
 
 ## Documents
 
-doc/design_review.rst holds the findings of the reviews of the plan, of the first circuit and of revision 2, and the run that covers each. doc/failures.md keeps each design failure with its cause and fix.
+doc/datasheet.md is the user's guide, with its plots in doc/plots. doc/design_review.rst holds the findings of the reviews of the plan, of the first circuit and of revision 2, and the run that covers each. doc/failures.md keeps each design failure with its cause and fix. doc/sweep holds the model's THD sweep and spectra.
 
 The sizing of the transconductor follows *Analysis and Design of MOS Differential Amplifier* (technical report, October 2016), section Design of Differential Amplifier: tail current from gm and slew, output resistance from gain, mirror W/L from the upper common-mode limit and tail W/L from the lower one. The mirror pole follows its section Frequency Response.
+
+## Open items
+
+These stay open, and signoff/pending lists each with its figure:
+
+- mismatch_ff: the mismatch set at ff_1v98_m40, outside CI, has one of 20 samples outside 0.93 to 1.07 MHz (1.105 MHz).
+- thd_200mvpp_model: the stretch row misses -40 dBc at 200 mVpp at three corners on the model (worst -32.5 dBc at ss_1v62_m40).
+- mirror_margin: the mirror pole's own Q rise at the lowest-current operating point is about 9.5%, half a point under 10%.
+- second_corner: the second selectable corner frequency is not built.
