@@ -59,6 +59,7 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 
 | Row | Limit | Result | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
+| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 0.989 MHz | tt_1v80_27 | cal | extracted core |
 | f-3dB after calibration | 0.95 to 1.05 MHz | 0.989 to 1.017 MHz | all five | cal | extracted core |
 | f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.936 to 1.058 MHz (sigma 2.77%), all inside | tt_1v80_27 | cal | extracted core |
 | calibration time | at most 64 cycles | 57.53 | all five | cal | extracted core |
