@@ -6,7 +6,7 @@ The filter is a biquad of four transconductors (G1 to G4) with two MIM capacitor
 
 ![Drawn filter core](plots/core_layout.png)
 
-*The drawn core (hortune_core, 402 x 263 um): the MIM array with its dummy ring at the top, the routing channel, and the five transconductors with a dummy at each end at the bottom left. Image from scripts/plot_core_layout.py.*
+*The drawn core (hortune_core, 402 x 263 um): the MIM array with its dummy ring at the top, the routing channel, and the five transconductors with a dummy at each end at the bottom left. Image from scripts/plot_gds.py.*
 
 ## Pins
 
@@ -124,4 +124,4 @@ At 100 mVpp, the amplitude that the specification holds, THD is at most -43.9 dB
 
 ## Plots
 
-The plots in doc/plots are written by scripts/plot_datasheet.py from a finished sign-off run and the ff_1v98_m40 mismatch set, and the layout image by scripts/plot_core_layout.py, run with $PYTHON_EXE. `make plots` runs both. The THD curve and the long spectra in doc/sweep are written by scripts/model_sweep.py through `make sweep`.
+The plots in doc/plots are written by scripts/plot_datasheet.py from a finished sign-off run and the ff_1v98_m40 mismatch set, and the layout image by scripts/plot_gds.py, run with $PYTHON_EXE. `make plots` runs both. The THD curve and the long spectra in doc/sweep are written by scripts/model_sweep.py through `make sweep`.
