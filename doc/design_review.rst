@@ -61,7 +61,7 @@ Before design work the plan was worked through with concrete cases, by hand and 
      - The run count and the THD transient were left out of the CPU budget.
      - medium
      - Runs counted from the locked rows. The calibration transient is 7.6 us: supply ramp, reset, the 57.5-cycle search and 0.6 us of idle for the supply current.
-     - On revision 2 with the extracted core, one cal run takes about 60 s on one core, and the spec step of the sign-off run, with 20 cal samples and 30 comparator samples, takes 183 s on 8 cores.
+     - On revision 2 with the extracted core, one cal run takes about 60 s on one core, and the spec step of the sign-off run, with 20 cal samples, 30 comparator samples and the model, logic and flow benches, takes 233 s on 8 cores; the whole of .ci/run on a clean clone takes about 4.5 minutes.
    * - DR11
      - The bench sank 10 uA from iref, which cannot feed an nfet diode.
      - low

@@ -100,7 +100,7 @@ The same run gives, at each corner (extracted core):
 | ff_1v98_m40 | 3 | 1.017 MHz | -43.9 dBc | 69.6 uVrms | 37.1 uA | 4.9% |
 | ff_1v98_85 | 10 | 1.005 MHz | -50.4 dBc | 92.0 uVrms | 64.0 uA | 3.8% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for twice the typical tail current. The spec step of the run took 183 s on 8 cores.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for twice the typical tail current. The spec step of that run took 233 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone took about 4.5 minutes.
 
 ### Mismatch
 

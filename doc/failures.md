@@ -106,3 +106,9 @@ Fix: vcm moved to 0.82 V, and the tail went to a W/L of 64 so that ss_1v62_85 ke
 The first calibration on the extracted core (`signoff sim signoff/hortune.toml cal thd --samples 0` at the five corners, reference diode of 47 units, vthr 1.195 V) ended at codes 18, 17, 31, 7 and 16 (tt_1v80_27, ss_1v62_m40, ss_1v62_85, ff_1v98_m40, ff_1v98_85) and read 1.034, 1.044, 0.947, 1.041 and 1.031 MHz; the schematic had ended at 14, 14, 29, 5 and 12. The drawn wiring adds 575 fF to v1 (5.8% of C1), 273 fF to vout (6.8% of C2) and 146 fF to ramp (7.3% of Crep), and 255 fF on inn divides the 50 mV step that Caz passes to G5. So the replica's slope falls by more than the filter's f0: the core bench's f-3dB over ramp slope reads 1.062 to 1.126 extracted against 1.025 to 1.073 on the schematic, 3.6 to 4.9% higher at each corner. The calibration then asks for more current everywhere, ss_1v62_85 runs out of code, and the others land about 4% high.
 
 Fix: vthr went to 1.183 V for the ratio, and the reference diode to 37 units (0.270 uA a unit), so that the 11.5 to 36 units that the corners need leave about 2.5 codes below ff_1v98_m40 and 4 above ss_1v62_85. The same run then ends at codes 11, 11, 27, 3 and 10 and reads 0.989, 1.009, 1.002, 1.017 and 1.005 MHz. The core's own row, corner_to_slope, now holds the extracted ratio within 2%.
+
+## Mirror-pole Q rise underestimated
+
+The README first gave the mirror pole's own Q rise from the first-order estimate 2 Q f0/(2p) = 0.71 f0/p, which put it at 5.7 to 7.2% at code 0 at every corner. The model bench, which compares the model biquad with its fitted pole against the same biquad with the pole 1000 times higher, reads about 1.03 f0/p at every corner: 7.5 to 9.9% at code 11, and 10.06% at ff_1v98_m40's calibrated code 3, where its schematic biquad sits at 1.081 MHz (`make model CORNER=ff_1v98_m40 MODEL_CODE=3`). Which terms the first-order estimate leaves out was not separated.
+
+Not fixed. Scaled to the extracted core's 1.017 MHz, the lowest-current operating point reads about 9.5%, half a point under 10%, and signoff/pending lists it. A mirror of shorter length would raise the pole and trade against the mismatch row (entry above).
