@@ -3,6 +3,7 @@
 CONFIG := signoff/hortune.toml
 CORNER ?= tt_1v80_27
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := build

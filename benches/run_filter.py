@@ -1,9 +1,7 @@
 #!/usr/bin/env python3
 """hortune whole-filter bench"""
 
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,15 +12,18 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 
 from measure import (  # noqa: E402
+    BenchError,
     CosimLoadError,
     MeasurementError,
-    check_cosim_loaded,
     integrated_noise_vrms,
     read_raw,
     read_references,
+    run_ngspice,
     response_figures,
+    signoff_environment,
     thd_dbc,
     tone_amplitude,
+    write_signoff_include,
 )
 
 USAGE = """usage: run_filter.py cal|thd|noise|tone|includes
@@ -62,26 +63,13 @@ CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]
 ANALYSIS_DECKS = {"cal": "tied_ac", "thd": "tied_thd", "noise": "tied_noise", "tone": "tied_tone"}
 
 
-class BenchError(Exception):
-    pass
-
-
 def log(message):
     print(f"run_filter: {message}", flush=True)
 
 
-def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")):
-    """The paths and corner that the sign-off tool hands to a command bench."""
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}; run this bench through signoff sim or signoff run")
-    return {name: os.environ[name] for name in names}
-
-
 def write_includes(env, folder):
     """Write signoff.inc and levels.inc into the run folder, and return the d_cosim libraries they name."""
-    (folder / "signoff.inc").write_text(f'* sign-off header and cells\n.include "{env["SIGNOFF_HEADER"]}"\n'
-                                        f'.include "{env["SIGNOFF_NETLIST"]}"\n')
+    write_signoff_include(env, folder)
 
     # Fill in $ROOT, which only the sign-off tool expands, in a copy of each level that uses it
     lines = ["* hortune hierarchy"]
@@ -99,21 +87,6 @@ def write_includes(env, folder):
     return libraries
 
 
-def run_ngspice(deck, folder):
-    log(f"running ngspice on {deck.name}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(output)
-
-    # Name a missing logic library ahead of the errors it causes
-    check_cosim_loaded(output)
-    errors = [line for line in output.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(errors[:3])}")
-    return done.stdout
-
-
 def crossing(time, value, level, after=0.0):
     """First rising crossing of level after a time, interpolated."""
     above = value >= level
@@ -129,7 +102,7 @@ def calibrate(env, folder, libraries):
     for library in libraries:
         if not Path(library).is_file():
             raise BenchError(f"the logic library {library} is missing; build it with make build")
-    run_ngspice(BENCHES / "calibration.sp", folder)
+    run_ngspice(BENCHES / "calibration.sp", folder, log)
     _, vectors = read_raw(folder / "calibration.raw")
     time = vectors["time"]
     vdd = float(env["SIGNOFF_VDD"])
@@ -180,13 +153,13 @@ def main():
 
     # Write the includes alone for a run by hand
     if analysis == "includes":
-        env = environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        env = signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         folder = Path(env["SIGNOFF_DIR"])
         write_includes(env, folder)
         log(f"wrote signoff.inc and levels.inc into {folder}")
         return
 
-    env = environment()
+    env = signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"))
     folder = Path(env["SIGNOFF_DIR"])
     references = read_references(BENCHES / "references.inc")
     log(f"{analysis} at {env['SIGNOFF_CORNER']}, references " + ", ".join(f"{name} {value:g} V" for name, value in references.items()))
@@ -200,7 +173,7 @@ def main():
     figures = {"code": code}
 
     (folder / "found_code.inc").write_text(f"* code found by the calibration\n.param code={code}\n")
-    output = run_ngspice(BENCHES / f"{ANALYSIS_DECKS[analysis]}.sp", folder)
+    output = run_ngspice(BENCHES / f"{ANALYSIS_DECKS[analysis]}.sp", folder, log)
     _, vectors = read_raw(folder / "analysis.raw")
     if analysis == "cal":
         figures.update(response_figures(vectors["frequency"], vectors["v(vout)"]))

@@ -2,7 +2,6 @@
 """hortune transconductor model bench"""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ BENCHES = ROOT / "benches"
 sys.path.insert(0, str(ROOT))
 
 from measure import (  # noqa: E402
+    BenchError,
     MeasurementError,
     f3db_hz,
     integrated_noise_vrms,
@@ -22,7 +22,10 @@ from measure import (  # noqa: E402
     read_params,
     read_raw,
     read_references,
+    run_ngspice,
+    signoff_environment,
     thd_dbc,
+    write_signoff_include,
 )
 
 USAGE = """usage: run_model.py
@@ -77,19 +80,8 @@ NOISE_LOW = 10e3
 NOISE_HIGH = 1e6
 
 
-class BenchError(Exception):
-    pass
-
-
 def log(message):
     print(f"run_model: {message}", flush=True)
-
-
-def environment(names=("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")):
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"not set: {', '.join(missing)}; run this bench through signoff sim or signoff run\n{USAGE}")
-    return {name: os.environ[name] for name in names}
 
 
 def check_model():
@@ -99,28 +91,6 @@ def check_model():
     if MODEL_OSDI.stat().st_mtime < MODEL_SOURCE.stat().st_mtime:
         raise BenchError(f"{MODEL_OSDI} is older than {MODEL_SOURCE}; rebuild it with make build")
     return MODEL_OSDI
-
-
-def write_signoff_include(env, folder):
-    (folder / "signoff.inc").write_text(f'* sign-off header and cells\n.include "{env["SIGNOFF_HEADER"]}"\n'
-                                        f'.include "{env["SIGNOFF_NETLIST"]}"\n')
-
-
-def run_ngspice(deck, folder):
-    log(f"running ngspice on {deck.name}")
-    environment_copy = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              env=environment_copy)
-    except FileNotFoundError:
-        raise BenchError("ngspice is not on PATH") from None
-    output = done.stdout + done.stderr
-    (folder / f"{deck.stem}.log").write_text(output)
-    errors = [line for line in output.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(errors[:3])}")
-    return output
 
 
 def read_vector(folder, raw, name):
@@ -288,7 +258,7 @@ def amplitude_at_level(measure, start, level=THD_LIMIT, tolerance=THD_TOLERANCE,
 
 def block_parameters(folder, references):
     """Run the transconductor blocks and return the fitted card parameters."""
-    run_ngspice(BENCHES / "model_block.sp", folder)
+    run_ngspice(BENCHES / "model_block.sp", folder, log)
     vcm = references["vcm"]
 
     inp = read_vector(folder, "block_inp.raw", "i(vpout)")
@@ -366,7 +336,7 @@ def write_drive(folder, amplitude, periods, frequency=THD_FREQUENCY, steps=STEPS
 def run_sine(folder, amplitude, periods, frequency=THD_FREQUENCY, steps=STEPS_PER_PERIOD):
     """Run the model biquad with a sine of amplitude (V peak) and return time and v(vout)."""
     write_drive(folder, amplitude, periods, frequency, steps)
-    run_ngspice(BENCHES / "model_tran.sp", folder)
+    run_ngspice(BENCHES / "model_tran.sp", folder, log)
     vectors = read_vector(folder, "model_tran.raw", "v(vout)")
     return vectors["time"], vectors["v(vout)"]
 
@@ -379,14 +349,14 @@ def model_thd(folder, amplitude):
 
 
 def run_transistor(folder):
-    run_ngspice(BENCHES / "model_transistor.sp", folder)
+    run_ngspice(BENCHES / "model_transistor.sp", folder, log)
     vectors = read_vector(folder, "transistor_ac.raw", "v(vout)")
     return vectors["frequency"], vectors["v(vout)"]
 
 
 def run_model_biquad(folder):
     """Run model_ac.sp and return the responses with the fitted and the far pole, and the noise."""
-    run_ngspice(BENCHES / "model_ac.sp", folder)
+    run_ngspice(BENCHES / "model_ac.sp", folder, log)
     results = {}
     for name, raw, vector in (("ac", "model_ac.raw", "v(vout)"), ("far", "model_far.raw", "v(vout)"),
                               ("noise", "model_noise.raw", "onoise_spectrum")):
@@ -424,7 +394,7 @@ class Figures:
 def main(figures):
     if len(sys.argv) != 1:
         raise BenchError(USAGE)
-    env = environment()
+    env = signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"), USAGE)
     folder = Path(env["SIGNOFF_DIR"])
     corner = env["SIGNOFF_CORNER"]
     references = read_references(BENCHES / "references.inc")

@@ -1,8 +1,8 @@
 """hortune measurements"""
 
-from measure.errors import CosimLoadError, MeasurementError, RawFileError
+from measure.errors import BenchError, CosimLoadError, MeasurementError, RawFileError
 from measure.rawfile import read_raw, read_plots
-from measure.thd import thd_dbc, tone_amplitude
+from measure.thd import spectrum_dbc, thd_dbc, tone_amplitude
 from measure.noise import integrated_noise_vrms
 from measure.response import (
     low_frequency_gain,
@@ -16,8 +16,10 @@ from measure.response import (
 from measure.corners import worst_corner
 from measure.references import read_params, read_references
 from measure.ngspice_log import check_cosim_loaded
+from measure.bench import run_ngspice, signoff_environment, write_signoff_include
 
 __all__ = [
+    "BenchError",
     "CosimLoadError",
     "MeasurementError",
     "RawFileError",
@@ -25,6 +27,7 @@ __all__ = [
     "read_plots",
     "thd_dbc",
     "tone_amplitude",
+    "spectrum_dbc",
     "integrated_noise_vrms",
     "low_frequency_gain",
     "gain_db",
@@ -37,4 +40,7 @@ __all__ = [
     "read_params",
     "read_references",
     "check_cosim_loaded",
+    "run_ngspice",
+    "signoff_environment",
+    "write_signoff_include",
 ]

@@ -11,3 +11,7 @@ class RawFileError(MeasurementError):
 
 class CosimLoadError(RuntimeError):
     """ngspice ran without the cosimulated logic."""
+
+
+class BenchError(RuntimeError):
+    """A bench cannot run or its simulation failed."""

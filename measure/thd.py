@@ -35,6 +35,16 @@ def tone_amplitude(time, value, frequency, periods=4, samples_per_period=64):
     return float(2 * np.abs(spectrum[periods]) / uniform.size)
 
 
+def spectrum_dbc(time, value, frequency, periods, samples_per_period=64):
+    """Return bin frequencies (Hz) and levels in dBc of the last whole periods, against the fundamental."""
+    uniform, periods = _last_periods(time, value, frequency, periods, samples_per_period)
+    magnitude = np.abs(np.fft.rfft(uniform - uniform.mean()))
+    if magnitude[periods] <= 0:
+        raise MeasurementError("no fundamental in the waveform")
+    with np.errstate(divide="ignore"):
+        level = 20 * np.log10(magnitude / magnitude[periods])
+    return np.arange(magnitude.size) * frequency / periods, level
+
 def _last_periods(time, value, frequency, periods, samples_per_period):
     """The last whole periods of a waveform, resampled uniformly, and their count."""
     time = np.asarray(time, dtype=float)

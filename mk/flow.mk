@@ -1,6 +1,5 @@
 # hortune_sar stock flow
 
-FLOW_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: flow flow-image
 
@@ -10,5 +9,5 @@ flow:
 
 # Draw the routed block from the last flow run into doc/flow_layout.png
 flow-image:
-	$(FLOW_PYTHON) scripts/plot_gds.py --gds build/flow/orfs/results/sky130hd/hortune_sar/base/6_final.gds \
+	$(KLAYOUT_PYTHON) scripts/plot_gds.py --gds build/flow/orfs/results/sky130hd/hortune_sar/base/6_final.gds \
 	  --layers $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp --hide 81/4 235/4 --width 600 --out doc/flow_layout.png

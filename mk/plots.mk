@@ -5,5 +5,5 @@
 # Redraw the datasheet plots from the last sign-off run, make mc CORNER=ff_1v98_m40 and make sweep
 plots:
 	$(PYTHON) scripts/plot_datasheet.py
-	$(or $(PYTHON_EXE),python3) scripts/plot_gds.py --gds build/layout/hortune_core.gds \
+	$(KLAYOUT_PYTHON) scripts/plot_gds.py --gds build/layout/hortune_core.gds \
 	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp --out doc/plots/core_layout.png

@@ -8,13 +8,12 @@ import sys
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import CubicSpline
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import run_model  # noqa: E402
-from measure import MeasurementError, thd_dbc  # noqa: E402
+from measure import MeasurementError, spectrum_dbc, thd_dbc  # noqa: E402
 
 import matplotlib  # noqa: E402
 
@@ -53,22 +52,6 @@ class SweepError(Exception):
 
 def log(message):
     print(f"model_sweep: {message}", flush=True)
-
-
-def spectrum_dbc(time, value, frequency, periods, samples_per_period):
-    """Return bin frequencies and levels in dBc of the last whole periods, resampled uniformly."""
-    window = periods / frequency
-    start = time[-1] - window
-    if start < time[0]:
-        raise MeasurementError(f"record holds fewer than {periods} periods")
-    keep = np.append(np.diff(time) > 0, True)
-    count = periods * samples_per_period
-    samples = start + window * np.arange(count) / count
-    uniform = CubicSpline(time[keep], value[keep])(samples)
-    magnitude = np.abs(np.fft.rfft(uniform - uniform.mean()))
-    with np.errstate(divide="ignore"):
-        level = 20 * np.log10(magnitude / magnitude[periods])
-    return np.arange(magnitude.size) * frequency / periods, level
 
 
 def prepare(run, corner):

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure import MeasurementError, thd_dbc, tone_amplitude
+from measure import MeasurementError, spectrum_dbc, thd_dbc, tone_amplitude
 
 FUNDAMENTAL_HZ = 200e3
 AMPLITUDE = 0.05
@@ -118,3 +118,15 @@ def test_tone_too_short():
     time, value = _tone({}, periods=3.5)
     with pytest.raises(MeasurementError):
         tone_amplitude(time, value, FUNDAMENTAL_HZ, periods=4)
+
+
+def test_spectrum_levels():
+    frequency = 200e3
+    time = np.linspace(0, 12 / frequency, 6001)
+    value = np.sin(2 * np.pi * frequency * time) + 0.01 * np.sin(4 * np.pi * frequency * time)
+    bins, level = spectrum_dbc(time, value, frequency, periods=8)
+    second = int(np.argmin(np.abs(bins - 2 * frequency)))
+    print(f"second harmonic at {bins[second] / 1e3:.1f} kHz, {level[second]:.2f} dBc")
+    assert bins[8] == pytest.approx(frequency)
+    assert level[8] == pytest.approx(0.0, abs=1e-9)
+    assert level[second] == pytest.approx(-40.0, abs=0.05)
