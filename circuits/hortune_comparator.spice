@@ -6,7 +6,7 @@ Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 
 * input pair
 * Each decision pulls about 75 fC from each input at tt (60 to 105 fC over corners and 1.0 to 1.4 V), and precharge returns all but 4 fC.
-* This is common mode only while inp and inn see equal capacitance, so inn must float on its own 1 pF unit.
+* This is common mode only while inp and inn see equal capacitance, so inn must float on its own capacitor, equal to Crep.
 Xinp xl inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for 1.2 mV pair sigma, wide for gm/Id
 Xinn xr inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for 1.2 mV pair sigma, wide for gm/Id
 

@@ -136,17 +136,13 @@ check_antennas -report_file {folder / 'antennas.rpt'}
 
 
 def corner_slack(corner, liberty_files, results_dir, folder):
-    # Time one corner with its own Liberty, the committed SDC and the flow's SPEF
+    # Time one corner with its own Liberty, the committed SDC (which holds the 5% derate) and the flow's SPEF
     reads = "\n".join(f"read_liberty {need(Path(name))}" for name in liberty_files.split())
     text = f"""{reads}
 read_verilog {need(results_dir / '6_final.v')}
 link_design {DESIGN}
 read_sdc {SDC}
 set_propagated_clock [all_clocks]
-set_timing_derate -early -cell_delay 0.95
-set_timing_derate -late -cell_delay 1.05
-set_timing_derate -early -net_delay 0.95
-set_timing_derate -late -net_delay 1.05
 read_spef {need(results_dir / '6_final.spef')}
 
 # Count unannotated drivers that have loads

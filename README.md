@@ -148,11 +148,11 @@ Every crossing calibrates inside 0.95 to 1.05 MHz and meets every row that these
 | LVS (netgen) | match |
 | Area | 105,760 um2 (402 x 263 um) |
 | corner_to_slope (core bench, extracted) | 1.088 tt_1v80_27, 1.081 ss_1v62_m40, 1.062 ss_1v62_85, 1.126 ff_1v98_m40, 1.098 ff_1v98_85 |
-| corner_to_slope (same bench, schematic, outside the sign-off) | 1.044, 1.040, 1.025, 1.073, 1.050 |
+| corner_to_slope (same bench on the schematic, `signoff sim` of a copy of signoff/hortune_core.toml without the layout key, outside the sign-off) | 1.044, 1.040, 1.025, 1.073, 1.050 |
 
 The row's limits are the extracted envelope widened by 2% on each side; it guards the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio.
 
-Extracted wiring against the schematic's former estimates (total to every other net; the estimates were removed from the drawn blocks):
+Extracted wiring against the schematic's former estimates, summed from the coupling capacitors of the extracted netlist that `signoff run signoff/hortune_core.toml` writes (build/signoff/hortune_core/netlists/hortune_core.spice), total to every other net; the estimates were removed from the drawn blocks:
 
 | Net | Schematic estimate | Extracted | Of which to vss |
 |---|---|---|---|

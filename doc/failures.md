@@ -112,3 +112,9 @@ Fix: vthr went to 1.183 V for the ratio, and the reference diode to 37 units (0.
 The README first gave the mirror pole's own Q rise from the first-order estimate 2 Q f0/(2p) = 0.71 f0/p, which put it at 5.7 to 7.2% at code 0 at every corner. The model bench, which compares the model biquad with its fitted pole against the same biquad with the pole 1000 times higher, reads about 1.03 f0/p at every corner: 7.5 to 9.9% at code 11, and 10.06% at ff_1v98_m40's calibrated code 3, where its schematic biquad sits at 1.081 MHz (`make model CORNER=ff_1v98_m40 MODEL_CODE=3`). Which terms the first-order estimate leaves out was not separated.
 
 Not fixed. Scaled to the extracted core's 1.017 MHz, the lowest-current operating point reads about 9.5%, half a point under 10%, and signoff/pending lists it. A mirror of shorter length would raise the pole and trade against the mismatch row (entry above).
+
+## THD at 200 mVpp on the model
+
+The stretch row thd_200mvpp_model reads -39.8 dBc at tt_1v80_27, -32.5 dBc at ss_1v62_m40 and -38.1 dBc at ff_1v98_m40 on the model bench at code 11 (`signoff run signoff/hortune.toml`), against -40 dBc. The transistor biquad at the same code and amplitude reads -40.3, -33.2 and -38.9 dBc, so the model is not the cause. At ss_1v62_m40 the mirror node of each transconductor sits at 0.40 V with the tail at 0.145 V, so the input pair is close to triode at the larger swing. The pair's current density, set for the 100 mVpp row and the mismatch, leaves a tanh limit (Isat) of 9.9 to 14.2 uA.
+
+Not fixed. The locked THD row at 100 mVpp is met at every corner, at -43.9 dBc or better on the extracted core. The stretch row is listed in signoff/pending.
