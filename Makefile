@@ -23,9 +23,25 @@ typ: build
 corners: build
 	signoff sim $(CONFIG) cal thd noise ota dac comparator --corner $(CORNER) --samples 0 --out build/corners/$(CORNER) -j $(JOBS)
 
-# Run the mismatch set, at typical unless CORNER is given
+# Run the mismatch set, at typical unless CORNER is given, e.g. make mc CORNER=ss_1v62_85 IREF=9.5u
+# NARROW=1 runs the narrow bench over the same samples, from a copy of the configuration
+# that holds the narrow mode's mismatch row, which CI does not run.
+MC_NAME := $(CORNER)$(if $(IREF),_iref$(IREF))$(if $(filter 1,$(NARROW)),_narrow)
+MC_DIR := build/mc/$(MC_NAME)
+
 mc: build
-	signoff sim $(CONFIG) cal comparator --corner $(CORNER) --out build/mc/$(CORNER) -j $(JOBS)
+ifeq ($(NARROW),1)
+	mkdir -p $(MC_DIR)
+	cp $(CONFIG) $(MC_DIR)/hortune.toml
+	printf '%s\n' '' '# Narrow-mode mismatch set, run outside the sign-off' '[[spec]]' \
+	  'name = "f3db_narrow_mismatch"' 'about = "narrow -3 dB frequency after calibration, mismatch set"' \
+	  'figure = "narrow.f3db_mhz"' 'unit = "MHz"' 'min = 0.465' 'max = 0.535' 'samples = 20' \
+	  >> $(MC_DIR)/hortune.toml
+	signoff sim $(MC_DIR)/hortune.toml narrow --corner $(CORNER) $(if $(IREF),--at iref=$(IREF)) \
+	  --out $(MC_DIR)/runs -j $(JOBS)
+else
+	signoff sim $(CONFIG) cal comparator --corner $(CORNER) $(if $(IREF),--at iref=$(IREF)) --out $(MC_DIR) -j $(JOBS)
+endif
 
 # Run the measurement tests
 test:

@@ -4,13 +4,14 @@ hortune calibration transient
 .include levels.inc
 .include references.inc
 .include filter_bench.inc
+.include bench.inc
 
 * supply and reference current, ramped together
 Vsupply vdd 0 pwl(0 0 0.5u {vdd})
-Iref 0 iref pwl(0 0 0.5u 10u)
+Iref 0 iref pwl(0 0 0.5u {iref_dc})
 
-* signal input at the common mode
-Vin vin_source 0 {vcm}
+* signal input at its DC level, with the mode bench's tone
+Vin vin_source 0 dc {vcm+vin_offset} sin({vcm+vin_offset} {tone_amplitude} {tone_hz} {tone_start})
 Rin vin_source vin 1k
 
 * clock and reset, 1 ns edges through 1 kohm
@@ -21,11 +22,13 @@ Rrst_n rst_n_source rst_n 1k
 
 Xdut vin vout vcm vcal vthr iref clk rst_n done code0 code1 code2 code3 code4 vdd 0 hortune
 
+.tran 1n {cal_stop} uic
+
 .control
 save v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vout) v(vcm) i(vsupply)
 * ramp, threshold and compare clock for the datasheet plot
 save v(xdut.xanalog.ramp) v(xdut.xanalog.thr) v(xdut.xanalog.cmp_clk) v(xdut.cmp)
-tran 1n 7.6u uic
+run
 write calibration.raw
 .endc
 .end

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """hortune whole-filter bench"""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -15,22 +16,27 @@ from measure import (  # noqa: E402
     BenchError,
     CosimLoadError,
     MeasurementError,
+    butterworth_corner_hz,
+    gain_db,
     integrated_noise_vrms,
+    read_params,
     read_raw,
     read_references,
     run_ngspice,
     response_figures,
+    settling_time,
     signoff_environment,
     thd_dbc,
     tone_amplitude,
     write_signoff_include,
 )
 
-USAGE = """usage: run_filter.py cal|thd|noise|tone|includes
+USAGE = """usage: run_filter.py cal|thd|noise|tone|narrow|mode|includes
 
 signoff runs this script with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDD and SIGNOFF_CORNER set. The script writes signoff.inc, levels.inc
-and found_code.inc into $SIGNOFF_DIR and runs the decks of benches/ there.
+SIGNOFF_VDD and SIGNOFF_CORNER set, and SIGNOFF_IREF or SIGNOFF_VIN_OFFSET where
+a row's `at` sets them. The script writes signoff.inc, levels.inc, bench.inc and
+found_code.inc into $SIGNOFF_DIR and runs the decks of benches/ there.
 
 To run the calibration by hand, set the first three variables, then:
     python3 benches/run_filter.py includes
@@ -45,22 +51,46 @@ LEVELS = ["hortune_analog", "hortune_logic", "hortune"]
 
 # Timing of benches/calibration.sp
 CLOCK_PERIOD = 100e-9
+CALIBRATION_STOP = 7.6e-6
 
-# Sine test of benches/tied_thd.sp
-THD_FREQUENCY = 200e3
+# Parameters that a row's `at` may set, with their defaults
+PARAMETERS = {"iref": "10u", "vin_offset": "0"}
+
+# Sine test of benches/tied_thd.sp, after 10 us of settling
 THD_PERIODS = 4
+THD_SETTLE = 10e-6
+
+# Modes of the narrow pin: THD tone, noise band and passband reference
+MODES = {
+    "wide": {"narrow": 0, "thd_hz": 200e3, "noise_high": 1e6, "reference_hz": 100e3},
+    "narrow": {"narrow": 1, "thd_hz": 100e3, "noise_high": 500e3, "reference_hz": 50e3},
+}
+
+# Mode change of the mode bench: narrow rises after done, then a tone at the nominal narrow corner
+MODE_RISE = 9e-6
+MODE_TONE_START = 20e-6
+MODE_TONE_FREQUENCY = 500e3
+MODE_TONE_AMPLITUDE = 0.010
+MODE_TONE_PERIODS = 4
+MODE_STOP = MODE_TONE_START + (MODE_TONE_PERIODS + 2) / MODE_TONE_FREQUENCY
+MODE_TOLERANCE = 1e-3
 
 # Tone of benches/tied_tone.sp
 TONE_FREQUENCY = 1e6
 TONE_AMPLITUDE = 0.010
 TONE_PERIODS = 4
 
-# Noise band
+# Noise band, from NOISE_LOW to the mode's noise_high
 NOISE_LOW = 10e3
-NOISE_HIGH = 1e6
 
 CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]
-ANALYSIS_DECKS = {"cal": "tied_ac", "thd": "tied_thd", "noise": "tied_noise", "tone": "tied_tone"}
+ANALYSIS_DECKS = {"cal": ["tied_ac"], "thd": ["tied_thd"], "noise": ["tied_noise"], "tone": ["tied_tone"],
+                  "narrow": ["tied_ac", "tied_noise", "tied_thd"], "mode": ["tied_ac"]}
+FIGURES = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv"],
+           "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"],
+           "tone": ["code", "ac_gain_db", "tone_gain_db", "error_db"],
+           "narrow": ["code", "f3db_mhz", "gain_50k_db", "peaking_db", "q_rise_pct", "noise_uvrms", "thd_dbc"],
+           "mode": ["code", "code_change", "settle_us", "tone_error_db", "ac_f3db_mhz", "settled_f3db_mhz"]}
 
 
 def log(message):
@@ -87,6 +117,36 @@ def write_includes(env, folder):
     return libraries
 
 
+def bench_settings(analysis):
+    """Return the mode of the narrow pin and the parameters of benches/calibration.sp for an analysis."""
+    mode = "wide" if analysis in ("cal", "thd", "noise", "tone", "includes") else "narrow"
+    if analysis == "mode":
+        return "narrow", {"narrow_start": 0, "narrow_rise": MODE_RISE, "cal_stop": MODE_STOP,
+                          "tone_amplitude": MODE_TONE_AMPLITUDE, "tone_hz": MODE_TONE_FREQUENCY,
+                          "tone_start": MODE_TONE_START}
+    return mode, {"narrow_start": MODES[mode]["narrow"], "narrow_rise": 1.0, "cal_stop": CALIBRATION_STOP,
+                  "tone_amplitude": 0, "tone_hz": MODE_TONE_FREQUENCY, "tone_start": 0}
+
+
+def write_bench_include(folder, analysis):
+    """Write bench.inc, the parameters of the decks for an analysis and the row's `at` values."""
+    mode, calibration = bench_settings(analysis)
+    settings = MODES[mode]
+    values = {name: os.environ.get(f"SIGNOFF_{name.upper()}") or default for name, default in PARAMETERS.items()}
+    lines = ["* hortune bench parameters",
+             f".param iref_dc={values['iref']} vin_offset={values['vin_offset']}",
+             f".param narrow={settings['narrow']} thd_hz={settings['thd_hz']:g}"
+             f" thd_stop={THD_SETTLE + THD_PERIODS / settings['thd_hz']:g}"]
+    lines += [f".param {name}={value:g}" for name, value in calibration.items()]
+    path = folder / "bench.inc"
+    path.write_text("\n".join(lines) + "\n")
+
+    # Read the values back, so that a garbled one stops the bench here
+    params = read_params(path)
+    log("bench parameters " + ", ".join(f"{name} {value:g}" for name, value in params.items()))
+    return params
+
+
 def crossing(time, value, level, after=0.0):
     """First rising crossing of level after a time, interpolated."""
     above = value >= level
@@ -97,8 +157,10 @@ def crossing(time, value, level, after=0.0):
     return time[i] + (level - value[i]) * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
 
 
-def calibrate(env, folder, libraries):
-    """Run the calibration transient and return its figures and the found code."""
+def calibrate(env, folder, libraries, window_end=None):
+    """Run the calibration transient and return its figures, the found code and its vectors.
+
+    The code is read over the last 0.2 us, or over the 0.2 us before window_end."""
     for library in libraries:
         if not Path(library).is_file():
             raise BenchError(f"the logic library {library} is missing; build it with make build")
@@ -113,7 +175,8 @@ def calibrate(env, folder, libraries):
     cycles = (finish - release) / CLOCK_PERIOD
 
     # Read the code once every output has settled
-    last = time >= time[-1] - 0.2e-6
+    end = time[-1] if window_end is None else window_end
+    last = (time >= end - 0.2e-6) & (time <= end)
     code = 0
     for index, bit in enumerate(CODE_BITS):
         level = vectors[f"v({bit})"][last]
@@ -122,13 +185,53 @@ def calibrate(env, folder, libraries):
         code |= int(level.mean() > half) << index
 
     # Take the idle current after done
-    window = time >= finish + 0.2e-6
+    window = (time >= finish + 0.2e-6) & (time <= end)
     if np.count_nonzero(window) < 10:
         raise BenchError("the transient ends too soon after done for the idle current")
     current = -vectors["i(vsupply)"][window]
     idd = np.trapezoid(current, time[window]) / (time[window][-1] - time[window][0])
     offset = vectors["v(vout)"][last] - vectors["v(vcm)"][last]
-    return {"code": code, "cycles": cycles, "idd_ua": idd * 1e6, "offset_mv": 1e3 * offset.mean()}
+    return {"code": code, "cycles": cycles, "idd_ua": idd * 1e6, "offset_mv": 1e3 * offset.mean(), "vectors": vectors}
+
+
+def read_code(vectors, time, vdd, start, end):
+    """Return the code held on the outputs between start and end."""
+    window = (time >= start) & (time <= end)
+    code = 0
+    for index, bit in enumerate(CODE_BITS):
+        level = vectors[f"v({bit})"][window]
+        if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+            raise BenchError(f"{bit} is between the rails from {start * 1e6:.3g} to {end * 1e6:.3g} us")
+        code |= int(level.mean() > vdd / 2) << index
+    return code
+
+
+def mode_change(env, vectors, code, ac_vectors):
+    """Return the mode bench's figures: code held, settling after narrow rises, and the corner that follows."""
+    time = vectors["time"]
+    vdd = float(env["SIGNOFF_VDD"])
+    figures = {"code_change": read_code(vectors, time, vdd, time[-1] - 0.2e-6, time[-1]) - code}
+
+    # Settling of vout from the rise of narrow to the tone
+    rise = crossing(time, vectors["v(narrow)"], vdd / 2, after=MODE_RISE - 0.1e-6)
+    figures["settle_us"] = 1e6 * settling_time(time, vectors["v(vout)"], rise, MODE_TONE_START, MODE_TOLERANCE)
+
+    # Corner after the change: the tone's gain against the .ac gain at the same frequency
+    frequency = ac_vectors["frequency"]
+    response = ac_vectors["v(vout)"]
+    response_figures_narrow = response_figures(frequency, response, MODES["narrow"]["reference_hz"])
+    dc_db = 20 * np.log10(response_figures_narrow["gain_lf"])
+    ac_db = gain_db(frequency, response, MODE_TONE_FREQUENCY) - dc_db
+    amplitude = tone_amplitude(time, vectors["v(vout)"], MODE_TONE_FREQUENCY, periods=MODE_TONE_PERIODS)
+    tone_db = 20 * np.log10(amplitude / MODE_TONE_AMPLITUDE) - dc_db
+    figures["tone_error_db"] = tone_db - ac_db
+    figures["ac_f3db_mhz"] = response_figures_narrow["f3db_mhz"]
+    figures["settled_f3db_mhz"] = figures["ac_f3db_mhz"] * (butterworth_corner_hz(MODE_TONE_FREQUENCY, tone_db)
+                                                            / butterworth_corner_hz(MODE_TONE_FREQUENCY, ac_db))
+    log(f"narrow rose at {rise * 1e6:.3f} us; vout settled within {MODE_TOLERANCE * 1e3:g} mV "
+        f"{figures['settle_us']:.3f} us later; tone {tone_db:.3f} dB against .ac {ac_db:.3f} dB at "
+        f"{MODE_TONE_FREQUENCY / 1e3:g} kHz")
+    return figures
 
 
 def check_same_sample(found, offset_mv):
@@ -156,7 +259,8 @@ def main():
         env = signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
         folder = Path(env["SIGNOFF_DIR"])
         write_includes(env, folder)
-        log(f"wrote signoff.inc and levels.inc into {folder}")
+        write_bench_include(folder, analysis)
+        log(f"wrote signoff.inc, levels.inc and bench.inc into {folder}")
         return
 
     env = signoff_environment(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"))
@@ -167,38 +271,43 @@ def main():
         raise BenchError("vcal must lie below vcm, since the calibration integrates the step vcm - vcal")
     libraries = write_includes(env, folder)
 
-    found = calibrate(env, folder, libraries)
+    # Calibrate; the mode bench raises narrow after done and adds a tone
+    settings = MODES[bench_settings(analysis)[0]]
+    write_bench_include(folder, analysis)
+    found = calibrate(env, folder, libraries, window_end=MODE_RISE - 0.1e-6 if analysis == "mode" else None)
     code = found["code"]
     log(f"calibration ended at code {code} after {found['cycles']:.2f} cycles")
     figures = {"code": code}
 
+    # Run each analysis at the found code
     (folder / "found_code.inc").write_text(f"* code found by the calibration\n.param code={code}\n")
-    output = run_ngspice(BENCHES / f"{ANALYSIS_DECKS[analysis]}.sp", folder, log)
-    _, vectors = read_raw(folder / "analysis.raw")
-    if analysis == "cal":
-        figures.update(response_figures(vectors["frequency"], vectors["v(vout)"]))
-        figures["cycles"] = found["cycles"]
-        figures["idd_ua"] = found["idd_ua"]
-        figures["offset_mv"] = 1e3 * operating_point(output, "reset_offset")
-        check_same_sample(found, 1e3 * operating_point(output, "found_offset"))
-    elif analysis == "thd":
-        figures["thd_dbc"] = thd_dbc(vectors["time"], vectors["v(vout)"], THD_FREQUENCY, periods=THD_PERIODS)
-    elif analysis == "tone":
-        amplitude = tone_amplitude(vectors["time"], vectors["v(vout)"], TONE_FREQUENCY, periods=TONE_PERIODS)
-        figures["ac_gain_db"] = operating_point(output, "ac_gain")
-        figures["tone_gain_db"] = 20 * np.log10(amplitude / TONE_AMPLITUDE)
-        figures["error_db"] = figures["tone_gain_db"] - figures["ac_gain_db"]
-    else:
-        density = np.abs(vectors["onoise_spectrum"])
-        figures["noise_uvrms"] = 1e6 * integrated_noise_vrms(vectors["frequency"], density, NOISE_LOW, NOISE_HIGH)
-        log("the noise is an estimate from .noise at the found code with the clocks stopped, not a periodic noise analysis")
+    for deck in ANALYSIS_DECKS[analysis]:
+        output = run_ngspice(BENCHES / f"{deck}.sp", folder, log)
+        _, vectors = read_raw(folder / "analysis.raw")
+        if deck == "tied_ac" and analysis == "mode":
+            figures.update(mode_change(env, found["vectors"], code, vectors))
+        elif deck == "tied_ac":
+            figures.update(response_figures(vectors["frequency"], vectors["v(vout)"], settings["reference_hz"]))
+            figures["cycles"] = found["cycles"]
+            figures["idd_ua"] = found["idd_ua"]
+            figures["offset_mv"] = 1e3 * operating_point(output, "reset_offset")
+            check_same_sample(found, 1e3 * operating_point(output, "found_offset"))
+        elif deck == "tied_thd":
+            figures["thd_dbc"] = thd_dbc(vectors["time"], vectors["v(vout)"], settings["thd_hz"], periods=THD_PERIODS)
+        elif deck == "tied_tone":
+            amplitude = tone_amplitude(vectors["time"], vectors["v(vout)"], TONE_FREQUENCY, periods=TONE_PERIODS)
+            figures["ac_gain_db"] = operating_point(output, "ac_gain")
+            figures["tone_gain_db"] = 20 * np.log10(amplitude / TONE_AMPLITUDE)
+            figures["error_db"] = figures["tone_gain_db"] - figures["ac_gain_db"]
+        else:
+            density = np.abs(vectors["onoise_spectrum"])
+            figures["noise_uvrms"] = 1e6 * integrated_noise_vrms(vectors["frequency"], density, NOISE_LOW,
+                                                                 settings["noise_high"])
+            log("the noise is an estimate from .noise at the found code with the clocks stopped, "
+                "not a periodic noise analysis")
 
-    keep = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv"],
-            "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"],
-            "tone": ["code", "ac_gain_db", "tone_gain_db", "error_db"]}[analysis]
-    for name in keep:
+    for name in FIGURES[analysis]:
         print(f"{name} = {float(figures[name]):.6g}")
-
 
 if __name__ == "__main__":
     try:

@@ -2,7 +2,7 @@
 
 * supply and reference current
 Vsupply vdd 0 {vdd}
-Iref 0 iref 10u
+Iref 0 iref {iref_dc}
 
 * drivers' inputs as after done
 Vcode0 lcode0_source 0 {vdd*(floor(code/1)%2)}

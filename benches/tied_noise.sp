@@ -4,11 +4,12 @@ hortune output noise at the found code
 .include levels.inc
 .include references.inc
 .include found_code.inc
+.include bench.inc
 .include filter_bench.inc
 .include tied_code.inc
 
 * signal input
-Vin vin_source 0 dc {vcm} ac 1
+Vin vin_source 0 dc {vcm+vin_offset} ac 1
 Rin vin_source vin 1k
 
 .control

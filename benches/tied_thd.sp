@@ -4,16 +4,19 @@ hortune distortion at the found code
 .include levels.inc
 .include references.inc
 .include found_code.inc
+.include bench.inc
 .include filter_bench.inc
 .include tied_code.inc
 
-* 100 mVpp at 200 kHz, read by run_filter.py over the last four periods
-Vin vin_source 0 dc {vcm} sin({vcm} 50m 200k)
+* 100 mVpp, read by run_filter.py over the last four periods
+Vin vin_source 0 dc {vcm+vin_offset} sin({vcm+vin_offset} 50m {thd_hz})
 Rin vin_source vin 1k
+
+.tran 2n {thd_stop} 0 5n
 
 .control
 save v(vout)
-tran 2n 30u 0 5n
+run
 write analysis.raw
 .endc
 .end

@@ -4,11 +4,12 @@ hortune 1 MHz tone against .ac at the found code
 .include levels.inc
 .include references.inc
 .include found_code.inc
+.include bench.inc
 .include filter_bench.inc
 .include tied_code.inc
 
 * 20 mVpp at 1 MHz, read by run_filter.py over the last four periods
-Vin vin_source 0 dc {vcm} ac 1 sin({vcm} 10m 1meg)
+Vin vin_source 0 dc {vcm+vin_offset} ac 1 sin({vcm+vin_offset} 10m 1meg)
 Rin vin_source vin 1k
 
 .control

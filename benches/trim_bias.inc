@@ -13,5 +13,9 @@ Xd2 b2 code2 vdd 0 hortune_driver
 Xd3 b3 code3 vdd 0 hortune_driver
 Xd4 b4 code4 vdd 0 hortune_driver
 
+* done high, as after the calibration
+Vdone_in done_in 0 {vdd}
+Xddone done_in done vdd 0 hortune_driver
+
 * tail bias for the transconductors on nbias
-Xdac iref code0 code1 code2 code3 code4 nbias vdd 0 hortune_dac
+Xdac iref code0 code1 code2 code3 code4 done nbias vdd 0 hortune_dac

@@ -18,7 +18,7 @@ Xddone ldone done vdd vss hortune_driver
 Xcore vin vout vcm vcal vthr ramp thr rst az step nbias vdd vss hortune_core
 
 * trim and decision
-Xdac iref code0 code1 code2 code3 code4 nbias vdd vss hortune_dac
+Xdac iref code0 code1 code2 code3 code4 done nbias vdd vss hortune_dac
 Xcomparator ramp thr cmp_clk cmp vdd vss hortune_comparator
 
 * wire load

@@ -4,7 +4,9 @@ from measure.errors import BenchError, CosimLoadError, MeasurementError, RawFile
 from measure.rawfile import read_raw, read_plots
 from measure.thd import spectrum_dbc, thd_dbc, tone_amplitude
 from measure.noise import integrated_noise_vrms
+from measure.settling import settling_time
 from measure.response import (
+    butterworth_corner_hz,
     low_frequency_gain,
     gain_db,
     f3db_hz,
@@ -29,6 +31,8 @@ __all__ = [
     "tone_amplitude",
     "spectrum_dbc",
     "integrated_noise_vrms",
+    "butterworth_corner_hz",
+    "settling_time",
     "low_frequency_gain",
     "gain_db",
     "f3db_hz",

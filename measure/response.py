@@ -42,13 +42,13 @@ def f3db_hz(frequency, response):
     return _crossing(frequency, magnitude, below[0], target)
 
 
-def peaking_db(frequency, response):
-    """Return the largest gain above 100 kHz less the 100 kHz gain in dB, or 0 when none."""
+def peaking_db(frequency, response, reference_hz=REFERENCE_HZ):
+    """Return the largest gain above reference_hz less the gain there in dB, or 0 when none."""
     frequency, response = _check(frequency, response)
-    reference = gain_db(frequency, response, REFERENCE_HZ)
+    reference = gain_db(frequency, response, reference_hz)
     magnitude = _magnitude_db(response)
 
-    above = np.flatnonzero(frequency > REFERENCE_HZ)
+    above = np.flatnonzero(frequency > reference_hz)
     if above.size == 0:
         return 0.0
     peak = above[np.argmax(magnitude[above])]
@@ -85,19 +85,27 @@ def q_estimate(frequency, response):
     return float(10 ** ((at_f90 - magnitude[0]) / 20))
 
 
+def butterworth_corner_hz(frequency_hz, gain_db):
+    """Return the -3 dB frequency of a second-order Butterworth low-pass whose gain at frequency_hz,
+    against its DC gain, is gain_db."""
+    if not (frequency_hz > 0 and np.isfinite(gain_db) and gain_db < 0):
+        raise MeasurementError("a low-pass corner needs a positive frequency and a gain below the DC gain")
+    return float(frequency_hz / (10 ** (-gain_db / 10) - 1) ** 0.25)
+
+
 def q_rise_pct(q):
     """Return the rise of Q above 1/sqrt(2) in percent."""
     return float(100 * (q * np.sqrt(2) - 1))
 
 
-def response_figures(frequency, response):
-    """Return the response figures of the cal bench as a dict."""
+def response_figures(frequency, response, reference_hz=REFERENCE_HZ):
+    """Return the response figures of the cal bench as a dict, the passband gain under gain_NNk_db."""
     q = q_estimate(frequency, response)
     return {
         "gain_lf": low_frequency_gain(frequency, response),
-        "gain_100k_db": gain_db(frequency, response, REFERENCE_HZ),
+        f"gain_{reference_hz / 1e3:g}k_db": gain_db(frequency, response, reference_hz),
         "f3db_mhz": f3db_hz(frequency, response) / 1e6,
-        "peaking_db": peaking_db(frequency, response),
+        "peaking_db": peaking_db(frequency, response, reference_hz),
         "q": q,
         "q_rise_pct": q_rise_pct(q),
     }

@@ -22,4 +22,7 @@ crossings: build
 	  >> $(CROSSINGS_CONFIG)
 	signoff sim $(CROSSINGS_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	  --out $(CROSSINGS_DIR)/runs -j $(JOBS) > $(CROSSINGS_DIR)/crossings.log 2>&1; \
-	  status=$$?; cat $(CROSSINGS_DIR)/crossings.log; exit $$status
+	  status=$$?; cat $(CROSSINGS_DIR)/crossings.log; \
+	  echo "crossings: rows missed, each judged at every crossing because --corner replaces a row's own corners:"; \
+	  grep -E '^row .*(not met|not measured)' $(CROSSINGS_DIR)/crossings.log || echo "crossings: none"; \
+	  exit $$status

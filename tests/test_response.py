@@ -46,6 +46,22 @@ def test_butterworth(sweep):
     assert figures["gain_lf"] == pytest.approx(1.0, abs=1e-6)
 
 
+def test_narrow_reference():
+    response = _biquad(SWEEP, 1.0, f0=F0 / 2)
+
+    # Peak of the Q = 1 response above DC, less the gain at 50 kHz, a tenth of its f0
+    expected_peaking = 20 * math.log10(1 / math.sqrt(0.75)) - _magnitude_db(100e3, 1.0)
+    figures = response_figures(SWEEP, response, reference_hz=50e3)
+    print(f"Q = 1 at 500 kHz, figures {figures}")
+    assert "gain_100k_db" not in figures
+    assert figures["gain_50k_db"] == pytest.approx(_magnitude_db(100e3, 1.0), abs=1e-4)
+    assert figures["peaking_db"] == pytest.approx(expected_peaking, abs=0.002)
+    assert figures["f3db_mhz"] == pytest.approx(0.5 * math.sqrt((1 + math.sqrt(5)) / 2), rel=1e-4)
+
+    # Taken against the 100 kHz gain, the same peak reads lower
+    assert peaking_db(SWEEP, response) < expected_peaking - 0.01
+
+
 @pytest.mark.parametrize("sweep", [SWEEP, COARSE], ids=["50_per_decade", "20_per_decade"])
 def test_q_of_one(sweep):
     response = _biquad(sweep, 1.0)

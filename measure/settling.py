@@ -1,0 +1,48 @@
+"""Settling time"""
+
+import numpy as np
+
+from measure.errors import MeasurementError
+
+
+def settling_time(time, value, start, end, tolerance):
+    """Return the time after start at which value last enters final +/- tolerance.
+
+    final is the mean over the last fifth of the window from start to end, over which
+    the waveform must already hold within the tolerance.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+
+    # Check the inputs
+    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
+        raise MeasurementError("time and value must be 1-D arrays of equal length, 4 or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time is not monotonic")
+    if not (tolerance > 0 and time[0] <= start < end <= time[-1]):
+        raise MeasurementError("start and end must lie inside the waveform, in order, with a positive tolerance")
+
+    # Take the final value where the waveform must already have settled
+    window = (time >= start) & (time <= end)
+    tail = window & (time >= end - 0.2 * (end - start))
+    if np.count_nonzero(tail) < 2:
+        raise MeasurementError("too few samples in the last fifth of the window")
+    final = float(value[tail].mean())
+    if np.ptp(value[tail]) > tolerance:
+        raise MeasurementError(f"the waveform moves by {np.ptp(value[tail]):.3g} over the last fifth of the window")
+
+    # Find the last sample outside the band
+    outside = np.flatnonzero(window & (np.abs(value - final) > tolerance))
+    if outside.size == 0:
+        return 0.0
+    last = outside[-1]
+    if time[last] >= end or last + 1 >= time.size:
+        raise MeasurementError("the waveform is still outside its band at the end of the window")
+
+    # Interpolate the entry into the band
+    error_before = abs(value[last] - final) - tolerance
+    error_after = abs(value[last + 1] - final) - tolerance
+    fraction = error_before / (error_before - error_after) if error_before != error_after else 1.0
+    return float(time[last] + fraction * (time[last + 1] - time[last]) - start)
