@@ -5,7 +5,7 @@ from pathlib import Path
 
 OUT = Path(__file__).resolve().parent.parent / "circuits" / "hortune_dac.spice"
 
-REFERENCE_UNITS = 37
+REFERENCE_UNITS = 35
 BASE_UNITS = 8
 SEGMENT_UNITS = [1, 2, 4, 8, 16]
 

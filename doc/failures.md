@@ -118,3 +118,15 @@ Not fixed. Scaled to the extracted core's 1.017 MHz, the lowest-current operatin
 The stretch row thd_200mvpp_model reads -39.8 dBc at tt_1v80_27, -32.5 dBc at ss_1v62_m40 and -38.1 dBc at ff_1v98_m40 on the model bench at code 11 (`signoff run signoff/hortune.toml`), against -40 dBc. The transistor biquad at the same code and amplitude reads -40.3, -33.2 and -38.9 dBc, so the model is not the cause. At ss_1v62_m40 the mirror node of each transconductor sits at 0.40 V with the tail at 0.145 V, so the input pair is close to triode at the larger swing. The pair's current density, set for the 100 mVpp row and the mismatch, leaves a tanh limit (Isat) of 9.9 to 14.2 uA.
 
 Not fixed. The locked THD row at 100 mVpp is met at every corner, at -43.9 dBc or better on the extracted core. The stretch row is listed in signoff/pending.
+
+## DAC segments off their binary weights
+
+While the half unit for rounding was sized, a one-device deck at tt_1v80_27 (each candidate mirrored from the reference diode at 10 uA, drain at 0.5 V) showed that the segments were not binary. Each segment was one transistor of w=1 to w=16 at l=4, and the narrow-width effect makes a w=1 device carry much less than its share. Against one w=1 device, w=2 carried 2.32, w=4 5.23, w=8 11.34, w=16 22.9 and the w=37 reference diode 53.7. The step from code 15 to 16 was then three times the step from code 0 to 1, and about 2.2 times the mean step, so the search could not land within half a step of its target near the carries, and a half unit could not be half of every step.
+
+Fix: every segment, the base and the reference diode are built from the same w=1 l=4 unit, repeated (scripts/write_dac.py writes circuits/hortune_dac.spice). The half unit is two units in series, which carry 0.480 to 0.486 of a unit at the five corners in the same deck. The dac bench now reads a step of 6.6% of gm from code 0 to 1 and 1.1% from 30 to 31 at tt_1v80_27, and a gm span of 2.09 to 2.31 at tt_1v80_27, ss_1v62_85 and ff_1v98_m40.
+
+## Rounding to the nearest code
+
+The search kept the largest code whose ramp stayed under thr, so it truncated. The DAC now has a half unit that is off while done is low and on after it (the search tries 8.5 + code units, the filter runs on 9 + code), so the search ends at the code nearest its target.
+
+With rounding and the unit DAC, and vthr left at 1.183 V, the fixed-seed set of 20 samples at tt_1v80_27 (`signoff sim signoff/hortune.toml cal --corner tt_1v80_27`, extracted core of revision 2, reference diode of 37 units) read 0.960 to 1.062 MHz, mean 0.9995 MHz, sigma 2.65%, every sample inside 0.93 to 1.07 MHz. The truncating search had read 0.936 to 1.058 MHz, mean 0.982 MHz, sigma 2.77%. Rounding moved the mean up by 1.8% as expected, and the sample that moved by a whole step (sample 13, 1.058 to 1.062 MHz at code 12) stayed inside. Rounding is kept.
