@@ -11,7 +11,7 @@ hortune model bench: transistor biquad at the model code
 Vdd vdd 0 {vdd}
 Vin vin 0 dc {vcm} ac 1
 
-Xbiquad vin vout vcm nbias vdd 0 hortune_biquad
+Xbiquad vin vout vcm nbias 0 vdd 0 hortune_biquad
 
 .control
 ac dec 50 10k 10meg

@@ -26,7 +26,7 @@ Xdstep lstep step vdd 0 hortune_driver
 .include ../circuits/hortune_replica.spice
 .include ../circuits/hortune_biquad.spice
 Xreplica vcm vcal vthr ramp thr rst az step nbias vdd 0 hortune_replica
-Xbiquad vcm vout vcm nbias vdd 0 hortune_biquad
+Xbiquad vcm vout vcm nbias 0 vdd 0 hortune_biquad
 
 * transconductance of a sixth copy on the same bias, output held at vcm
 Vgm gm_in 0 dc {vcm} ac 1

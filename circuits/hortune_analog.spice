@@ -14,8 +14,8 @@ Xdstep lstep step vdd vss hortune_driver
 Xdcmp_clk lcmp_clk cmp_clk vdd vss hortune_driver
 Xddone ldone done vdd vss hortune_driver
 
-* filter and replica
-Xcore vin vout vcm vcal vthr ramp thr rst az step nbias vdd vss hortune_core
+* filter and replica, narrow tied low for the 1 MHz corner
+Xcore vin vout vcm vcal vthr ramp thr rst az step nbias vss vdd vss hortune_core
 
 * trim and decision
 Xdac iref code0 code1 code2 code3 code4 nbias vdd vss hortune_dac

@@ -1,6 +1,6 @@
 * hortune biquad
 
-.subckt hortune_biquad vin vout vcm nbias vdd vss
+.subckt hortune_biquad vin vout vcm nbias narrow vdd vss
 * transconductors
 XG1 vin vcm v1 nbias vdd vss hortune_ota $ input
 XG2 vcm vout v1 nbias vdd vss hortune_ota $ loop feedback
@@ -22,4 +22,25 @@ XC2_0 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C2 = 4 units of 1.0 pF
 XC2_1 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC2_2 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XC2_3 vout vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* narrow banks, bottom plate switched to vss
+* With narrow low each bank floats and loads v1 or vout only through its bottom-plate parasitic.
+XC1b_0 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C1b = C1, so narrow high halves the corner at the same Q
+XC1b_1 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_2 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_3 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_4 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_5 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_6 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_7 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_8 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC1b_9 v1 c1b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC2b_0 vout c2b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ C2b = C2
+XC2b_1 vout c2b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC2b_2 vout c2b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC2b_3 vout c2b sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* bank switches, gate driven from an inverter outside the core
+XSc1b c1b narrow vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 107 ohm at ss_1v62_85, so 1.1 ns with C1b and a zero near 150 MHz
+XSc2b c2b narrow vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled with C2b, so both banks have the same time constant
 .ends hortune_biquad
