@@ -6,16 +6,19 @@ file mkdir $out_dir
 # Capacitor array, interior slots
 # One word per MIM unit, bottom row first (next to the routing channel).
 # A unit changes net by changing its word; spare slots are drawn as dummies.
-# A column may hold the top plates of two nets at most.
+# A column may hold the top plates of two nets at most, and the bottom plates of
+# one net besides vss, which has one m5 track at the column's right.
 set cap_rows {
-    {spare C1    C2    C1    spare Caz   Cthr}
-    {C1    C1    C2    C1    Crep  Caz   Cthr}
-    {C1    C1    C2    C1    Crep  Caz   spare}
-    {spare C1    C2    C1    spare Caz   spare}
+    {spare C1    C2    C1    spare Caz   Cthr  C1b   C1b   C2b}
+    {C1    C1    C2    C1    Crep  Caz   Cthr  C1b   C1b   C2b}
+    {C1    C1    C2    C1    Crep  Caz   C1b   C1b   C1b   C2b}
+    {spare C1    C2    C1    spare Caz   C1b   C1b   C1b   C2b}
 }
 set plates {
     C1    {v1 vss}
     C2    {vout vss}
+    C1b   {v1 c1b}
+    C2b   {vout c2b}
     Crep  {ramp vss}
     Caz   {inn x}
     Cthr  {thr vss}
@@ -25,8 +28,8 @@ set plates {
 
 # Routing channel, one m4 bus per net, lowest first
 # The filter and replica nets come first, for the shortest verticals.
-set buses {ramp inn vout v1 x thr vin vcm nbias vthr vcal step stepb rst az enb1 enb2 enb3 enb4 enb5 vdd vss}
-set ports {vin vout vcm vcal vthr ramp thr rst az step nbias vdd vss}
+set buses {ramp inn vout v1 x thr vin vcm nbias vthr vcal step stepb rst az enb1 enb2 enb3 enb4 enb5 narrow c1b c2b vdd vss}
+set ports {vin vout vcm vcal vthr ramp thr rst az step nbias narrow vdd vss}
 
 # Tail length of the transconductors, in um
 set tail_l 2
@@ -41,7 +44,7 @@ set switch_y 28.0
 set unit_pitch_x 33.0
 set unit_pitch_y 25.0
 set array_x 70.0
-set array_y 118.0
+set array_y 127.0
 
 # Geometry helpers
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -274,6 +277,7 @@ proc cap_array {} {
     for {set col 0} {$col < $cols} {incr col} {
         set reach [dict create]
         set lanes {}
+        set bottoms {}
         for {set row 0} {$row < $rows} {incr row} {
             lassign [unit_center $col $row] x y
             lassign $nets($col,$row) top bottom
@@ -285,6 +289,10 @@ proc cap_array {} {
                 rect metal4 [expr {$lane - 0.6}] [expr {$stub_y - 0.6}] [expr {$x - 11.0}] [expr {$stub_y + 0.6}]
                 via via4 $lane $stub_y
                 dict set reach $top $lane $stub_y
+            }
+            if {$bottom ne "vss" && $bottom ni $bottoms} {
+                lappend bottoms $bottom
+                if {[llength $bottoms] > 1} { error "column $col holds the bottom plates of more than one net besides vss" }
             }
             if {$bottom ne "vss" || ($row == 0 && $col in $ground_taps)} {
                 rect metal4 [expr {$x + 11.53}] [expr {$y - 0.59}] [expr {$x + 12.71}] [expr {$y + 0.59}]
@@ -334,6 +342,8 @@ foreach {model w l drain gate source body} {
     sky130_fd_pr__pfet_01v8_lvt 16 0.35 x     step  vcm  vdd
     sky130_fd_pr__nfet_01v8_lvt 8  0.15 x     step  vcal vss
     sky130_fd_pr__pfet_01v8_lvt 16 0.35 x     stepb vcal vdd
+    sky130_fd_pr__nfet_01v8     10 0.15 c1b   narrow vss vss
+    sky130_fd_pr__nfet_01v8     4  0.15 c2b   narrow vss vss
 } {
     switch_device $x $model $w $l $drain $gate $source $body
     set x [expr {$x + $switch_pitch}]
