@@ -1,4 +1,4 @@
-hortune core bench: filter corner against the replica's ramp slope
+hortune core bench: filter corners against the replica's ramp slope
 
 .include references.inc
 
@@ -26,7 +26,11 @@ Rstep step_src step 1k
 * input at vcm with the AC drive
 Vin vin 0 dc {vcm} ac 1
 
-Xcore vin vout vcm vcal vthr ramp thr rst az step nbias vdd 0 hortune_core
+* corner select, low for the wide corner
+Vnarrow narrow_src 0 0
+Rnarrow narrow_src narrow 1k
+
+Xcore vin vout vcm vcal vthr ramp thr rst az step nbias narrow vdd 0 hortune_core
 
 .control
 set num_threads=1
@@ -51,5 +55,18 @@ let slope_v_per_us = (ramp_end - ramp_start)/0.4
 let f3db_per_slope = f3db_mhz/slope_v_per_us
 let f0_per_slope = f0_mhz/slope_v_per_us
 print f3db_mhz f0_mhz slope_v_per_us f3db_per_slope f0_per_slope
+
+* corner of the biquad with narrow high
+let supply = @vdd[dc]
+alter @vnarrow[dc] = supply
+ac dec 400 10k 100meg
+meas ac narrow_gain_db find vdb(vout) at=10k
+let narrow_target_db = narrow_gain_db - 3.0103
+meas ac narrow_f3db when vdb(vout)=$&narrow_target_db fall=1
+
+let narrow_f3db_mhz = narrow_f3db/1e6
+let narrow_f3db_per_slope = narrow_f3db_mhz/tran1.slope_v_per_us
+let narrow_ratio = narrow_f3db/ac1.f3db
+print narrow_f3db_mhz narrow_f3db_per_slope narrow_ratio
 .endc
 .end
