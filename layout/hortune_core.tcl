@@ -9,10 +9,10 @@ file mkdir $out_dir
 # A column may hold the top plates of two nets at most, and the bottom plates of
 # one net besides vss, which has one m5 track at the column's right.
 set cap_rows {
-    {spare C1    C2    C1    spare Caz   Cthr  C1b   C1b   C2b}
+    {C1b   C1    C2    C1    spare Caz   Cthr  C1b   C1b   C2b}
     {C1    C1    C2    C1    Crep  Caz   Cthr  C1b   C1b   C2b}
-    {C1    C1    C2    C1    Crep  Caz   C1b   C1b   C1b   C2b}
-    {spare C1    C2    C1    spare Caz   C1b   C1b   C1b   C2b}
+    {C1    C1    C2    C1    Crep  Caz   spare C1b   C1b   C2b}
+    {C1b   C1    C2    C1    spare Caz   spare C1b   C1b   C2b}
 }
 set plates {
     C1    {v1 vss}
