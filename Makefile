@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 
 include $(wildcard mk/*.mk)
 
-.PHONY: setup build typ corners mc test check clean
+.PHONY: setup build typ corners mc input-window test check clean
 
 # Build the cosimulation library from source
 build: $(COSIM_LIB)
@@ -42,6 +42,11 @@ ifeq ($(NARROW),1)
 else
 	signoff sim $(CONFIG) cal comparator --corner $(CORNER) $(if $(IREF),--at iref=$(IREF)) --out $(MC_DIR) -j $(JOBS)
 endif
+
+# Sweep THD and gain against the input's DC level at the two corners that bound its window
+input-window: build
+	signoff sim $(CONFIG) cal thd --corner ff_1v98_m40,ss_1v62_m40 --samples 0 \
+	  --at vin_offset=-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025,0.03 --out build/input_window -j $(JOBS)
 
 # Run the measurement tests
 test:

@@ -20,12 +20,16 @@ Rclk clk_source clk 1k
 Vrst_n rst_n_source 0 pwl(0 0 1.25u 0 1.251u {vdd})
 Rrst_n rst_n_source rst_n 1k
 
-Xdut vin vout vcm vcal vthr iref clk rst_n done code0 code1 code2 code3 code4 vdd 0 hortune
+* narrow pin, from power-up or raised after done
+Vnarrow narrow_source 0 pwl(0 0 0.5u {vdd*narrow_start} {narrow_rise} {vdd*narrow_start} {narrow_rise+1n} {vdd})
+Rnarrow narrow_source narrow 1k
+
+Xdut vin vout vcm vcal vthr iref clk rst_n narrow done code0 code1 code2 code3 code4 vdd 0 hortune
 
 .tran 1n {cal_stop} uic
 
 .control
-save v(rst_n) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vout) v(vcm) i(vsupply)
+save v(rst_n) v(narrow) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(vout) v(vcm) i(vsupply)
 * ramp, threshold and compare clock for the datasheet plot
 save v(xdut.xanalog.ramp) v(xdut.xanalog.thr) v(xdut.xanalog.cmp_clk) v(xdut.cmp)
 run

@@ -283,7 +283,10 @@ def main():
     (folder / "found_code.inc").write_text(f"* code found by the calibration\n.param code={code}\n")
     for deck in ANALYSIS_DECKS[analysis]:
         output = run_ngspice(BENCHES / f"{deck}.sp", folder, log)
-        _, vectors = read_raw(folder / "analysis.raw")
+
+        # Keep each analysis under its deck's name, since the narrow bench runs three
+        raw = (folder / "analysis.raw").replace(folder / f"{deck}.raw")
+        _, vectors = read_raw(raw)
         if deck == "tied_ac" and analysis == "mode":
             figures.update(mode_change(env, found["vectors"], code, vectors))
         elif deck == "tied_ac":

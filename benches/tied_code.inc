@@ -26,6 +26,10 @@ Rcmp_clk lcmp_clk_source lcmp_clk 1k
 Vdone ldone_source 0 {vdd}
 Rdone ldone_source ldone 1k
 
-Xdut vin vout vcm vcal vthr iref lcode0 lcode1 lcode2 lcode3 lcode4 lrst laz lstep lcmp_clk ldone
+* narrow pin of the mode
+Vnarrow narrow_source 0 {vdd*narrow}
+Rnarrow narrow_source narrow 1k
+
+Xdut vin vout vcm vcal vthr iref narrow lcode0 lcode1 lcode2 lcode3 lcode4 lrst laz lstep lcmp_clk ldone
 + cmp code0 code1 code2 code3 code4 done vdd 0 hortune_analog
 Ccmp cmp 0 2f

@@ -1,6 +1,6 @@
 * hortune analog side
 
-.subckt hortune_analog vin vout vcm vcal vthr iref lcode0 lcode1 lcode2 lcode3 lcode4 lrst laz lstep lcmp_clk ldone
+.subckt hortune_analog vin vout vcm vcal vthr iref narrow lcode0 lcode1 lcode2 lcode3 lcode4 lrst laz lstep lcmp_clk ldone
 + cmp code0 code1 code2 code3 code4 done vdd vss
 * drivers behind the logic
 Xdcode0 lcode0 code0 vdd vss hortune_driver
@@ -13,9 +13,10 @@ Xdaz laz az vdd vss hortune_driver
 Xdstep lstep step vdd vss hortune_driver
 Xdcmp_clk lcmp_clk cmp_clk vdd vss hortune_driver
 Xddone ldone done vdd vss hortune_driver
+Xdnarrow narrow narrow_on vdd vss hortune_driver
 
-* filter and replica, narrow tied low for the 1 MHz corner
-Xcore vin vout vcm vcal vthr ramp thr rst az step nbias vss vdd vss hortune_core
+* filter and replica
+Xcore vin vout vcm vcal vthr ramp thr rst az step nbias narrow_on vdd vss hortune_core
 
 * trim and decision
 Xdac iref code0 code1 code2 code3 code4 done nbias vdd vss hortune_dac

@@ -2,7 +2,8 @@
 
 .PHONY: plots
 
-# Redraw the datasheet plots from the last sign-off run, make mc CORNER=ff_1v98_m40 and make sweep
+# Redraw the datasheet plots from the last sign-off run, make mc CORNER=ff_1v98_m40, make mc NARROW=1
+# and make input-window
 plots:
 	$(PYTHON) scripts/plot_datasheet.py
 	$(KLAYOUT_PYTHON) scripts/plot_gds.py --gds build/layout/hortune_core.gds \

@@ -19,6 +19,7 @@ from measure import MeasurementError, read_raw  # noqa: E402
 
 CORNERS = ["tt_1v80_27", "ss_1v62_m40", "ss_1v62_85", "ff_1v98_m40", "ff_1v98_85"]
 F0_HZ = 1.0e6
+NARROW_F0_HZ = 0.5e6
 CLOCK_PERIOD = 100e-9
 SIZE_LIMIT = 150_000
 
@@ -39,15 +40,20 @@ def save(figure, path):
 
 
 def plot_response(runs, out):
-    figure, axis = plt.subplots(figsize=(7, 4.2))
+    figure, axis = plt.subplots(figsize=(7, 4.6))
     frequency = np.logspace(4, 7, 300)
-    ideal = 1 / np.sqrt(1 + (frequency / F0_HZ) ** 4)
-    axis.semilogx(frequency, 20 * np.log10(ideal), "k--", linewidth=2, label="ideal Butterworth, 1.00 MHz")
+    for corner_hz, style, label in ((F0_HZ, "k--", "ideal Butterworth, 1.00 MHz"),
+                                    (NARROW_F0_HZ, "k:", "ideal Butterworth, 0.50 MHz")):
+        ideal = 1 / np.sqrt(1 + (frequency / corner_hz) ** 4)
+        axis.semilogx(frequency, 20 * np.log10(ideal), style, linewidth=2, label=label)
 
-    # Draw each corner's response at its calibrated code
+    # Draw each corner's response at its calibrated code, narrow low and high
     for corner in CORNERS:
-        _, vectors = read_raw(runs / "cal" / corner / "analysis.raw", "ac")
-        axis.semilogx(vectors["frequency"], 20 * np.log10(np.abs(vectors["v(vout)"])), label=corner)
+        _, vectors = read_raw(runs / "cal" / corner / "tied_ac.raw", "ac")
+        line, = axis.semilogx(vectors["frequency"], 20 * np.log10(np.abs(vectors["v(vout)"])), label=corner)
+        _, vectors = read_raw(runs / "narrow" / corner / "tied_ac.raw", "ac")
+        axis.semilogx(vectors["frequency"], 20 * np.log10(np.abs(vectors["v(vout)"])), color=line.get_color(),
+                      linewidth=0.9)
     axis.set_xlim(1e4, 1e7)
     axis.set_ylim(-45, 5)
     axis.set_xlabel("frequency (Hz)")
@@ -83,7 +89,7 @@ def plot_calibration(runs, out):
 def plot_noise(runs, out):
     figure, axis = plt.subplots(figsize=(7, 4.2))
     for corner in CORNERS:
-        _, vectors = read_raw(runs / "noise" / corner / "analysis.raw", "noise spectral")
+        _, vectors = read_raw(runs / "noise" / corner / "tied_noise.raw", "noise spectral")
         density = vectors["onoise_spectrum"] * 1e9
         axis.loglog(vectors["frequency"], density, label=corner)
     axis.axvspan(1e4, 1e6, color="grey", alpha=0.1, label="integrated band")
@@ -94,31 +100,79 @@ def plot_noise(runs, out):
     save(figure, out / "noise.png")
 
 
-def mismatch_values(values_csv, corner):
+def mismatch_values(values_csv, corner, row_name="f3db_mismatch"):
     values = []
     with open(values_csv, newline="") as handle:
         for row in csv.DictReader(handle):
-            if row["row"] == "f3db_mismatch" and row["where"].startswith(f"{corner} sample"):
+            if row["row"] == row_name and row["where"].startswith(corner) and " sample" in row["where"]:
                 values.append(float(row["value"]))
     if not values:
-        raise MeasurementError(f"{values_csv}: no f3db_mismatch samples at {corner}")
+        raise MeasurementError(f"{values_csv}: no {row_name} samples at {corner}")
     return np.array(values)
 
 
-def plot_mismatch(sets, out):
-    figure, axis = plt.subplots(figsize=(7, 3.2))
-    for row, (label, values) in enumerate(sets):
-        axis.plot(values, np.full(values.size, row) + np.linspace(-0.15, 0.15, values.size), "o", label=label)
-        log(f"{label}: {values.size} samples from {values.min():.3f} to {values.max():.3f} MHz")
-    axis.axvspan(0.93, 1.07, color="green", alpha=0.08)
-    for limit in (0.93, 1.07):
-        axis.axvline(limit, color="green", linestyle="--")
-    axis.set_yticks(range(len(sets)))
-    axis.set_yticklabels([label for label, _ in sets], fontsize=8)
-    axis.set_ylim(-0.6, len(sets) - 0.4)
-    axis.set_xlabel("f-3dB after calibration (MHz)")
-    axis.grid(True, axis="x", alpha=0.3)
+def plot_mismatch(sets, narrow_sets, out):
+    figure, axes = plt.subplots(2, 1, figsize=(7, 4.8))
+    for axis, groups, (low, high), nominal in ((axes[0], sets, (0.93, 1.07), "1 MHz mode"),
+                                               (axes[1], narrow_sets, (0.465, 0.535), "500 kHz mode")):
+        for row, (label, values) in enumerate(groups):
+            axis.plot(values, np.full(values.size, row) + np.linspace(-0.15, 0.15, values.size), "o", label=label)
+            log(f"{nominal}, {label}: {values.size} samples from {values.min():.3f} to {values.max():.3f} MHz")
+        axis.axvspan(low, high, color="green", alpha=0.08)
+        for limit in (low, high):
+            axis.axvline(limit, color="green", linestyle="--")
+        axis.set_yticks(range(len(groups)))
+        axis.set_yticklabels([label for label, _ in groups], fontsize=8)
+        axis.set_ylim(-0.6, len(groups) - 0.4)
+        axis.set_xlabel(f"f-3dB after calibration, {nominal} (MHz)")
+        axis.grid(True, axis="x", alpha=0.3)
     save(figure, out / "mismatch.png")
+
+
+def window_values(values_csv, row_name, corner):
+    """Return the input DC offsets (mV) and the row's figures of a dc-window run at one corner."""
+    points = []
+    with open(values_csv, newline="") as handle:
+        for row in csv.DictReader(handle):
+            where = row["where"].split()
+            if row["row"] == row_name and where[0] == corner and len(where) == 2 and where[1].startswith("vin_offset="):
+                points.append((1e3 * float(where[1].split("=")[1]), float(row["value"])))
+    if len(points) < 3:
+        raise MeasurementError(f"{values_csv}: fewer than three input offsets of {row_name} at {corner}")
+    points.sort()
+    return np.array([offset for offset, _ in points]), np.array([value for _, value in points])
+
+
+def plot_input_window(window, out):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.4))
+    for corner in ("ff_1v98_m40", "ss_1v62_m40"):
+        offsets, thd = window_values(window / "values.csv", "thd", corner)
+        axes[0].plot(offsets, thd, "o-", label=corner)
+        offsets, gain = window_values(window / "values.csv", "gain_100k", corner)
+        axes[1].plot(offsets, gain, "o-", label=corner)
+    axes[0].axhline(-40, color="red", linestyle="--", linewidth=1)
+    axes[0].set_ylabel("THD, 100 mVpp at 200 kHz (dBc)")
+    axes[1].set_ylabel("gain at 100 kHz (dB)")
+    for axis in axes:
+        axis.set_xlabel("input DC - vcm (mV)")
+        axis.grid(True, alpha=0.3)
+        axis.legend(fontsize=8)
+    save(figure, out / "input_window.png")
+
+
+def plot_mode_change(runs, out):
+    _, vectors = read_raw(runs / "mode" / "tt_1v80_27" / "calibration.raw", "transient")
+    time = vectors["time"] * 1e6
+    shown = time >= 6.0
+    figure, axis = plt.subplots(figsize=(7, 3.4))
+    axis.plot(time[shown], vectors["v(vout)"][shown], label="vout")
+    axis.plot(time[shown], 0.1 * vectors["v(narrow)"][shown] + 0.3, label="narrow (scaled)")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title("narrow raised after done at tt_1v80_27, then a 20 mVpp tone at 500 kHz", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    save(figure, out / "mode_change.png")
 
 
 def main():
@@ -127,6 +181,10 @@ def main():
                         help="spec folder of a sign-off run of signoff/hortune.toml")
     parser.add_argument("--mc-ff", type=Path, default=ROOT / "build" / "mc" / "ff_1v98_m40" / "spec",
                         help="spec folder of make mc CORNER=ff_1v98_m40")
+    parser.add_argument("--mc-narrow", type=Path, default=ROOT / "build" / "mc" / "tt_1v80_27_narrow" / "runs" / "spec",
+                        help="spec folder of make mc NARROW=1")
+    parser.add_argument("--window", type=Path, default=ROOT / "build" / "input_window" / "spec",
+                        help="spec folder of make input-window")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
@@ -139,7 +197,11 @@ def main():
         plot_mismatch([
             ("tt_1v80_27", mismatch_values(args.runs / "values.csv", "tt_1v80_27")),
             ("ff_1v98_m40", mismatch_values(args.mc_ff / "values.csv", "ff_1v98_m40")),
+        ], [
+            ("tt_1v80_27", mismatch_values(args.mc_narrow / "values.csv", "tt_1v80_27", "f3db_narrow_mismatch")),
         ], args.out)
+        plot_input_window(args.window, args.out)
+        plot_mode_change(args.runs, args.out)
     except (MeasurementError, OSError, KeyError) as error:
         sys.exit(f"plot_datasheet: {error}")
 
