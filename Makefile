@@ -24,6 +24,7 @@ corners: build
 	signoff sim $(CONFIG) cal thd noise ota dac comparator --corner $(CORNER) --samples 0 --out build/corners/$(CORNER) -j $(JOBS)
 
 # Run the mismatch set, at typical unless CORNER is given, e.g. make mc CORNER=ss_1v62_85 IREF=9.5u
+# IREF runs the cal bench alone, since the comparator bench has no reference current.
 # NARROW=1 runs the narrow bench over the same samples, from a copy of the configuration
 # that holds the narrow mode's mismatch row, which CI does not run.
 MC_NAME := $(CORNER)$(if $(IREF),_iref$(IREF))$(if $(filter 1,$(NARROW)),_narrow)
@@ -40,13 +41,20 @@ ifeq ($(NARROW),1)
 	signoff sim $(MC_DIR)/hortune.toml narrow --corner $(CORNER) $(if $(IREF),--at iref=$(IREF)) \
 	  --out $(MC_DIR)/runs -j $(JOBS)
 else
-	signoff sim $(CONFIG) cal comparator --corner $(CORNER) $(if $(IREF),--at iref=$(IREF)) --out $(MC_DIR) -j $(JOBS)
+	signoff sim $(CONFIG) cal $(if $(IREF),,comparator) --corner $(CORNER) $(if $(IREF),--at iref=$(IREF)) --out $(MC_DIR) -j $(JOBS)
 endif
 
 # Sweep THD and gain against the input's DC level at the two corners that bound its window
+# Points outside the window miss the THD row by design, so the run exits 1; the misses are listed.
 input-window: build
+	mkdir -p build
 	signoff sim $(CONFIG) cal thd --corner ff_1v98_m40,ss_1v62_m40 --samples 0 \
-	  --at vin_offset=-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025,0.03 --out build/input_window -j $(JOBS)
+	  --at vin_offset=-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025,0.03 \
+	  --out build/input_window -j $(JOBS) > build/input_window.log 2>&1; \
+	  status=$$?; cat build/input_window.log; \
+	  echo "input-window: rows missed over the sweep:"; \
+	  grep -E '^row .*(not met|missed|not measured)' build/input_window.log || echo "input-window: none"; \
+	  exit $$status
 
 # Run the measurement tests
 test:

@@ -3,7 +3,7 @@
 
 .subckt hortune_dac iref code0 code1 code2 code3 code4 done nbias vdd vss
 * reference diode
-XMref_0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 37 units, so one unit carries 10 uA / 37 = 0.270 uA; every segment is made of the same w=1 l=4 unit, because a wider single device carries up to 1.4 times its share (narrow-width effect) and breaks the binary weights; W/L of 1/4 holds a unit within about 2.5%
+XMref_0 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 35 units, so one unit carries 10 uA / 35 = 0.286 uA and the corners need 11 to 35 units at 10 uA, which leaves the window of iref room at both ends; every segment is made of the same w=1 l=4 unit, because a wider single device carries up to 1.4 times its share (narrow-width effect) and breaks the binary weights; W/L of 1/4 holds a unit within about 2.5%
 XMref_1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref_2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMref_3 iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

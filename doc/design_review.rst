@@ -80,8 +80,8 @@ Before design work the plan was worked through with concrete cases, by hand and 
    * - C3
      - Switching Crep with C1 and C2 cancels the second corner frequency.
      - high
-     - Not built yet. The mode will switch only C1 and C2, and keep Crep, vthr and the integration time.
-     - Listed in signoff/pending (second_corner).
+     - The narrow pin switches banks on C1 and C2 only. Crep, vthr and the integration time are shared by both modes, so one calibration serves both.
+     - narrow bench at the five corners on the extracted core (row f3db_narrow): 0.491 to 0.501 MHz at the codes that the wide cal bench finds.
 
 Review of the first circuit
 ---------------------------
@@ -101,7 +101,7 @@ The first circuit on transistors was read device by device, its calibration wave
      - f3db_mismatch: 20 samples at tt_1v80_27 read 0.851 to 1.084 MHz (sigma 5.3%), three outside. The pfet_01v8 mirror near weak inversion carries about 3.7 of the probe's 3.9%; a larger mirror at the same current lowers its pole until the pole alone raises Q by several percent.
      - high
      - Revision 2: twice the current for twice the gm, every capacitor doubled, pair w=8 l=8, mirror w=24 l=2, tail and bias diode w=128 l=2 with the diode at a full tail current, DAC units w=1 l=4, vcm 0.82 V. Three attempts are recorded in doc/failures.md.
-     - cal over 20 samples at tt_1v80_27 on the extracted core: 0.936 to 1.058 MHz, sigma 2.77%, all inside (met). At ff_1v98_m40, outside CI: 0.954 to 1.105 MHz, one outside (not met, in signoff/pending). Mirror pole at code 0 9.77 to 12.49 MHz (ota bench), whose own Q rise is at most 7.2% by the first-order estimate in the README.
+     - cal over 20 samples at tt_1v80_27 on the extracted core: 0.936 to 1.058 MHz, sigma 2.77%, all inside (met). At ff_1v98_m40, outside CI: 0.954 to 1.105 MHz, one outside (not met, in signoff/pending). Mirror pole at code 0 9.77 to 12.49 MHz (ota bench). The pole's own Q rise, read on the model bench as the model biquad's Q with the fitted pole against the same with the pole 1000 times higher, is about 1.03 f0/p: 7.5 to 9.9% at code 11 (row mirror_q_rise), and 10.05% at ff_1v98_m40's calibrated code 2 on a schematic biquad at 1.091 MHz (`make model CORNER=ff_1v98_m40 MODEL_CODE=2`), about 9.2% scaled to the extracted core's 0.997 MHz.
    * - R2
      - With the cosimulation library missing, ngspice logs "d_cosim failed to load simulation binary" and runs on; the cal bench then fails with a message that points away from the cause.
      - medium
@@ -156,3 +156,78 @@ Revision 2 (twice the current, the capacitors doubled, the mirror and pair above
      - cal_cycles and the calibrated f-3dB at the five corners; the first trial is not measured apart.
 
 The reviewer also worked, and found no fault in: the output swing margin of G5 (0.24 to 0.30 V), gm against the common mode (within 1.4%), noise (worst 94.8 uVrms by its estimate), supply current (61.9 uA at typical by its estimate), CPU time (about 2.2 s of transient a run without the logic), the mirror doublet's equivalent pole (7.3 to 8.3 MHz at code 0 on ss) and the Q rise (at most 6% by its estimate). The later changes, vcm 0.82 V, the tail W/L of 64, the 37-unit reference diode and vthr 1.183 V, came from V1, V2 and the extracted core; they were checked by the runs named above, not by a second review.
+
+Review of revision 2 as landed
+------------------------------
+
+Revision 2 as landed (extracted core, model, logic and flow) was read as a designer would read it: netlists, the layout image, the calibration waveform and the sign-off report of a clean clone. Cases were run on copies of the tree. R6 to R9 are its findings. Unless a row says otherwise, a result comes from `signoff sim signoff/hortune.toml cal thd noise tone narrow mode --out build/r3b` on revision 3 (extracted core with the narrow banks, the other blocks from their schematics), whose rows are the same as those of `signoff run signoff/hortune.toml`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R6
+     - The search truncates, so the mismatch set's mean sat 1.8% low (0.982 MHz), its lowest sample 0.6% inside the row, and one sample of the ff_1v98_m40 set outside.
+     - medium
+     - A half unit, off while done is low and on after it, makes the search round to the nearest code. The DAC segments were also found off their binary weights and rebuilt from unit transistors (doc/failures.md).
+     - Rounding on the revision 2 core at vthr 1.183 V: 0.960 to 1.062 MHz, mean 0.9995 MHz, sigma 2.65%, all inside (kept). On the revision 3 core, 35-unit reference: 0.957 to 1.005 MHz, mean 0.982 MHz, sigma 1.60%, all inside (row f3db_mismatch). The ff_1v98_m40 set is in the README, from `make mc CORNER=ff_1v98_m40`.
+   * - R7
+     - With the input DC at vcm + 50 mV, THD at 100 mVpp read -32.0 dBc at ff_1v98_m40 and -33.2 dBc at ss_1v62_m40.
+     - medium
+     - The datasheet states the input DC window, vcm - 5 mV to vcm + 15 mV, from a sweep at the two worst corners.
+     - `make input-window` (cal and thd at ff_1v98_m40 and ss_1v62_m40, input DC from -20 to +30 mV): THD at most -40 dBc from -9.5 to +21 mV, worst -42.0 dBc at -5 mV and -42.6 dBc at +15 mV (ff_1v98_m40). Row thd_input_dc holds both edges at the five corners.
+   * - R8
+     - With iref at 9 uA, ss_1v62_85 calibrated at the top code, and a mismatch sample there reached it at 10 uA.
+     - medium
+     - The reference diode went from 37 to 35 units, so the corners need 11 to 35 units at 10 uA (codes 2 to 26). The datasheet states an iref window of 9.5 to 10.5 uA.
+     - Rows f3db_iref and code_spare_iref at 9.5 and 10.5 uA at the five corners: 0.978 to 1.027 MHz, codes 2 to 27. The ss_1v62_85 mismatch set at 9.5 uA (`make mc CORNER=ss_1v62_85 IREF=9.5u`) is in the README.
+   * - R9
+     - R1 above still gave the mirror's own Q rise by the first-order estimate, and the README called the crossings' supply-row miss a tool behaviour, while `signoff help spec` documents that --corner replaces each row's corners.
+     - low
+     - R1 now gives the model bench's figure. The README says that --corner replaces each row's corners, and `make crossings` prints the rows it missed before it exits.
+     - Reading of R1 and of the README; mk/crossings.mk.
+
+Review of the plan for revisions 3 and 4
+----------------------------------------
+
+The plan for revisions 3 and 4 was given to one fresh reviewer with only the specification and the plan. It worked cases by hand and with a small numerical model of the transconductor, and ran no circuit simulation. P1 to P5 are its findings, each with the run on revision 3 that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - P1
+     - The mirror pole acts on vout as a negative capacitance, and neither it nor the gate loads on vout doubles with the banks, so the narrow corner was estimated at 0.948 to 0.955 of half the wide one.
+     - high as estimated
+     - Not reproduced. The banks equal C1 and C2 (ten and four units), with switches of w=10 and w=4 at l=0.15 (1.1 ns with their bank at ss_1v62_85). The narrow Q sits 3 to 5% under 1/sqrt(2), since the fixed gate loads on vout do not double.
+     - Row f3db_narrow: 0.491 to 0.501 MHz at the five corners, extracted core. Core bench narrow_ratio 0.501 to 0.503. Row q_rise_narrow: -5.3 to -3.3%.
+   * - P2
+     - If the half unit followed a net that the analysis decks leave low, every .ac and .noise would run on the truncated current.
+     - high if so
+     - The half unit's switch is driven by done inside hortune_analog, which benches/tied_code.inc holds high through its driver.
+     - Row ac_against_tone at tt_1v80_27: -0.003 dB between the 1 MHz transient, whose calibration ends with done high, and the .ac at the same code.
+   * - P3
+     - Rounding moves each sample by nothing or by a whole step, so the top sample could leave the window.
+     - medium
+     - The fixed-seed set was rerun with rounding before vthr was touched, and rounding was kept because the set stayed met. vthr stays at 1.183 V; a trial at 1.187 V moved no code.
+     - See R6. doc/failures.md records both sets.
+   * - P4
+     - Five bits cannot cover iref from 9 to 11 uA together with the mismatch spread at ss_1v62_85.
+     - medium
+     - The window is stated from the runs as 9.5 to 10.5 uA.
+     - See R8.
+   * - P5
+     - After power-up in the wide mode the banks' bottom plates float, so raising narrow kicks v1 and vout, which an operating-point start hides.
+     - low
+     - The mode bench powers up with narrow low, calibrates, raises narrow 9 us after power-up, and then measures a 500 kHz tone.
+     - Rows mode_change_corner, mode_change_code and mode_change_settling at tt_1v80_27: 0.496 MHz after the change (0.002 dB from the .ac), code unchanged, vout within 1 mV 2.55 us after narrow rises. The same bench at the other four corners, outside the sign-off, settles in 2.48 to 2.99 us.

@@ -24,5 +24,5 @@ crossings: build
 	  --out $(CROSSINGS_DIR)/runs -j $(JOBS) > $(CROSSINGS_DIR)/crossings.log 2>&1; \
 	  status=$$?; cat $(CROSSINGS_DIR)/crossings.log; \
 	  echo "crossings: rows missed, each judged at every crossing because --corner replaces a row's own corners:"; \
-	  grep -E '^row .*(not met|not measured)' $(CROSSINGS_DIR)/crossings.log || echo "crossings: none"; \
+	  grep -E '^row .*(not met|missed|not measured)' $(CROSSINGS_DIR)/crossings.log || echo "crossings: none"; \
 	  exit $$status

@@ -37,7 +37,8 @@ def netlist():
     # Reference diode
     lines.append("* reference diode")
     lines += units("ref", "iref", REFERENCE_UNITS,
-                   "37 units, so one unit carries 10 uA / 37 = 0.270 uA; every segment is made of the same "
+                   "35 units, so one unit carries 10 uA / 35 = 0.286 uA and the corners need 11 to 35 units "
+                   "at 10 uA, which leaves the window of iref room at both ends; every segment is made of the same "
                    "w=1 l=4 unit, because a wider single device carries up to 1.4 times its share (narrow-width "
                    "effect) and breaks the binary weights; W/L of 1/4 holds a unit within about 2.5%")
 
