@@ -1,25 +1,26 @@
 # hortune datasheet
 
-hortune is a second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver, with a -3 dB corner of 1.00 MHz. A replica gm/C calibration runs once after reset and sets a 5-bit tail-current code, which holds the corner within 5% over process, a supply of 1.62 to 1.98 V and -40 to 85 C. hortune draws 62 uA at typical after calibration.
+hortune is a second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver, with a -3 dB corner of 1.00 MHz. A replica gm/C calibration runs once after reset and sets a 5-bit tail-current code, which holds the corner within 5% over process, a supply of 1.62 to 1.98 V and -40 to 85 C. A static pin, narrow, halves the corner to 500 kHz, and the same calibration serves both modes. hortune draws 65 uA at typical after calibration.
 
-The filter is a biquad of four transconductors (G1 to G4) with two MIM capacitors. A fifth transconductor (G5), on the same tail bias, integrates a 50 mV step onto a replica capacitor for four clock periods, and a StrongARM comparator compares that ramp with vthr. A successive-approximation search in hortune_sar sets the DAC code, from the top bit down, so that the ramp just stays under vthr. Because the filter and the replica share the bias and the capacitor type, the filter's gm/C follows.
+The filter is a biquad of four transconductors (G1 to G4) with two MIM capacitors. A fifth transconductor (G5), on the same tail bias, integrates a 50 mV step onto a replica capacitor for four clock periods, and a StrongARM comparator compares that ramp with vthr. A successive-approximation search in hortune_sar sets the DAC code, from the top bit down, and a half unit of tail current that turns on with done makes the result the code nearest its target. Because the filter and the replica share the bias and the capacitor type, the filter's gm/C follows. With narrow high, a bank equal to each integrating capacitor joins it through a switch at its bottom plate, so gm is unchanged and the corner halves.
 
 ![Drawn filter core](plots/core_layout.png)
 
-*The drawn core (hortune_core, 402 x 263 um): the MIM array with its dummy ring at the top, the routing channel, and the five transconductors with a dummy at each end at the bottom left. Image from scripts/plot_gds.py.*
+*The drawn core (hortune_core, 443 x 272 um): the MIM array with the banks and its dummy ring at the top, the routing channel, the five transconductors with a dummy at each end at the bottom left, and the switches with the two bank switches at the bottom right. Image from scripts/plot_gds.py of build/layout/hortune_core.gds.*
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
-| vin | input | signal input, DC at vcm |
+| vin | input | signal input, DC from vcm - 5 mV to vcm + 15 mV |
 | vout | output | filter output, DC at vcm |
 | vcm | reference | common-mode voltage, 0.820 V |
 | vcal | reference | calibration step level, vcm - 50 mV (0.770 V) |
-| vthr | reference | ramp threshold, 1.183 V |
-| iref | input | 10 uA into the pin |
+| vthr | reference | ramp threshold, 1.187 V |
+| iref | input | 10 uA into the pin, within 9.5 to 10.5 uA |
 | clk | input | 10 MHz clock |
 | rst_n | input | active-low reset; calibration starts when it is released |
+| narrow | input | high selects the 500 kHz corner, low the 1 MHz corner; static |
 | done | output | high when calibration has finished |
 | code[4:0] | output | trim code found by the calibration |
 | vdd, vss | supply | 1.62 to 1.98 V |
@@ -33,7 +34,7 @@ The calibration sets gm so that G5 integrates (vcm - vcal) over four clock perio
 | vcm - vcal (50 mV) | inversely proportional: 1 mV of error moves f-3dB by about 2% |
 | vthr - vcm (about 0.36 V of ramp) | proportional: 1 mV moves f-3dB by about 0.28% |
 | clock frequency | proportional, since the integration lasts four clock periods |
-| iref | none to first order; it sets the code range, and the calibration absorbs it |
+| iref | none to first order within 9.5 to 10.5 uA; it sets the code range, and the calibration absorbs it |
 
 vcal must therefore be derived from vcm, for example by a resistor divider on the same reference, so that their difference is held to a fraction of a millivolt. The benches drive every reference through 100 ohm.
 
@@ -43,7 +44,9 @@ vcal must therefore be derived from vcm, for example by a resistor divider on th
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Input amplitude | 100 mVpp for at most -40 dBc THD at 200 kHz; see the THD curve for more |
+| Input amplitude | 100 mVpp for at most -40 dBc THD at 200 kHz (100 kHz with narrow high); see the THD curve for more |
+| Input DC level | vcm - 5 mV to vcm + 15 mV |
+| Reference current | 9.5 to 10.5 uA |
 | Load on vout | one hortune_ota input (a w=8 l=8 gate, about 0.22 pF in the model fit), as simulated; a larger load raises Q and was not simulated |
 | Clock | 10 MHz during calibration |
 
@@ -58,11 +61,21 @@ After rst_n rises, the reset is synchronised by two flops, and then each of the 
 | 4 | integration | the step (vcal to vcm) drives G5, which charges the replica capacitor |
 | 1 | compare | the comparator decides; a ramp above vthr clears the trial bit |
 
-done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code then holds, the comparator clock stops and the replica stays in reset. A new calibration needs a new reset.
+done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code then holds, the comparator clock stops and the replica stays in reset. A new calibration needs a new reset. During the search the DAC carries 8.5 + code units of tail current, and once done is high 9 + code, so the filter runs on the code nearest the current that the replica asked for.
 
 ![Calibration at tt_1v80_27](plots/calibration.png)
 
 *The ramp against the threshold for the five trials at tt_1v80_27, extracted core, from the cal bench of the sign-off run.*
+
+## 500 kHz mode
+
+narrow is a static pin. Its inverter drives the gates of two switches that tie the bottom plates of C1b (ten units, equal to C1) and C2b (four units, equal to C2) to vss, so C1 and C2 double and the corner halves. The calibration does not depend on narrow: the replica, vthr and the integration time are shared, so the code found in either mode serves both, and narrow may change after done without a new calibration. With narrow low each bank floats and loads its node only through its bottom plate's parasitic, which the calibrated 1 MHz figures below include.
+
+After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. At tt_1v80_27, vout is back within 1 mV of its final level 2.55 us after narrow rises (2.48 to 2.99 us at the other four corners, outside the sign-off), the code does not move, and a 500 kHz tone afterwards reads 0.496 MHz for the corner, within 0.003 dB of the .ac at the same code (mode bench). Allow 3 us after a change of narrow before you use vout.
+
+![Mode change at tt_1v80_27](plots/mode_change.png)
+
+*vout at tt_1v80_27 as narrow rises 9 us after power-up, after the calibration, and then carries a 20 mVpp tone at 500 kHz from 20 us (extracted core, mode bench of the sign-off run).*
 
 ## Characteristics
 
@@ -70,51 +83,69 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted co
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Calibrated code | 11 | 11 | 27 | 3 | 10 | | extracted |
-| f-3dB after calibration | 0.989 MHz | 1.009 MHz | 1.002 MHz | 1.017 MHz | 1.005 MHz | 0.95 to 1.05 MHz | extracted |
-| Gain at 100 kHz | -0.14 dB | -0.17 dB | -0.19 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
+| Calibrated code | 10 | 9 | 26 | 2 | 9 | | extracted |
+| f-3dB after calibration | 0.987 MHz | 0.997 MHz | 1.000 MHz | 0.997 MHz | 0.982 MHz | 0.95 to 1.05 MHz | extracted |
+| Gain at 100 kHz | -0.14 dB | -0.17 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
 | Peaking | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
-| Q rise over 1/sqrt(2) | 2.6% | 2.3% | 1.9% | 4.9% | 3.8% | at most 10% | extracted |
-| THD, 100 mVpp at 200 kHz | -49.9 dBc | -45.3 dBc | -45.9 dBc | -43.9 dBc | -50.4 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 1 MHz | 78.8 uVrms | 63.7 uVrms | 84.4 uVrms | 69.6 uVrms | 92.0 uVrms | at most 250 uVrms | extracted |
-| Supply current after calibration | 62.3 uA | 56.8 uA | 108.8 uA | 37.1 uA | 64.0 uA | at most 80 uA at typical | extracted |
+| Q rise over 1/sqrt(2) | 2.4% | 2.1% | 1.9% | 4.5% | 3.5% | at most 10% | extracted |
+| THD, 100 mVpp at 200 kHz | -50.1 dBc | -45.3 dBc | -44.6 dBc | -43.9 dBc | -50.4 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm - 5 mV | -48.7 dBc | -44.2 dBc | -43.8 dBc | -42.0 dBc | -49.7 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm + 15 mV | -51.2 dBc | -42.8 dBc | -46.3 dBc | -42.6 dBc | -53.8 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 1 MHz | 78.1 uVrms | 63.4 uVrms | 83.7 uVrms | 69.4 uVrms | 91.9 uVrms | at most 250 uVrms | extracted |
+| f-3dB, narrow high | 0.496 MHz | 0.496 MHz | 0.501 MHz | 0.501 MHz | 0.495 MHz | 0.475 to 0.525 MHz | extracted |
+| Gain at 50 kHz, narrow high | -0.15 dB | -0.18 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
+| Peaking, narrow high | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
+| Q rise over 1/sqrt(2), narrow high | -4.6% | -5.2% | -5.3% | -3.3% | -4.0% | at most 10% | extracted |
+| THD, 100 mVpp at 100 kHz, narrow high | -51.7 dBc | -45.6 dBc | -45.3 dBc | -44.3 dBc | -54.9 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 500 kHz, narrow high | 54.4 uVrms | 44.3 uVrms | 58.8 uVrms | 48.1 uVrms | 63.8 uVrms | at most 250 uVrms | extracted |
+| f-3dB at iref 9.5 uA | 0.988 MHz | 0.999 MHz | 0.992 MHz | 1.020 MHz | 0.984 MHz | 0.95 to 1.05 MHz | extracted |
+| f-3dB at iref 10.5 uA | 0.984 MHz | 0.992 MHz | 0.997 MHz | 1.027 MHz | 0.978 MHz | 0.95 to 1.05 MHz | extracted |
+| Code at iref 9.5 and 10.5 uA | 11, 9 | 10, 8 | 27, 24 | 3, 2 | 10, 8 | 1 to 30 | extracted |
+| Supply current after calibration | 65.3 uA | 58.0 uA | 114.5 uA | 37.8 uA | 64.8 uA | at most 80 uA at typical | extracted |
 | Calibration time | 57.53 cycles | 57.53 | 57.53 | 57.53 | 57.53 | at most 64 | extracted |
-| gm span, code 31 over code 0 | 2.19 | 2.22 | 2.07 | 2.28 | 2.12 | at least 1.9 | schematic |
+| gm span, code 31 over code 0 | 2.19 | 2.22 | 2.05 | 2.30 | 2.12 | at least 1.9 | schematic |
 | Phase margin of G4, worse of codes 0 and 31 | 87.0 deg | 87.0 deg | 87.5 deg | 86.4 deg | 86.7 deg | at least 60 deg | schematic |
-| Mirror pole at code 0 | 10.99 MHz | 10.02 MHz | 9.77 MHz | 12.49 MHz | 10.57 MHz | | schematic |
+| Mirror pole at code 0 | 11.44 MHz | 10.50 MHz | 10.17 MHz | 12.94 MHz | 10.93 MHz | | schematic |
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| f-3dB over 20 mismatch samples, tt_1v80_27 | 0.936 to 1.058 MHz, sigma 2.77% | 0.93 to 1.07 MHz | extracted |
-| f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.954 to 1.105 MHz, sigma 3.77%, one outside | 0.93 to 1.07 MHz (not met) | extracted, `make mc CORNER=ff_1v98_m40` |
-| Comparator offset sigma, 30 samples, tt_1v80_27 | 1.34 mV | at most 2 mV | schematic |
-| Output offset sigma before calibration, 20 samples | 2.80 mV | | extracted |
+| f-3dB over 20 mismatch samples, tt_1v80_27 | 0.957 to 1.005 MHz, sigma 1.60% | 0.93 to 1.07 MHz | extracted |
+| f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.949 to 1.056 MHz, sigma 2.41% | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
+| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.480 to 0.505 MHz, sigma 1.62% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
+| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9.5 uA | 0.962 to 1.023 MHz, sigma 1.57%, codes 25 to 31 | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9.5u` |
+| Comparator offset sigma, 30 samples, tt_1v80_27 | 1.33 mV | at most 2 mV | schematic |
+| Output offset sigma before calibration, 20 samples | 2.75 mV | | extracted |
 | 1 MHz transient gain against .ac at the same code, tt_1v80_27 | -0.003 dB | +/- 0.087 dB | extracted |
+| Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.55 us | | extracted |
 
-The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. The search keeps the last code whose ramp stays under vthr, so it rounds down by half a code step on average. At ff_1v98_m40, where a code step is 5.3% of gm, that rounding alone spans about 5%, which is why one sample of that mismatch set falls outside.
+The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9.5 to 10.5 uA keeps a code to spare at both ends at every corner; at ss_1v62_85 and 9.5 uA one sample of the mismatch set reaches code 31 (still at 1.023 MHz), so the top of the range is used up there.
 
 ![Magnitude response](plots/response.png)
 
-*Magnitude response at the calibrated code at the five corners (extracted core, .ac of the cal bench to 10 MHz) against an ideal second-order Butterworth response at 1.00 MHz.*
+*Magnitude response at the calibrated code at the five corners with narrow low (thick) and high (thin), extracted core, .ac of the cal and narrow benches to 10 MHz, against ideal second-order Butterworth responses at 1.00 and 0.50 MHz.*
 
 ![Output noise density](plots/noise.png)
 
-*Output noise density at the calibrated code (extracted core, noise bench).*
+*Output noise density at the calibrated code with narrow low (extracted core, noise bench).*
+
+![Input DC window](plots/input_window.png)
+
+*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two worst corners (extracted core, `make input-window`). The stated window, vcm - 5 mV to vcm + 15 mV, leaves at least 2 dB to -40 dBc there.*
 
 ![Mismatch sets](plots/mismatch.png)
 
-*f-3dB after calibration over 20 mismatch samples at tt_1v80_27 (the sign-off run) and at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`), extracted core, with the 0.93 to 1.07 MHz window.*
+*f-3dB after calibration over 20 mismatch samples: at tt_1v80_27 (the sign-off run) and ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`) with the 0.93 to 1.07 MHz window, and at tt_1v80_27 with narrow high (`make mc NARROW=1`) with the 0.465 to 0.535 MHz window, extracted core.*
 
 ## Model
 
-The behavioural model, models/hortune_gm.va, is a Verilog-A transconductor for OpenVAF: i = Isat tanh(gm vid / Isat), split into a direct half and a half that passes the mirror pole (pole p, zero 2p), with output resistance ro, input and output capacitances, and white and flicker output current noise. The model bench (benches/run_model.py) fits each card from hortune_ota block runs at code 11 at its corner, places five copies in the biquad with the same MIM capacitors and load, and compares the model's f-3dB with the transistor biquad's at the same code. These figures come from the model bench of `signoff run signoff/hortune.toml`. Code 11 is the calibrated code at tt_1v80_27 and ss_1v62_m40 only, so the biquad sits away from 1 MHz at the other corners.
+The behavioural model, models/hortune_gm.va, is a Verilog-A transconductor for OpenVAF: i = Isat tanh(gm vid / Isat), split into a direct half and a half that passes the mirror pole (pole p, zero 2p), with output resistance ro, input and output capacitances, and white and flicker output current noise. The model bench (benches/run_model.py) fits each card from hortune_ota block runs at code 11 at its corner, places five copies in the biquad with the same MIM capacitors and load, and compares the model's f-3dB with the transistor biquad's at the same code. These figures come from the model bench of `signoff run signoff/hortune.toml`. Code 11 is not the calibrated code at any corner, so the biquad sits away from 1 MHz.
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Model f-3dB against transistors, code 11 | 0.52% | 1.21% | 0.70% | 0.63% | 0.60% | at most 3% | model and schematic |
-| THD at 200 mVpp, 200 kHz | -39.8 dBc | -32.5 dBc | -40.1 dBc | -38.1 dBc | -43.5 dBc | -40 dBc (stretch, not met at three corners) | model |
-| Dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude | 58.9 dB | 56.8 dB | 57.6 dB | 60.4 dB | 59.5 dB | at least 50 dB (stretch) | model |
-| Q rise from the mirror pole alone | 8.5% | 8.6% | 7.5% | 9.9% | 9.1% | at most 10% | model |
+| Model f-3dB against transistors, code 11 | 0.44% | 1.13% | 0.65% | 0.54% | 0.52% | at most 3% | model and schematic |
+| THD at 200 mVpp, 200 kHz | -41.2 dBc | -33.8 dBc | -41.3 dBc | -39.4 dBc | -44.7 dBc | -40 dBc (stretch, not met at two corners) | model |
+| Dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude | 59.8 dB | 57.7 dB | 58.4 dB | 61.3 dB | 60.2 dB | at least 50 dB (stretch) | model |
+| Q rise from the mirror pole alone | 8.4% | 8.6% | 7.4% | 9.9% | 9.1% | at most 10% | model |
 
 ![THD against amplitude on the model](sweep/thd_amplitude.png)
 
@@ -124,4 +155,4 @@ At 100 mVpp, the amplitude that the specification holds, THD is at most -43.9 dB
 
 ## Plots
 
-The plots in doc/plots are written by scripts/plot_datasheet.py from a finished sign-off run and the ff_1v98_m40 mismatch set, and the layout image by scripts/plot_gds.py, run with $PYTHON_EXE. `make plots` runs both. The THD curve and the long spectra in doc/sweep are written by scripts/model_sweep.py through `make sweep`.
+The plots in doc/plots are written by scripts/plot_datasheet.py from a finished sign-off run, the ff_1v98_m40 and narrow mismatch sets and the input DC sweep, and the layout image by scripts/plot_gds.py, run with $PYTHON_EXE. `make plots` runs both. The THD curve and the long spectra in doc/sweep are written by scripts/model_sweep.py through `make sweep`.

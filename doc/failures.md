@@ -130,3 +130,35 @@ Fix: every segment, the base and the reference diode are built from the same w=1
 The search kept the largest code whose ramp stayed under thr, so it truncated. The DAC now has a half unit that is off while done is low and on after it (the search tries 8.5 + code units, the filter runs on 9 + code), so the search ends at the code nearest its target.
 
 With rounding and the unit DAC, and vthr left at 1.183 V, the fixed-seed set of 20 samples at tt_1v80_27 (`signoff sim signoff/hortune.toml cal --corner tt_1v80_27`, extracted core of revision 2, reference diode of 37 units) read 0.960 to 1.062 MHz, mean 0.9995 MHz, sigma 2.65%, every sample inside 0.93 to 1.07 MHz. The truncating search had read 0.936 to 1.058 MHz, mean 0.982 MHz, sigma 2.77%. Rounding moved the mean up by 1.8% as expected, and the sample that moved by a whole step (sample 13, 1.058 to 1.062 MHz at code 12) stayed inside. Rounding is kept.
+
+On the redrawn core with the narrow banks and a 35-unit reference diode (next entries), the same set in the sign-off run reads as given in the README, and the ff_1v98_m40 set (`make mc CORNER=ff_1v98_m40`) reads 0.949 to 1.056 MHz, mean 0.999 MHz, sigma 2.58%, every sample inside, where the truncating search had one sample at 1.105 MHz. mismatch_ff has left signoff/pending.
+
+## Floating banks lower the wide corner against the replica
+
+The first sign-off of the redrawn core (`signoff run signoff/hortune_core.toml`) read corner_to_slope at 1.039 to 1.096 against its limits of 1.041 to 1.149, and the whole-filter cal bench at tt_1v80_27 fell from 0.989 to 0.963 MHz. Edited copies of the extracted netlist at tt_1v80_27 and ss_1v62_85 split the cause. The longer v1 and vout lanes and buses cost about 0.5%. The bottom plates of the floating banks cost the other 1.6 to 1.8%: with narrow low each bank sits in series with its bottom net's own parasitic, 192 fF on c1b and 69 fF on c2b, which loads v1 and vout by about 188 fF and 67 fF. The replica sees none of it.
+
+Fix: none in the circuit, since the load comes with a bank switched at its bottom plate. The core row's limits were derived again from the redrawn core (1.018 to 1.118), and the calibration absorbs the shift through the reference and the rounding (entries below).
+
+## v1 lane beside the thr lane
+
+The first arrangement of the banks put two C1b units above Cthr, so a v1 lane ran beside the thr lane: 11.4 fF from v1 to thr and 17.6 fF from v1 to x in the extracted netlist. A signal on v1 would then reach the comparator's threshold and the replica's step node.
+
+Fix: those two units moved to the spare slots of column 0, and neither coupling remains.
+
+## Reference diode for the iref window
+
+With the unit DAC, rounding and 37 reference units, ff_1v98_m40 calibrated at code 3 and ss_1v62_85 at code 26 on the revision 2 core. A window of iref of about +/-5% must keep both ends a code from the rails, and the ss_1v62_85 mismatch spread needs most of the room at the top.
+
+Fix: 35 reference units (0.286 uA a unit). On the redrawn core at 9.5, 10 and 10.5 uA (`signoff sim signoff/hortune.toml cal narrow mode --corner` at the five corners, run into build/r3a) the codes run from 2 to 26, and f-3dB from 0.978 to 1.027 MHz.
+
+## vthr and the low sample of the mismatch set
+
+That run read 0.980 to 0.997 MHz at the five corners at 10 uA, a little low, and the first whole sign-off on it (`signoff run signoff/hortune.toml`, vthr 1.183 V) missed f3db_mismatch: sample 13 ended at code 9 and read 0.9296 MHz, under 0.93 MHz. A trial at vthr 1.187 V (`signoff sim signoff/hortune.toml cal thd noise tone narrow mode --out build/r3b`, each row at its own corners) put that sample at code 10 and 0.957 MHz, and moved no code at four of the five corners. It moved ss_1v62_85 from code 24 to 26 (0.980 to 1.000 MHz), more than the 0.3% of ramp height would explain; which part of the replica makes ss_1v62_85 so steep there was not separated.
+
+Fix: vthr is 1.187 V. It is not raised further, because ff_1v98_m40 limits the centring: its replica tracks about 3% above the other corners (corner_to_slope 1.096 against 1.039 to 1.068), a code step there is about 6% of gm, and code 3 at 10 uA would read about 1.05 MHz. The runs at 9.5, 10 and 10.5 uA put the ideal current there within about 2.5% of the point where the search would choose code 3.
+
+## Input DC window at ff_1v98_m40
+
+With the calibration at code 2 at ff_1v98_m40, the first window tried, -10 to +20 mV about vcm, missed its row there: THD read -39.9 dBc at -10 mV and -40.9 dBc at +20 mV (build/r3b). `make input-window` then swept the input DC from -20 to +30 mV at ff_1v98_m40 and ss_1v62_m40: THD stays under -40 dBc from about -9.5 to +21 mV, and is lowest near +5 mV, since the five-transistor pair is not symmetric.
+
+Fix: the window is stated as vcm - 5 mV to vcm + 15 mV, which leaves 2.0 dB at the low edge and 2.6 dB at the high edge at ff_1v98_m40.
