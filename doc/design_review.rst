@@ -31,7 +31,7 @@ Before design work the plan was worked through with concrete cases, by hand and 
      - The mismatch budget left out G5's PMOS mirror, giving 3% sigma and 8% at 2.3 sigma.
      - high
      - Auto-zero removes G5's offset from the slope. The remaining budget was 1.4% sigma.
-     - cal over 20 samples at tt_1v80_27: 0.936 to 1.058 MHz, sigma 2.77%, all inside 0.93 to 1.07 MHz (the first circuit read 0.851 to 1.084 MHz, sigma 5.3%; see R1). The same set at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) reads 0.954 to 1.105 MHz with one sample outside, and stays listed in signoff/pending.
+     - cal over 20 samples at tt_1v80_27: 0.936 to 1.058 MHz, sigma 2.77%, all inside 0.93 to 1.07 MHz (the first circuit read 0.851 to 1.084 MHz, sigma 5.3%; see R1). The same set at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) read 0.954 to 1.105 MHz with one sample outside. On revision 3, with rounding, the sets read 0.957 to 1.005 MHz (sigma 1.60%) and 0.949 to 1.056 MHz (sigma 2.41%), every sample inside (R6).
    * - DR5
      - THD near -42 dBc at ff_1v98_m40 at the old operating point, with no cancellation between G1/G2 and G3/G4.
      - medium
@@ -41,12 +41,12 @@ Before design work the plan was worked through with concrete cases, by hand and 
      - With typical at code 16 and a base of 11, ss_1v62_85 rails at code 31 and reads about 0.95 MHz.
      - high
      - Range centred: base of 9 units; after the extracted core, a reference diode of 37 units (0.270 uA a unit), typical at code 11.
-     - dac bench gm_span 2.07 to 2.28 at the five corners; cal ends at code 27 at ss_1v62_85 and code 3 at ff_1v98_m40.
+     - dac bench gm_span 2.07 to 2.28 at the five corners; cal ended at code 27 at ss_1v62_85 and code 3 at ff_1v98_m40. On revision 3 (35-unit reference, unit DAC) gm_span reads 2.05 to 2.30 and cal ends at codes 2 to 26 (R8).
    * - DR7
      - The code step is 5.4 to 6% of gm at code 0, so rounding leaves up to 3% at ff_1v98_m40.
      - medium
      - 5 bits are fixed by the specification; vthr is centred so that rounding falls on both sides.
-     - dac bench at ff_1v98_m40: 5.3% from code 0 to 1, 0.99% from 30 to 31. cal at ff_1v98_m40 reads 1.017 MHz at code 3. Over the 20 mismatch samples at ff_1v98_m40 the rounding is what leaves one sample outside (DR4).
+     - dac bench at ff_1v98_m40: 5.3% from code 0 to 1, 0.99% from 30 to 31. cal at ff_1v98_m40 read 1.017 MHz at code 3. Over the 20 mismatch samples at ff_1v98_m40 the truncating search left one sample outside (DR4). On revision 3 the search rounds (R6), and the unit DAC reads 6.9% from code 0 to 1 at ff_1v98_m40; cal there reads 0.997 MHz at code 2.
    * - DR8
      - .ac and .noise restart the cosimulated logic at its reset code, so they measure the wrong code.
      - medium

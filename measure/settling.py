@@ -3,6 +3,7 @@
 import numpy as np
 
 from measure.errors import MeasurementError
+from measure.thd import checked_waveform
 
 
 def settling_time(time, value, start, end, tolerance):
@@ -11,16 +12,7 @@ def settling_time(time, value, start, end, tolerance):
     final is the mean over the last fifth of the window from start to end, over which
     the waveform must already hold within the tolerance.
     """
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-
-    # Check the inputs
-    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
-        raise MeasurementError("time and value must be 1-D arrays of equal length, 4 or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise MeasurementError("time is not monotonic")
+    time, value = checked_waveform(time, value)
     if not (tolerance > 0 and time[0] <= start < end <= time[-1]):
         raise MeasurementError("start and end must lie inside the waveform, in order, with a positive tolerance")
 

@@ -45,18 +45,23 @@ def spectrum_dbc(time, value, frequency, periods, samples_per_period=64):
         level = 20 * np.log10(magnitude / magnitude[periods])
     return np.arange(magnitude.size) * frequency / periods, level
 
-def _last_periods(time, value, frequency, periods, samples_per_period):
-    """The last whole periods of a waveform, resampled uniformly, and their count."""
+
+def checked_waveform(time, value):
+    """Return time and value as float arrays, refusing a short, non-finite or non-monotonic waveform."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-
-    # Check the inputs
     if time.ndim != 1 or time.shape != value.shape or time.size < 4:
         raise MeasurementError("time and value must be 1-D arrays of equal length, 4 or more")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasurementError("waveform holds a non-finite value")
     if np.any(np.diff(time) < 0):
         raise MeasurementError("time is not monotonic")
+    return time, value
+
+
+def _last_periods(time, value, frequency, periods, samples_per_period):
+    """The last whole periods of a waveform, resampled uniformly, and their count."""
+    time, value = checked_waveform(time, value)
     if not (np.isfinite(frequency) and frequency > 0):
         raise MeasurementError(f"bad fundamental frequency {frequency!r}")
     if int(periods) != periods or periods < 1:

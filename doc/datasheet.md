@@ -151,7 +151,7 @@ The behavioural model, models/hortune_gm.va, is a Verilog-A transconductor for O
 
 *THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep).*
 
-At 100 mVpp, the amplitude that the specification holds, THD is at most -43.9 dBc on the extracted core at the calibrated code. On the model at code 11, THD reaches -40 dBc at 125 mVpp at ss_1v62_m40, where the input pair sits close to triode, and at 180 to 245 mVpp at the other corners.
+At 100 mVpp, the amplitude that the specification holds, THD is at most -43.9 dBc on the extracted core at the calibrated code. On the model at code 11, THD reaches -40 dBc at 135 mVpp at ss_1v62_m40, where the input pair sits close to triode, and at 194 to 261 mVpp at the other corners.
 
 ## Plots
 

@@ -123,7 +123,7 @@ Not fixed. The locked THD row at 100 mVpp is met at every corner, at -43.9 dBc o
 
 While the half unit for rounding was sized, a one-device deck at tt_1v80_27 (each candidate mirrored from the reference diode at 10 uA, drain at 0.5 V) showed that the segments were not binary. Each segment was one transistor of w=1 to w=16 at l=4, and the narrow-width effect makes a w=1 device carry much less than its share. Against one w=1 device, w=2 carried 2.32, w=4 5.23, w=8 11.34, w=16 22.9 and the w=37 reference diode 53.7. The step from code 15 to 16 was then three times the step from code 0 to 1, and about 2.2 times the mean step, so the search could not land within half a step of its target near the carries, and a half unit could not be half of every step.
 
-Fix: every segment, the base and the reference diode are built from the same w=1 l=4 unit, repeated (scripts/write_dac.py writes circuits/hortune_dac.spice). The half unit is two units in series, which carry 0.480 to 0.486 of a unit at the five corners in the same deck. The dac bench now reads a step of 6.6% of gm from code 0 to 1 and 1.1% from 30 to 31 at tt_1v80_27, and a gm span of 2.09 to 2.31 at tt_1v80_27, ss_1v62_85 and ff_1v98_m40.
+Fix: every segment, the base and the reference diode are built from the same w=1 l=4 unit, repeated (scripts/write_dac.py writes circuits/hortune_dac.spice). The half unit is two units in series, which carry 0.480 to 0.486 of a unit at the five corners in the same deck. The dac bench (37-unit reference at the time) then read a step of 6.6% of gm from code 0 to 1 and 1.1% from 30 to 31 at tt_1v80_27, and a gm span of 2.09 to 2.31 at tt_1v80_27, ss_1v62_85 and ff_1v98_m40.
 
 ## Rounding to the nearest code
 
@@ -131,7 +131,7 @@ The search kept the largest code whose ramp stayed under thr, so it truncated. T
 
 With rounding and the unit DAC, and vthr left at 1.183 V, the fixed-seed set of 20 samples at tt_1v80_27 (`signoff sim signoff/hortune.toml cal --corner tt_1v80_27`, extracted core of revision 2, reference diode of 37 units) read 0.960 to 1.062 MHz, mean 0.9995 MHz, sigma 2.65%, every sample inside 0.93 to 1.07 MHz. The truncating search had read 0.936 to 1.058 MHz, mean 0.982 MHz, sigma 2.77%. Rounding moved the mean up by 1.8% as expected, and the sample that moved by a whole step (sample 13, 1.058 to 1.062 MHz at code 12) stayed inside. Rounding is kept.
 
-On the redrawn core with the narrow banks and a 35-unit reference diode (next entries), the same set in the sign-off run reads as given in the README, and the ff_1v98_m40 set (`make mc CORNER=ff_1v98_m40`) reads 0.949 to 1.056 MHz, mean 0.999 MHz, sigma 2.58%, every sample inside, where the truncating search had one sample at 1.105 MHz. mismatch_ff has left signoff/pending.
+On the redrawn core with the narrow banks, a 35-unit reference diode and vthr at 1.187 V (next entries), the same set in the sign-off run reads 0.957 to 1.005 MHz, mean 0.982 MHz, sigma 1.60%, and the ff_1v98_m40 set (`make mc CORNER=ff_1v98_m40`) reads 0.949 to 1.056 MHz, mean 1.010 MHz, sigma 2.41%, every sample inside, where the truncating search had one sample at 1.105 MHz. mismatch_ff has left signoff/pending.
 
 ## Floating banks lower the wide corner against the replica
 

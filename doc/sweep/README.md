@@ -17,26 +17,26 @@ Each THD point has 3 periods to settle and a coherent FFT over the next 5 period
 
 ## Results
 
-The five cards, from `make sweep` (code 11 at every corner):
+The five cards, from `make sweep` (code 11 at every corner, 35-unit DAC reference):
 
 | Corner | gm | Isat | ro | p | Cinp | Cinn | Cout | White noise | Flicker corner |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 45.5 uS | 12.65 uA | 3.66 Mohm | 12.91 MHz | 221 fF | 218 fF | 17.9 fF | 2.14 pA/rtHz | 10.1 kHz |
-| ss_1v62_m40 | 51.7 uS | 9.90 uA | 3.28 Mohm | 12.94 MHz | 248 fF | 221 fF | 18.8 fF | 1.97 pA/rtHz | 11.2 kHz |
-| ss_1v62_85 | 39.5 uS | 12.51 uA | 3.88 Mohm | 11.41 MHz | 223 fF | 216 fF | 19.7 fF | 2.20 pA/rtHz | 8.7 kHz |
-| ff_1v98_m40 | 55.6 uS | 11.99 uA | 3.20 Mohm | 15.09 MHz | 223 fF | 221 fF | 16.1 fF | 2.07 pA/rtHz | 12.1 kHz |
-| ff_1v98_85 | 41.8 uS | 14.15 uA | 3.89 Mohm | 12.37 MHz | 216 fF | 216 fF | 16.9 fF | 2.28 pA/rtHz | 9.3 kHz |
+| tt_1v80_27 | 47.9 uS | 14.11 uA | 3.43 Mohm | 13.63 MHz | 223 fF | 220 fF | 17.9 fF | 2.21 pA/rtHz | 11.0 kHz |
+| ss_1v62_m40 | 55.4 uS | 11.11 uA | 3.02 Mohm | 13.81 MHz | 252 fF | 222 fF | 18.8 fF | 2.06 pA/rtHz | 12.5 kHz |
+| ss_1v62_85 | 41.8 uS | 13.87 uA | 3.60 Mohm | 12.06 MHz | 226 fF | 218 fF | 19.8 fF | 2.28 pA/rtHz | 9.6 kHz |
+| ff_1v98_m40 | 58.3 uS | 13.24 uA | 3.03 Mohm | 15.85 MHz | 224 fF | 222 fF | 16.1 fF | 2.13 pA/rtHz | 13.0 kHz |
+| ff_1v98_85 | 43.4 uS | 15.42 uA | 3.69 Mohm | 12.89 MHz | 218 fF | 217 fF | 16.9 fF | 2.34 pA/rtHz | 10.0 kHz |
 
 The model biquad against the transistor biquad at the same code:
 
 | Corner | f-3dB, transistors | f-3dB, model | Error | Mirror Q rise | THD at 200 mVpp | -40 dBc at | Dynamic range |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 1.053 MHz | 1.048 MHz | 0.52% | 8.5% | -39.8 dBc | 198 mVpp | 58.9 dB |
-| ss_1v62_m40 | 1.073 MHz | 1.060 MHz | 1.21% | 8.6% | -32.5 dBc | 125 mVpp | 56.8 dB |
-| ss_1v62_85 | 0.811 MHz | 0.805 MHz | 0.70% | 7.5% | -40.1 dBc | 201 mVpp | 57.6 dB |
-| ff_1v98_m40 | 1.470 MHz | 1.461 MHz | 0.63% | 9.9% | -38.1 dBc | 180 mVpp | 60.4 dB |
-| ff_1v98_85 | 1.099 MHz | 1.092 MHz | 0.60% | 9.1% | -43.5 dBc | 244 mVpp | 59.5 dB |
+| tt_1v80_27 | 1.109 MHz | 1.104 MHz | 0.44% | 8.4% | -41.2 dBc | 214 mVpp | 59.8 dB |
+| ss_1v62_m40 | 1.149 MHz | 1.136 MHz | 1.13% | 8.6% | -33.8 dBc | 135 mVpp | 57.7 dB |
+| ss_1v62_85 | 0.856 MHz | 0.851 MHz | 0.65% | 7.4% | -41.3 dBc | 215 mVpp | 58.4 dB |
+| ff_1v98_m40 | 1.540 MHz | 1.531 MHz | 0.54% | 9.9% | -39.4 dBc | 194 mVpp | 61.3 dB |
+| ff_1v98_85 | 1.141 MHz | 1.135 MHz | 0.52% | 9.1% | -44.7 dBc | 261 mVpp | 60.2 dB |
 
-Code 11 is the calibrated code at tt_1v80_27 and ss_1v62_m40 only, so f-3dB sits away from 1 MHz at the other corners. The dynamic range is the input amplitude (rms) at -40 dBc over the output noise from 10 kHz to 1 MHz divided by the model's gain at 10 kHz. The mirror Q rise compares the model biquad with the fitted p against the same biquad with p moved out by a factor of 1000.
+Code 11 is not the calibrated code at any corner, so f-3dB sits away from 1 MHz. The dynamic range is the input amplitude (rms) at -40 dBc over the output noise from 10 kHz to 1 MHz divided by the model's gain at 10 kHz. The mirror Q rise compares the model biquad with the fitted p against the same biquad with p moved out by a factor of 1000.
 
-THD at 200 mVpp misses -40 dBc at tt_1v80_27, ss_1v62_m40 and ff_1v98_m40, and the CSV records 29 misses out of 60 points, every one at 150 mVpp or more. The transistor biquad at code 11 gives a similar THD at 200 mVpp (-40.3 dBc at tt_1v80_27, -33.2 dBc at ss_1v62_m40 and -38.9 dBc at ff_1v98_m40), so the misses belong to the circuit and not to the fit. At ss_1v62_m40 the mirror node of each transconductor sits at 0.40 V, so the input pair is close to triode. Its card has the lowest Isat, and the model's offset (vref of 0.33 V against vcm of 0.82 V) adds a second harmonic at -47 dBc at 100 mVpp.
+THD at 200 mVpp misses -40 dBc at ss_1v62_m40 and ff_1v98_m40, and the CSV records 27 misses out of 60 points, every one at 150 mVpp or more. At ss_1v62_m40 the mirror node of each transconductor sits near 0.40 V, so the input pair is close to triode. Its card has the lowest Isat, and the model's offset (vref of 0.32 V against vcm of 0.82 V) adds a second harmonic. The transistor biquad at 200 mVpp was compared on revision 2 only (-40.3 dBc at tt_1v80_27, -33.2 dBc at ss_1v62_m40 and -38.9 dBc at ff_1v98_m40 at that code 11), and not rerun.
