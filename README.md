@@ -114,7 +114,7 @@ The same run gives, at each corner (extracted core):
 | ff_1v98_m40 | 2 | 0.997 MHz | -43.9 dBc | 69.4 uVrms | 37.8 uA | 4.5% | 0.501 MHz | -44.3 dBc | 48.1 uVrms | -3.3% |
 | ff_1v98_85 | 9 | 0.982 MHz | -50.4 dBc | 91.9 uVrms | 64.8 uA | 3.5% | 0.495 MHz | -54.9 dBc | 63.8 uVrms | -4.0% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). The spec step of that run took 332 s on 8 cores, with the model, logic and flow benches.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). The spec step of that run took 332 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took 5.8 minutes.
 
 ### Windows of iref and the input DC
 
