@@ -177,12 +177,7 @@ def calibrate(env, folder, libraries, window_end=None):
     # Read the code once every output has settled
     end = time[-1] if window_end is None else window_end
     last = (time >= end - 0.2e-6) & (time <= end)
-    code = 0
-    for index, bit in enumerate(CODE_BITS):
-        level = vectors[f"v({bit})"][last]
-        if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
-            raise BenchError(f"{bit} is between the rails after done")
-        code |= int(level.mean() > half) << index
+    code = read_code(vectors, vdd, end - 0.2e-6, end)
 
     # Take the idle current after done
     window = (time >= finish + 0.2e-6) & (time <= end)
@@ -194,8 +189,9 @@ def calibrate(env, folder, libraries, window_end=None):
     return {"code": code, "cycles": cycles, "idd_ua": idd * 1e6, "offset_mv": 1e3 * offset.mean(), "vectors": vectors}
 
 
-def read_code(vectors, time, vdd, start, end):
+def read_code(vectors, vdd, start, end):
     """Return the code held on the outputs between start and end."""
+    time = vectors["time"]
     window = (time >= start) & (time <= end)
     code = 0
     for index, bit in enumerate(CODE_BITS):
@@ -210,7 +206,7 @@ def mode_change(env, vectors, code, ac_vectors):
     """Return the mode bench's figures: code held, settling after narrow rises, and the corner that follows."""
     time = vectors["time"]
     vdd = float(env["SIGNOFF_VDD"])
-    figures = {"code_change": read_code(vectors, time, vdd, time[-1] - 0.2e-6, time[-1]) - code}
+    figures = {"code_change": read_code(vectors, vdd, time[-1] - 0.2e-6, time[-1]) - code}
 
     # Settling of vout from the rise of narrow to the tone
     rise = crossing(time, vectors["v(narrow)"], vdd / 2, after=MODE_RISE - 0.1e-6)
