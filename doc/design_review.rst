@@ -230,4 +230,4 @@ The plan for revisions 3 and 4 was given to one fresh reviewer with only the spe
      - After power-up in the wide mode the banks' bottom plates float, so raising narrow kicks v1 and vout, which an operating-point start hides.
      - low
      - The mode bench powers up with narrow low, calibrates, raises narrow 9 us after power-up, and then measures a 500 kHz tone.
-     - Rows mode_change_corner, mode_change_code and mode_change_settling at tt_1v80_27: 0.496 MHz after the change (0.002 dB from the .ac), code unchanged, vout within 1 mV 2.55 us after narrow rises. The same bench at the other four corners, outside the sign-off, settles in 2.48 to 2.99 us.
+     - Rows mode_change_corner, mode_change_code and mode_change_settling at tt_1v80_27: 0.496 MHz after the change (0.002 dB from the .ac), code unchanged, vout within 1 mV 2.55 us after narrow rises. The same bench at the other four corners (`signoff sim signoff/hortune.toml cal narrow mode` at the five corners with vthr at 1.183 V, outside the sign-off, ss_1v62_85 at code 24 in place of 26) settles in 2.48 to 2.99 us.

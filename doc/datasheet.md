@@ -71,7 +71,7 @@ done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code th
 
 narrow is a static pin. Its inverter drives the gates of two switches that tie the bottom plates of C1b (ten units, equal to C1) and C2b (four units, equal to C2) to vss, so C1 and C2 double and the corner halves. The calibration does not depend on narrow: the replica, vthr and the integration time are shared, so the code found in either mode serves both, and narrow may change after done without a new calibration. With narrow low each bank floats and loads its node only through its bottom plate's parasitic, which the calibrated 1 MHz figures below include.
 
-After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. At tt_1v80_27, vout is back within 1 mV of its final level 2.55 us after narrow rises (2.48 to 2.99 us at the other four corners, outside the sign-off), the code does not move, and a 500 kHz tone afterwards reads 0.496 MHz for the corner, within 0.003 dB of the .ac at the same code (mode bench). Allow 3 us after a change of narrow before you use vout.
+After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. At tt_1v80_27, vout is back within 1 mV of its final level 2.55 us after narrow rises (2.48 to 2.99 us at the other four corners, from `signoff sim signoff/hortune.toml cal narrow mode` at the five corners with vthr at 1.183 V, outside the sign-off, where ss_1v62_85 ended at code 24 in place of 26), the code does not move, and a 500 kHz tone afterwards reads 0.496 MHz for the corner, within 0.003 dB of the .ac at the same code (mode bench). Allow 3 us after a change of narrow before you use vout.
 
 ![Mode change at tt_1v80_27](plots/mode_change.png)
 

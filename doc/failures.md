@@ -77,6 +77,10 @@ The cal bench over the 20 samples at tt_1v80_27 (`signoff sim signoff/hortune.to
 
 On the extracted core, after the DAC and vthr were re-centred for it (entry below), the same set (`make mc`, run into build/mc/tt_1v80_27) read 0.936 to 1.058 MHz, sigma 2.77% around a mean of 0.982 MHz, every sample inside: the row is met with 0.6% to spare at the low end. The mean sits 1.8% under the five corners' average, since the search keeps the last code whose ramp stays under thr and so rounds down by half a step on average; vthr was not moved for it, because the highest sample (1.058 MHz, sample 13, code 13 where the others end at 9 to 11) would then leave the window. The same 20 samples at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) read 0.954 to 1.105 MHz, sigma 3.77% around 1.008 MHz, with sample 13 outside at code 4: there a code step is 5.3% of gm, so rounding alone spans about 5%. That set is not met and is listed in signoff/pending.
 
+### Attempt 4: rounding and the redrawn core
+
+With rounding, the unit DAC, the narrow banks and a 35-unit reference diode, the first whole sign-off at vthr 1.183 V (`signoff run signoff/hortune.toml`) missed the row: 0.9296 to 1.0046 MHz, sample 13 at code 9 under 0.93 MHz. At vthr 1.187 V the same sign-off reads 0.957 to 1.005 MHz, sigma 1.60% around a mean of 0.982 MHz, every sample inside: the row is met. The entries on rounding and on vthr below give the steps.
+
 ## DAC carries off by more than a step
 
 In the first whole calibration at twice the current, every sample that ended at code 7 read 0.905 to 0.97 MHz, against 0.99 to 1.04 MHz for code 8. The DAC units were w=1 l=2 (2 um2 in weak inversion), about 7% each, so the 8-unit segment differed from the 7 units below it by more than one unit in several samples.
