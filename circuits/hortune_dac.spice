@@ -111,9 +111,4 @@ XMcopy nbias sum vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 ad=13.92 as=13.92 pd=9
 
 * tail-bias diode
 XMbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as=37.12 pd=256.6 ps=256.6 $ same size and current as each tail; its gm settles the 9 pF of six gates in 40 ns, so nbias is within 0.1 mV before auto-zero ends
-
-* wire load
-Cwr iref vss 5f $ estimated wiring to the pin
-Cws sum vss 5f $ estimated wiring across the segments
-Cwb nbias vss 20f $ estimated wiring to the five tails
 .ends hortune_dac
