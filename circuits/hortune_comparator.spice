@@ -9,6 +9,7 @@ Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 * This is common mode only while inp and inn see equal capacitance, so inn must float on its own capacitor, equal to Crep.
 Xinp xl inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for 1.2 mV pair sigma, wide for gm/Id
 Xinn xr inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 16 um2 for 1.2 mV pair sigma, wide for gm/Id
+Xpairdummy tail vss tail vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ end fingers of the drawn pair, held off
 
 * cross-coupled latch
 Xlatnl ol or xl vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 2 um2, weak tail leaves it 8% of its Vth offset at the input
@@ -30,17 +31,4 @@ Xbufr or vss vss vdd vdd clr sky130_fd_sc_hd__inv_1 $ smallest, gives ol and or 
 Xlatq clr outb vss vss vdd vdd out sky130_fd_sc_hd__nor2_1 $ smallest, out drives one logic input
 Xlatqb set out vss vss vdd vdd outb sky130_fd_sc_hd__nor2_1 $ smallest, matches the out side
 
-* wire load
-Cwtail tail vss 2f $ estimated wiring along two 16 um sources
-Cwxl xl vss 2f $ estimated wiring along a 16 um drain
-Cwxr xr vss 2f $ estimated wiring along a 16 um drain
-Cwol ol vss 1f $ estimated wiring
-Cwor or vss 1f $ estimated wiring
-Cwout out vss 1f $ estimated wiring
-Cwoutb outb vss 1f $ estimated wiring
-Cwset set vss 1f $ estimated wiring
-Cwclr clr vss 1f $ estimated wiring
-Cwinp inp vss 1f $ estimated wiring
-Cwinn inn vss 1f $ estimated wiring
-Cwclk clk vss 2f $ estimated wiring to five gates
 .ends hortune_comparator
