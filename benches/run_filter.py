@@ -46,8 +46,9 @@ where build/OUT is the --out folder of any signoff run, whose .spiceinit sets
 the same ngspice options. The folder of a finished cal run already holds the
 includes. The tied decks also need found_code.inc, a single line .param code=N"""
 
-# Hierarchy levels above the kit cells, in the order the decks include them
-LEVELS = ["hortune_analog", "hortune_logic", "hortune"]
+# Hierarchy levels above the drawn analog side, in the order the decks include them
+# hortune_analog itself comes from $SIGNOFF_NETLIST, extracted.
+LEVELS = ["hortune_logic", "hortune"]
 
 # Timing of benches/calibration.sp
 CLOCK_PERIOD = 100e-9

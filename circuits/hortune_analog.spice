@@ -21,8 +21,4 @@ Xcore vin vout vcm vcal vthr ramp thr rst az step nbias narrow_on vdd vss hortun
 * trim and decision
 Xdac iref code0 code1 code2 code3 code4 done nbias vdd vss hortune_dac
 Xcomparator ramp thr cmp_clk cmp vdd vss hortune_comparator
-
-* wire load
-Cwcmp cmp vss 5f $ estimated wiring to the logic
-Cwdone done vss 20f $ estimated wiring to the pin
 .ends hortune_analog

@@ -4,8 +4,4 @@
 * two kit inverters
 Xfirst a vss vss vdd vdd mid sky130_fd_sc_hd__inv_1 $ bridge output sees one small gate
 Xsecond mid vss vss vdd vdd y sky130_fd_sc_hd__inv_2 $ drives up to five switch gates with sub-ns edges
-
-* wire load
-Cwm mid vss 1f $ estimated wiring
-Cwy y vss 5f $ estimated wiring to the switches
 .ends hortune_driver
