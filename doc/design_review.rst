@@ -219,7 +219,7 @@ The plan for revisions 3 and 4 was given to one fresh reviewer with only the spe
    * - P3
      - Rounding moves each sample by nothing or by a whole step, so the top sample could leave the window.
      - medium
-     - The fixed-seed set was rerun with rounding before vthr was touched, and rounding was kept because the set stayed met. On the redrawn core, vthr went from 1.183 to 1.187 V, after sample 13 had ended a code low at 0.9296 MHz (doc/failures.md).
+     - The fixed-seed set was rerun with rounding before vthr was touched, and rounding was kept because the set stayed met. On the redrawn core, vthr went from 1.183 to 1.187 V, after sample 13 had ended a code low at 0.9296 MHz, and with the whole analog side drawn (revision 4) back to 1.181 V, for the comparator's lane on the ramp (doc/failures.md).
      - See R6. doc/failures.md records both sets.
    * - P4
      - Five bits cannot cover iref from 9 to 11 uA together with the mismatch spread at ss_1v62_85.

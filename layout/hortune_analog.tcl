@@ -131,6 +131,14 @@ gds noduplicates true
 foreach block {hortune_core hortune_dac hortune_comparator} {
     gds read $out_dir/$block.gds
 }
+
+# Take each block's bounding box, in um
+units microns
+foreach block {hortune_core hortune_dac hortune_comparator} {
+    load $block
+    select top cell
+    set block_box($block) [box values]
+}
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 draw_driver
 

@@ -9,11 +9,11 @@ ANALOG_BLOCKS := $(addprefix $(LAYOUT_DIR)/,hortune_core.gds hortune_dac.gds hor
 .PHONY: layout-analog-gds layout-analog
 
 # Place and route the drawn blocks and the drivers, then write the layout and its LEF
-# The pin places of the blocks are read from their GDS first.
+# The pin labels of the blocks are read from their GDS first.
 layout-analog-gds: layout-gds layout-dac-gds layout-comparator-gds
 	@echo "Drawing hortune_analog into $(ANALOG_GDS)"
 	rm -f $(ANALOG_GDS) $(LAYOUT_DIR)/hortune_analog.lef
-	$(KLAYOUT_PYTHON) scripts/read_pins.py --out $(LAYOUT_DIR)/analog_pins.tcl $(ANALOG_BLOCKS)
+	$(PYTHON) scripts/read_pins.py --out $(LAYOUT_DIR)/analog_pins.tcl $(ANALOG_BLOCKS)
 	LAYOUT_DIR=$(LAYOUT_DIR) magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 		layout/hortune_analog.tcl </dev/null > $(LAYOUT_DIR)/analog_magic.log 2>&1 || true
 	@grep -q "^hortune_analog: " $(LAYOUT_DIR)/analog_magic.log && test -s $(ANALOG_GDS) \

@@ -2,7 +2,7 @@
 
 hortune is a self-calibrating second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver. Its -3 dB corner is 1.00 MHz and is held within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C) by a replica gm/C calibration that runs once after reset. A static pin, narrow, halves the corner to 500 kHz by switching a capacitor bank onto each integrator, and the same calibration serves both modes. You supply a 10 uA reference current, a 10 MHz clock and three reference voltages.
 
-Every block is a hand-written SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The filter core (the four filter transconductors, the replica integrator, every capacitor and the two bank switches) is drawn in Magic from the kit's device generators and extracted; the DAC, the comparator, the drivers and the logic are simulated from their schematics. A Verilog-A model of the transconductor, fitted at each corner from block runs, carries the records too long for CI. The logic has its own self-checking testbench and goes through the kit's stock OpenROAD flow.
+Every block is a hand-written SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The whole analog side, hortune_analog, is drawn in Magic from the kit's device generators and standard cells and extracted: the filter core (the four filter transconductors, the replica integrator, every capacitor and the two bank switches), the DAC, the comparator and the drivers. Its LEF lets you place it beside the routed logic. Only the logic is simulated from its source. A Verilog-A model of the transconductor, fitted at each corner from block runs, carries the records too long for CI. The logic has its own self-checking testbench and goes through the kit's stock OpenROAD flow.
 
 doc/datasheet.md is the user's guide: pins, references and their accuracy, the input and iref windows, the calibration sequence, the mode change, and the characteristics per corner in both modes with plots.
 
@@ -30,11 +30,12 @@ doc/datasheet.md is the user's guide: pins, references and their accuracy, the i
 | hortune_biquad | G1 to G4, C1 (ten cap_mim_m3_1 units of 22.2 x 22.2 um, about 1.0 pF each), C2 (four units), and the narrow banks C1b (ten units) and C2b (four units), each with its bottom plate switched to vss by one nfet_01v8 (w=10 and w=4, l=0.15) |
 | hortune_replica | G5, Crep (two units), Caz (four), the thr capacitor (two) and their switches |
 | hortune_core | biquad and replica, drawn in layout/hortune_core.tcl |
-| hortune_dac | reference diode of 35 units, base of 8.5 units, a half unit switched on by done, binary segments of 1 to 16 units, every one built from the same w=1 l=4 unit (netlist written by scripts/write_dac.py), 2:1 pfet copy into a tail-bias diode the size of a tail |
-| hortune_comparator | StrongARM latch with a NOR SR latch |
-| hortune_tgate, hortune_driver | switches, and the kit inverters between the logic or the narrow pin and the switches |
+| hortune_dac | reference diode of 35 units, base of 8.5 units, a half unit switched on by done, binary segments of 1 to 16 units, every one built from the same w=1 l=4 unit, 2:1 pfet copy into a tail-bias diode the size of a tail; drawn in layout/hortune_dac.tcl (scripts/write_dac.py writes the netlist and the array's unit plan) |
+| hortune_comparator | StrongARM latch with a NOR SR latch of kit cells; drawn in layout/hortune_comparator.tcl |
+| hortune_tgate, hortune_driver | switches, and the kit inverters (inv_1, then inv_2) between the logic or the narrow pin and the switches; the drivers are drawn as kit cells in hortune_analog |
 | hortune_logic | bridges and the d_cosim instance of rtl/hortune_sar.sv |
-| hortune_analog, hortune | the analog side with its drivers, and the top level with the logic |
+| hortune_analog | the analog side with its drivers, drawn in layout/hortune_analog.tcl with its LEF |
+| hortune | the top level with the logic |
 
 ## Pins and references
 
@@ -45,7 +46,7 @@ doc/datasheet.md is the user's guide: pins, references and their accuracy, the i
 | vout | output | DC at vcm, at most one hortune_ota input of load (a w=8 l=8 gate), as in the benches |
 | vcm | reference | 0.820 V |
 | vcal | reference | vcm - 50 mV; 1 mV of error moves f-3dB by about 2% |
-| vthr | reference | 1.187 V, a design constant |
+| vthr | reference | 1.181 V, a design constant |
 | iref | input | 10 uA into the pin, within 9.5 to 10.5 uA |
 | clk | input | 10 MHz |
 | rst_n | input | low resets; calibration starts on release |
@@ -56,69 +57,69 @@ After rst_n rises, the logic tries each bit of the code from the top down. A bit
 
 ## Results
 
-Unless a row says otherwise, every figure below comes from one run, `signoff run signoff/hortune.toml` (its folder is build/signoff/hortune), which runs every bench at the five corners of signoff/hortune.limits.toml and the mismatch rows at tt_1v80_27. The cal, thd, noise, tone, narrow and mode benches simulate the extracted core (hortune_core with its narrow banks, capacitance extracted by Magic from the drawn layout) with the DAC, comparator, drivers and logic from their schematics; the sign-off tool labels these figures "on the schematic", since the bench also holds blocks that are not drawn. The ota, dac, comparator, cosim and replica benches are schematic only.
+Unless a row says otherwise, every figure below comes from one run, `signoff run signoff/hortune.toml` (its folder is build/signoff/hortune), which runs every bench at the five corners of signoff/hortune.limits.toml and the mismatch rows at tt_1v80_27. The cal, thd, noise, tone, narrow and mode benches simulate the extracted hortune_analog (core, DAC, comparator and drivers, capacitance extracted by Magic from the drawn layout) with only the logic outside it; the sign-off tool labels these figures "on the schematic", since the bench also holds the next stage on vout, a hortune_ota from its schematic. The dac and comparator benches simulate the extracted DAC and comparator with drivers from their schematic. The ota, cosim and replica benches are schematic only.
 
 | Row | Limit | Result | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 0.987 MHz | tt_1v80_27 | cal | extracted core |
-| f-3dB after calibration | 0.95 to 1.05 MHz | 0.982 to 1.000 MHz | all five | cal | extracted core |
-| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.957 to 1.005 MHz (sigma 1.60%), all inside | tt_1v80_27 | cal | extracted core |
-| calibration time | at most 64 cycles | 57.53 | all five | cal | extracted core |
-| THD, 100 mVpp at 200 kHz | at most -40 dBc | -43.9 dBc | ff_1v98_m40 | thd | extracted core |
-| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 91.9 uVrms | ff_1v98_85 | noise | extracted core |
-| gain at 100 kHz | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | cal | extracted core |
-| peaking | at most 1 dB | 0 dB | all five | cal | extracted core |
-| supply current | at most 80 uA at typical | 65.3 uA | tt_1v80_27 | cal | extracted core |
-| Q rise over 1/sqrt(2) | at most 10% | 1.9 to 4.5% | all five | cal | extracted core |
-| gm span, code 31 over code 0 | at least 1.9 | 2.05 to 2.30 | all five | dac | schematic |
-| comparator offset sigma, 30 samples | at most 2 mV | 1.33 mV | tt_1v80_27 | comparator | schematic |
-| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 86.4 to 87.5 deg | all five | ota | schematic |
-| mirror pole at code 0 (reported) | | 10.17 to 12.94 MHz | all five | ota | schematic |
-| output offset sigma before calibration (reported) | | 2.75 mV | tt_1v80_27 | cal | extracted core |
+| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 1.000 MHz | tt_1v80_27 | cal | extracted analog side |
+| f-3dB after calibration | 0.95 to 1.05 MHz | 0.986 to 1.013 MHz | all five | cal | extracted analog side |
+| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.967 to 1.029 MHz (sigma 1.88%), all inside | tt_1v80_27 | cal | extracted analog side |
+| calibration time | at most 64 cycles | 57.53 | all five | cal | extracted analog side |
+| THD, 100 mVpp at 200 kHz | at most -40 dBc | -44.3 dBc | ff_1v98_m40 | thd | extracted analog side |
+| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 91.5 uVrms | ff_1v98_85 | noise | extracted analog side |
+| gain at 100 kHz | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | cal | extracted analog side |
+| peaking | at most 1 dB | 0 dB | all five | cal | extracted analog side |
+| supply current | at most 80 uA at typical | 66.8 uA | tt_1v80_27 | cal | extracted analog side |
+| Q rise over 1/sqrt(2) | at most 10% | 1.9 to 4.6% | all five | cal | extracted analog side |
+| gm span, code 31 over code 0 | at least 1.9 | 2.03 to 2.28 | all five | dac | extracted DAC |
+| comparator offset sigma, 30 samples | at most 2 mV | 1.29 mV | tt_1v80_27 | comparator | extracted comparator |
+| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 86.4 to 87.5 deg | all five | ota | schematic, bias from the extracted DAC |
+| mirror pole at code 0 (reported) | | 10.37 to 13.19 MHz | all five | ota | schematic, bias from the extracted DAC |
+| output offset sigma before calibration (reported) | | 2.74 mV | tt_1v80_27 | cal | extracted analog side |
 | code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim | schematic |
-| 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted core |
+| 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted analog side |
 | replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.018 to +0.006 mV | all five | replica | schematic |
-| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.495 to 0.501 MHz | all five | narrow | extracted core |
-| narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | narrow | extracted core |
-| narrow peaking above the 50 kHz gain (peaking_narrow) | at most 1 dB | 0 dB | all five | narrow | extracted core |
-| narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -5.3 to -3.3% | all five | narrow | extracted core |
-| narrow THD, 100 mVpp at 100 kHz (thd_narrow) | at most -40 dBc | -44.3 dBc | ff_1v98_m40 | narrow | extracted core |
-| narrow output noise, 10 kHz to 500 kHz (noise_narrow) | at most 250 uVrms | 63.8 uVrms | ff_1v98_85 | narrow | extracted core |
-| f-3dB after narrow rises after done, from a 500 kHz tone (mode_change_corner) | 0.475 to 0.525 MHz | 0.496 MHz | tt_1v80_27 | mode | extracted core |
-| code after narrow rises, minus the code before (mode_change_code) | 0 | 0 | tt_1v80_27 | mode | extracted core |
-| vout within 1 mV after narrow rises (mode_change_settling, reported) | | 2.55 us | tt_1v80_27 | mode | extracted core |
-| f-3dB at iref 9.5 and 10.5 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.978 to 1.027 MHz | all five | cal | extracted core |
-| code at iref 9.5 and 10.5 uA (code_spare_iref) | 1 to 30 | 2 to 27 | all five | cal | extracted core |
-| THD with the input DC at vcm - 5 mV and vcm + 15 mV (thd_input_dc) | at most -40 dBc | -42.0 dBc | ff_1v98_m40, -5 mV | thd | extracted core |
+| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.491 to 0.510 MHz | all five | narrow | extracted analog side |
+| narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | narrow | extracted analog side |
+| narrow peaking above the 50 kHz gain (peaking_narrow) | at most 1 dB | 0 dB | all five | narrow | extracted analog side |
+| narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -5.3 to -3.3% | all five | narrow | extracted analog side |
+| narrow THD, 100 mVpp at 100 kHz (thd_narrow) | at most -40 dBc | -44.6 dBc | ff_1v98_m40 | narrow | extracted analog side |
+| narrow output noise, 10 kHz to 500 kHz (noise_narrow) | at most 250 uVrms | 63.6 uVrms | ff_1v98_85 | narrow | extracted analog side |
+| f-3dB after narrow rises after done, from a 500 kHz tone (mode_change_corner) | 0.475 to 0.525 MHz | 0.503 MHz | tt_1v80_27 | mode | extracted analog side |
+| code after narrow rises, minus the code before (mode_change_code) | 0 | 0 | tt_1v80_27 | mode | extracted analog side |
+| vout within 1 mV after narrow rises (mode_change_settling, reported) | | 2.51 us | tt_1v80_27 | mode | extracted analog side |
+| f-3dB at iref 9.5 and 10.5 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.986 to 1.043 MHz | all five | cal | extracted analog side |
+| code at iref 9.5 and 10.5 uA (code_spare_iref) | 1 to 30 | 2 to 26 | all five | cal | extracted analog side |
+| THD with the input DC at vcm - 5 mV and vcm + 15 mV (thd_input_dc) | at most -40 dBc | -42.4 dBc | ff_1v98_m40, -5 mV | thd | extracted analog side |
 | core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.018 to 1.118 MHz/(V/us) | 1.039 to 1.096 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
 | core f-3dB over replica ramp slope, narrow high (narrow_to_slope) | 0.511 to 0.561 MHz/(V/us) | 0.521 to 0.550 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
-| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.44 to 1.13% | all five | model | model and schematic |
-| Q rise from the mirror pole alone, code 11 (own row) | at most 10% | 7.4 to 9.9% | all five | model | model |
-| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -44.7 to -33.8 dBc, two corners not met | all five | model | model |
-| dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude (stretch) | at least 50 dB | 57.7 to 61.3 dB | all five | model | model |
+| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.45 to 1.13% | all five | model | model and schematic, bias from the extracted DAC |
+| Q rise from the mirror pole alone, code 11 (own row) | at most 10% | 7.5 to 9.9% | all five | model | model |
+| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -45.0 to -34.1 dBc, two corners not met | all five | model | model |
+| dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude (stretch) | at least 50 dB | 58.0 to 61.5 dB | all five | model | model |
 | self-checking logic testbench, failures | 0 | 0 (32 target codes, 288 searches) | none | logic | RTL, Icarus |
 | unknown or high-impedance outputs from the first clock edge in reset | 0 | 0 (818 checks) | none | logic | RTL, Icarus |
 | routing and antenna violations | 0 | 0 | none | flow | routed, ORFS sky130hd |
 | worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.647 ns (hold) | ss_n40C_1v60 | flow | routed, ORFS sky130hd |
 | worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.159 ns (hold) | ff_n40C_1v95 | flow | routed, ORFS sky130hd |
 
-The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model bench runs at code 11, away from every corner's calibrated code. The run ends in SIGNOFF PASS, and `signoff run signoff/hortune_core.toml` does too. What stays open is listed at the end of this page and in signoff/pending.
+The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model bench runs at code 11, away from every corner's calibrated code. The run ends in SIGNOFF PASS, and so do the runs of signoff/hortune_analog.toml, hortune_core.toml, hortune_dac.toml and hortune_comparator.toml. What stays open is listed at the end of this page and in signoff/pending.
 
-The same run gives, at each corner (extracted core):
+The same run gives, at each corner (extracted analog side):
 
 | Corner | Code | f-3dB | THD | Noise | Supply current | Q rise | Narrow f-3dB | Narrow THD at 100 kHz | Narrow noise to 500 kHz | Narrow Q rise |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 10 | 0.987 MHz | -50.1 dBc | 78.1 uVrms | 65.3 uA | 2.4% | 0.496 MHz | -51.7 dBc | 54.4 uVrms | -4.6% |
-| ss_1v62_m40 | 9 | 0.997 MHz | -45.3 dBc | 63.4 uVrms | 58.0 uA | 2.1% | 0.496 MHz | -45.6 dBc | 44.3 uVrms | -5.2% |
-| ss_1v62_85 | 26 | 1.000 MHz | -44.6 dBc | 83.7 uVrms | 114.5 uA | 1.9% | 0.501 MHz | -45.3 dBc | 58.8 uVrms | -5.3% |
-| ff_1v98_m40 | 2 | 0.997 MHz | -43.9 dBc | 69.4 uVrms | 37.8 uA | 4.5% | 0.501 MHz | -44.3 dBc | 48.1 uVrms | -3.3% |
-| ff_1v98_85 | 9 | 0.982 MHz | -50.4 dBc | 91.9 uVrms | 64.8 uA | 3.5% | 0.495 MHz | -54.9 dBc | 63.8 uVrms | -4.0% |
+| tt_1v80_27 | 10 | 1.000 MHz | -50.3 dBc | 77.6 uVrms | 66.8 uA | 2.4% | 0.503 MHz | -51.9 dBc | 54.1 uVrms | -4.6% |
+| ss_1v62_m40 | 8 | 0.986 MHz | -45.2 dBc | 63.7 uVrms | 56.6 uA | 2.1% | 0.491 MHz | -45.5 dBc | 44.5 uVrms | -5.2% |
+| ss_1v62_85 | 25 | 0.998 MHz | -44.7 dBc | 83.8 uVrms | 113.7 uA | 1.9% | 0.501 MHz | -45.3 dBc | 58.9 uVrms | -5.3% |
+| ff_1v98_m40 | 2 | 1.013 MHz | -44.3 dBc | 68.9 uVrms | 38.7 uA | 4.6% | 0.510 MHz | -44.6 dBc | 47.7 uVrms | -3.3% |
+| ff_1v98_85 | 9 | 0.991 MHz | -50.6 dBc | 91.5 uVrms | 66.0 uA | 3.5% | 0.499 MHz | -55.0 dBc | 63.6 uVrms | -4.0% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). The spec step of that run took 332 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took 5.8 minutes.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.986 to 1.013 MHz against 0.982 to 1.000 MHz in revision 3. ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 440 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took CI_MINUTES minutes.
 
 ### Windows of iref and the input DC
 
-The calibration absorbs iref only within the DAC's range. At 9.5 and 10.5 uA every corner calibrates within 0.978 to 1.027 MHz at codes 2 to 27 (rows f3db_iref and code_spare_iref above), so the stated window is 9.5 to 10.5 uA. The mismatch spread at ss_1v62_85 uses most of the room at the top:
+The calibration absorbs iref only within the DAC's range. At 9.5 and 10.5 uA every corner calibrates within 0.986 to 1.043 MHz at codes 2 to 26 (rows f3db_iref and code_spare_iref above), so the stated window is 9.5 to 10.5 uA. The mismatch spread at ss_1v62_85 uses most of the room at the top:
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Codes | Outside 0.93 to 1.07 MHz |
 |---|---|---|---|---|---|---|
@@ -139,17 +140,17 @@ Every set is the extracted core with the same fixed seeds. The search rounds to 
 
 ### Mirror pole margin
 
-The doublet of each transconductor's mirror (pole p, zero 2p) adds excess phase to each integrator and raises Q. The model bench measures that share alone: the model biquad's Q with the fitted p against the same biquad with p 1000 times higher. At code 11 the sign-off run reads, and at each corner's calibrated code `make model CORNER=... MODEL_CODE=...` reads (outside CI, schematic biquad without the core's wiring):
+The doublet of each transconductor's mirror (pole p, zero 2p) adds excess phase to each integrator and raises Q. The model bench measures that share alone: the model biquad's Q with the fitted p against the same biquad with p 1000 times higher. At code 11 the sign-off run reads, and at each corner's calibrated code `make model CORNER=... MODEL_CODE=...` reads (outside CI, schematic biquad without the core's wiring, biased by the extracted DAC):
 
 | Corner | Code 11: pole, Q rise | Calibrated code | Biquad f-3dB there | Pole there | Q rise from the pole alone | Margin to 10% |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | 13.63 MHz, 8.4% | 10 | 1.079 MHz | 13.26 MHz | 8.4% | 1.6 points |
-| ss_1v62_m40 | 13.81 MHz, 8.6% | 9 | 1.085 MHz | 13.09 MHz | 8.6% | 1.4 points |
-| ss_1v62_85 | 12.06 MHz, 7.4% | 26 | 1.095 MHz | 14.46 MHz | 7.9% | 2.1 points |
-| ff_1v98_m40 | 15.85 MHz, 9.9% | 2 | 1.091 MHz | 11.05 MHz | 10.05% | none at 1.091 MHz; about 0.8 points at the calibrated 0.997 MHz |
-| ff_1v98_85 | 12.89 MHz, 9.1% | 9 | 1.082 MHz | 12.18 MHz | 9.1% | 0.9 points |
+| tt_1v80_27 | 13.82 MHz, 8.4% | 10 | 1.095 MHz | 13.45 MHz | 8.4% | 1.6 points |
+| ss_1v62_m40 | 14.07 MHz, 8.6% | 8 | 1.075 MHz | 12.96 MHz | 8.6% | 1.4 points |
+| ss_1v62_85 | 12.22 MHz, 7.5% | 25 | 1.094 MHz | 14.46 MHz | 7.9% | 2.1 points |
+| ff_1v98_m40 | 16.07 MHz, 9.9% | 2 | 1.110 MHz | 11.25 MHz | 10.04% | none at 1.110 MHz; about 0.8 points at the calibrated 1.013 MHz |
+| ff_1v98_85 | 13.02 MHz, 9.1% | 9 | 1.093 MHz | 12.31 MHz | 9.1% | 0.9 points |
 
-The share follows f0/p closely, about 1.03 f0/p at every corner, against the 0.71 f0/p of the first-order estimate 2 Q f0/(2p). The model's biquad has no layout wiring, so it sits 8 to 10% above the extracted core's corner at the calibrated code. Scaled to the extracted core's 0.997 MHz, the lowest-current corner, ff_1v98_m40 at code 2, reads about 9.2%: the margin there is under one point, and it is listed in signoff/pending. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads 1.9 to 4.5% on the extracted core. With narrow high f0/p halves, so the pole's share falls to about 4 to 5%.
+The share follows f0/p closely, about 1.03 f0/p at every corner, against the 0.71 f0/p of the first-order estimate 2 Q f0/(2p). The model's biquad has no layout wiring, so it sits 9 to 12% above the extracted analog side's corner at the calibrated code. Scaled to the extracted 1.013 MHz, the lowest-current corner, ff_1v98_m40 at code 2, reads about 9.2%: the margin there is under one point, and it is listed in signoff/pending. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads 2.1 to 4.6% on the extracted analog side. With narrow high f0/p halves, so the pole's share falls to about 4 to 5%.
 
 ### Range crossings, outside CI
 
@@ -164,7 +165,34 @@ The share follows f0/p closely, about 1.03 f0/p at every corner, against the 0.7
 
 Every crossing calibrates inside 0.95 to 1.05 MHz, also at the edges of the iref window, and meets every row that these benches print, apart from the supply current above. The narrow, noise, tone and mode benches and the mismatch sets were not run at the crossings. The comparator offset here is the nominal one, without mismatch.
 
-### The drawn core
+### The drawn analog side
+
+The analog side is four drawn blocks. Each is drawn by a short Magic Tcl script from the kit's device generators (and, for the comparator and the drivers, the kit's standard cells), and each has a configuration of kind analog that runs DRC (KLayout's deck and Magic's rules), netgen LVS, extraction of capacitance and its own rows on the extracted block at the five corners. `make build` draws all four, and `make layout`, `make layout-dac`, `make layout-comparator` and `make layout-analog` sign off one each.
+
+| Block | Script | Size | Area | Configuration | Own rows, extracted, five corners |
+|---|---|---|---|---|---|
+| hortune_core | layout/hortune_core.tcl | 443 x 272 um | 120,703 um2 | signoff/hortune_core.toml | corner_to_slope 1.039 to 1.096, narrow_to_slope 0.521 to 0.550 (below) |
+| hortune_dac | layout/hortune_dac.tcl | 111.5 x 63.6 um | 7,101 um2 | signoff/hortune_dac.toml | dac_tail_span 4.389 to 4.419 (4.22 to 4.67), dac_carry_step 0.990 to 0.996 units (0.5 to 1.5) |
+| hortune_comparator | layout/hortune_comparator.tcl | 18.1 x 29.6 um | 534 um2 | signoff/hortune_comparator.toml | comparator_decision: no wrong decision of 16 at +/-1 mV (at most 0); systematic offset 0.09 to 0.14 mV |
+| hortune_analog | layout/hortune_analog.tcl | 619.1 x 291.0 um | 180,130 um2 | signoff/hortune_analog.toml | trim_low 0.516 to 0.892 MHz (at most 1.00), trim_high 1.037 to 2.035 MHz (at least 1.00); LEF check |
+
+The areas are the tool's figures from the runs of each configuration. DRC reports no violation in any block (antenna and density rules are not run), and LVS matches 89 devices and 14 ports in the core, 101 devices in the DAC (parallel units merged), 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog.
+
+#### The DAC
+
+Every unit transistor (the 35 of the reference diode, the 8 of the base with its half unit, the rounding half unit and the 31 of the segments) sits in one 9 by 9 array with three spare slots, inside a ring of dummy units tied to vss, at a pitch of 5.0 by 4.85 um with a substrate tap rail under every row. Each group is placed in mirror pairs about the centre, so its centroid is the array's centre, and the 1-unit segment takes the centre unit. The reference diode and the spares have odd counts, so one unit of each sits next to the centre, which moves the reference's centroid by 1/35 of a row pitch. scripts/write_dac.py writes the array's plan (layout/hortune_dac_units.tcl) with the netlist, so the layout and the schematic change together. The summing and copy pfets are 14 fingers of w=6 (drains copy, sum, copy, copy, sum, copy in each half, a dummy at each end), so both centroids sit on the middle finger, and the tail-bias diode is eight fingers of w=16 like every tail in the core. The block's own bench (benches/dac_current.sp) mirrors nbias into one tail at a 0.4 V drain: at tt_1v80_27 it carries 5.11, 13.55, 14.11 and 22.50 uA at codes 0, 15, 16 and 31.
+
+#### The comparator
+
+Each input device is four fingers of w=4, drawn AABBBBAA between two dummy fingers, which the schematic lists (Xpairdummy), since LVS keeps a dummy whose drain and source are both on tail. The latch, the precharge devices and the two buffers are mirrored about the pair's axis, so ol and or, and xl and xr, see the same wiring; the clock runs down the block's right edge, away from the pair. The buffers and the NOR SR latch are kit cells (inv_1, nor2_1) with three kit tap cells. The block's own bench (benches/comparator_decision.sp) holds inn at vthr and inp 1 mV above it for 8 clock cycles and 1 mV below for 8, stiffly driven. The extracted block's systematic offset is 0.09 to 0.14 mV at the five corners (-0.01 mV on the schematic at tt_1v80_27), mostly 0.04 fF more on xl than on xr.
+
+#### hortune_analog and its LEF
+
+The core sits at its own origin. To its left, hanging below the level of the core's bus channel, stand the comparator, the DAC and a column of the eleven drivers, each driver a kit tap, inv_1 and inv_2 in one row, with the rows flipped in pairs to share rails. Every pin of a block rises on metal3 from the block's top edge to a metal4 track at one of the channel's levels. A net into the core (nbias, ramp, thr, rst, az, step, narrow_on, vdd and vss) runs along its own bus level into the core's bus. The nets between the other blocks (code[4:0], done, cmp_clk, cmp, iref) take the levels of core buses that never leave the core on that side. scripts/read_pins.py reads the blocks' pin places and sizes from their GDS for the script. The pins that face the logic are on the left edge: the drivers' inputs on metal2 at their rows, and code[4:0], done, cmp, iref, vdd and vss on metal4. vin, vout, vcm, vcal and vthr leave on the right edge, on metal4 along their core buses. The corner above the left-hand blocks (about 170 by 150 um) holds nothing.
+
+Magic writes the LEF (`lef write -hide`) into build/layout/hortune_analog.lef: a block of 619.075 by 290.965 um with its 26 pins and one obstruction over the rest of each layer. The sign-off's lef check finds every pin on its own net's metal and no metal outside a pin or an obstruction.
+
+#### The core
 
 `make layout` draws hortune_core with layout/hortune_core.tcl (Magic, the kit's device generators, one script that places and routes), then runs `signoff run signoff/hortune_core.toml`: DRC, netgen LVS, extraction of capacitance, and the core bench on the extracted netlist at the five corners. The five transconductors stand side by side in one orientation with dummies at the ends; each input pair (four fingers) and each mirror (four fingers) is interdigitated ABBA. Every MIM unit of C1, C2, C1b, C2b, Crep, Caz and the thr capacitor sits in one 10 by 4 array with a ring of dummy units, so that Crep and the bank units see the surroundings of a filter unit; four spare slots are drawn as units tied to vss. The banks take three columns of their own and column 0's two former spare slots, where no v1 lane runs beside the thr lane. The two bank switches stand at the end of the switch row.
 
@@ -195,12 +223,30 @@ Extracted wiring, summed from the coupling capacitors of the extracted netlist t
 
 With narrow high the bottom nets sit at vss, so v1 carries C1 and C1b with about 1.1 pF of wiring and vout C2 and C2b with 0.5 pF. With narrow low each bank floats in series with what its bottom net carries apart from its own top plate (192 fF on c1b and 69 fF on c2b, mostly to vss), which loads v1 by about 188 fF and vout by about 67 fF on top of the wiring to vss. The replica's nets moved by 1 to 4 fF.
 
+The nets between the blocks, summed in the same way from the extracted netlist that `signoff run signoff/hortune_analog.toml` writes (build/signoff/hortune_analog/netlists/hortune_analog.spice), against the estimated wire loads that the drawn blocks dropped and against the core alone:
+
+| Net | Schematic estimate, removed | Core alone | Extracted in hortune_analog | Of which to vss | Other large parts |
+|---|---|---|---|---|---|
+| nbias (DAC to the five tails) | 20 fF | 216 fF | 274 fF | 164 fF | 18 fF to vcm |
+| iref (pin to the reference diode) | 5 fF | | 192 fF | 123 fF | 30 fF to the DAC's base |
+| ramp (replica to comparator inp) | 1 fF at the comparator | 148 fF | 185 fF | 142 fF | 9 fF to vdd, 7 fF to inn |
+| thr (threshold to comparator inn) | 1 fF at the comparator | 149 fF | 196 fF | 129 fF | 13 fF to vin |
+| code0 to code4 (drivers to the DAC) | 5 fF each | | 20 to 24 fF each | 6 to 9 fF | 5 to 7 fF to each neighbouring code line |
+| done (driver to the DAC and the pin) | 25 fF | | 25 fF | 9 fF | 8 fF to code4 |
+| cmp_clk (driver to the comparator) | 7 fF | | 37 fF | 14 fF | 7 fF to cmp |
+| cmp (comparator to the pin) | 6 fF | | 30 fF | 10 fF | 7 fF to cmp_clk |
+| rst, az, step (drivers to the core's switches) | 5 fF each | 93, 73, 34 fF | 157, 134, 105 fF | 45, 51, 39 fF | 23 fF between rst and az |
+| narrow_on (driver to the bank switches) | 5 fF | 25 fF | 100 fF | 51 fF | 18 fF to c1b |
+
+The ramp and thr lanes to the comparator add 37 and 47 fF, about 2% of their two-unit capacitors. The drivers' code and control lines carry a few fF from line to line and a driver's output holds each at a rail, so the coupling moves no bias. The nets into the core run the length of the core's bus channel, so rst, az, step and narrow_on carry about 70 fF more than the core alone.
+
 ### Planted faults
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| dac_segment_weight: the 16-unit DAC segment written as 6 units in scripts/write_dac.py | tests/faults/dac_segment_weight.patch | spec:gm_span in `signoff run signoff/hortune.toml`, once the build writes the netlist again |
+| dac_segment_weight: the 16-unit DAC segment written as 6 units in scripts/write_dac.py | tests/faults/dac_segment_weight.patch | spec:gm_span in `signoff run signoff/hortune.toml`, once the build writes the netlist and the array's plan again and redraws the DAC (LVS still matches) |
 | c1_unit_open: one C1 unit's top plate left unconnected in the layout | tests/faults/c1_unit_open.patch | lvs:hortune_core in `signoff run signoff/hortune_core.toml` |
+| comparator_clock_riser: the comparator's precharge clock dropped straight down beside the xr riser, in place of down the block's edge; DRC and LVS pass, and the extraction couples 1.68 fF from clk onto xr against 0.40 fF onto xl | tests/faults/comparator_clock_riser.patch | spec:comparator_decision in `signoff run signoff/hortune_comparator.toml` (8 wrong decisions of 16 at every corner) |
 | bank_size: C1b drawn and written as eight units in place of ten, in schematic and layout alike, so LVS passes | tests/faults/bank_size.patch | spec:narrow_to_slope in `signoff run signoff/hortune_core.toml` (0.583 to 0.615, every corner above 0.561) |
 | ota_mirror_length: the transconductor's mirror drawn l=4 for l=2 | tests/faults/ota_mirror_length.patch | spec:mirror_q_rise (the model bench fits a lower mirror pole, and its own Q rise goes over 10%) |
 | sar_bit_decision: hortune_sar stores cmp in place of ~cmp | tests/faults/sar_bit_decision.patch | spec:logic_bench (288 failures) |
@@ -222,9 +268,9 @@ make setup typ      # install the Python packages, build the logic, run the typi
 make setup check    # the same set-up, then the tests and the whole sign-off
 ```
 
-`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, `make mc CORNER=ff_1v98_m40` at another corner, `make mc NARROW=1` the narrow bench over the same samples, and `make mc CORNER=ss_1v62_85 IREF=9.5u` the cal bench at another reference current. `make input-window` sweeps THD and gain against the input's DC level at ff_1v98_m40 and ss_1v62_m40. `make layout` draws the core and signs it off alone, and `make crossings` runs the range crossings. `make model CORNER=...` fits and compares the model at one corner (MODEL_CODE=N for another code than 11), and `make sweep` records THD against amplitude and long spectra on the model at the five corners into doc/sweep. `make logic-bench` and `make flow` run the logic's testbench and flow alone, and `make plots` redraws the datasheet plots from the last sign-off run and the runs of `make mc CORNER=ff_1v98_m40`, `make mc NARROW=1` and `make input-window`. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library, compiles the model and draws the core. scripts/write_dac.py writes circuits/hortune_dac.spice, which is committed; run it after you change the DAC's unit counts.
+`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, `make mc CORNER=ff_1v98_m40` at another corner, `make mc NARROW=1` the narrow bench over the same samples, and `make mc CORNER=ss_1v62_85 IREF=9.5u` the cal bench at another reference current. `make input-window` sweeps THD and gain against the input's DC level at ff_1v98_m40 and ss_1v62_m40. `make layout`, `make layout-dac`, `make layout-comparator` and `make layout-analog` draw a block and sign it off alone, and `make crossings` runs the range crossings. `make model CORNER=...` fits and compares the model at one corner (MODEL_CODE=N for another code than 11), and `make sweep` records THD against amplitude and long spectra on the model at the five corners into doc/sweep. `make logic-bench` and `make flow` run the logic's testbench and flow alone, and `make plots` redraws the datasheet plots from the last sign-off run and the runs of `make mc CORNER=ff_1v98_m40`, `make mc NARROW=1` and `make input-window`. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library, compiles the model and draws the four blocks, with hortune_analog's LEF in build/layout/hortune_analog.lef. scripts/write_dac.py writes circuits/hortune_dac.spice and layout/hortune_dac_units.tcl, which are committed; run it after you change the DAC's unit counts.
 
-The project needs the sign-off command `signoff` and does not contain it. `make check` runs `signoff run` on each configuration in signoff/: hortune.toml (the filter, kind models) and hortune_core.toml (the drawn core, kind analog). Only SIGNOFF PASS, the last line of `signoff run`, means signed off. A row listed in signoff/pending that fails ends the run in SIGNOFF OPEN.
+The project needs the sign-off command `signoff` and does not contain it. `make check` runs `signoff run` on each configuration in signoff/: hortune.toml (the filter, kind models), and hortune_analog.toml, hortune_comparator.toml, hortune_core.toml and hortune_dac.toml (the drawn blocks, kind analog). Only SIGNOFF PASS, the last line of `signoff run`, means signed off. A row listed in signoff/pending that fails ends the run in SIGNOFF OPEN.
 
 ## Benches
 
@@ -238,7 +284,10 @@ The project needs the sign-off command `signoff` and does not contain it. `make 
 | mode | calibration with narrow low, narrow raised 9 us after power-up, a 20 mVpp tone at 500 kHz from 20 us, then the narrow .ac at the found code | code_change, settle_us, tone_error_db, ac_f3db_mhz, settled_f3db_mhz (the .ac corner scaled by the tone's gain against the .ac gain) |
 | ota | G4 loaded as in the biquad, loop broken for AC, at codes 0 and 31 | pm_deg and mirror_pole_mhz (the worse code), gain_db, and each figure per code |
 | dac | gm of one transconductor at codes 0, 1, 10, 11, 12, 30 and 31 | gm_span, step_low_pct, step_mid_pct, step_high_pct |
+| dac_current | benches/dac_current.sp in signoff/hortune_dac.toml: the DAC alone, nbias mirrored into one tail at a 0.4 V drain, codes 0, 15, 16 and 31 with done high | tail_span, carry_step, tail0_ua, tail15_ua, tail16_ua, tail31_ua |
 | comparator | slow ramp on the real ramp capacitor, thr floating on its own | offset_mv, kick_mv, kick_shift_mv, idd_ua |
+| decision | benches/comparator_decision.sp in signoff/hortune_comparator.toml: the comparator alone at a 10 MHz clock, inp 1 mV above then below inn at vthr, stiffly driven, then a slow ramp | wrong, low (low decisions over the ramp), offset_mv |
+| trim | benches/analog_trim.sp in signoff/hortune_analog.toml: hortune_analog alone with the logic side tied as after done, .ac at codes 0 and 31, narrow low | f3db_code0_mhz, f3db_code31_mhz |
 | cosim | the logic with a forced comparator pattern | code_error, cycles, idd_driver_na |
 | replica | one bit of the sequence at a fixed code | ramp_height_mv, ramp_ratio, start_level_mv, az_residue_mv |
 | core | benches/core.sp in signoff/hortune_core.toml: the core alone at a fixed bench bias, .ac of the biquad with narrow low and high, and one replica integration | f3db_per_slope, f0_per_slope, narrow_f3db_per_slope, narrow_ratio |
@@ -258,6 +307,6 @@ The sizing of the transconductor follows *Analysis and Design of MOS Differentia
 
 These stay open, and signoff/pending lists each with its figure:
 
-- thd_200mvpp_model: the stretch row misses -40 dBc at 200 mVpp at two corners on the model (worst -33.8 dBc at ss_1v62_m40).
+- thd_200mvpp_model: the stretch row misses -40 dBc at 200 mVpp at two corners on the model (worst -34.1 dBc at ss_1v62_m40).
 - mirror_margin: the mirror pole's own Q rise at the lowest-current operating point is about 9.2%, under one point below 10%.
 - rawfile_variable_index: one test of the rawfile reader is a listed expected failure (see Benches).

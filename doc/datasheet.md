@@ -1,12 +1,22 @@
 # hortune datasheet
 
-hortune is a second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver, with a -3 dB corner of 1.00 MHz. A replica gm/C calibration runs once after reset and sets a 5-bit tail-current code, which holds the corner within 5% over process, a supply of 1.62 to 1.98 V and -40 to 85 C. A static pin, narrow, halves the corner to 500 kHz, and the same calibration serves both modes. hortune draws 65 uA at typical after calibration.
+hortune is a second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver, with a -3 dB corner of 1.00 MHz. A replica gm/C calibration runs once after reset and sets a 5-bit tail-current code, which holds the corner within 5% over process, a supply of 1.62 to 1.98 V and -40 to 85 C. A static pin, narrow, halves the corner to 500 kHz, and the same calibration serves both modes. hortune draws 67 uA at typical after calibration.
 
 The filter is a biquad of four transconductors (G1 to G4) with two MIM capacitors. A fifth transconductor (G5), on the same tail bias, integrates a 50 mV step onto a replica capacitor for four clock periods, and a StrongARM comparator compares that ramp with vthr. A successive-approximation search in hortune_sar sets the DAC code, from the top bit down, and a half unit of tail current that turns on with done makes the result the code nearest its target. Because the filter and the replica share the bias and the capacitor type, the filter's gm/C follows. With narrow high, a bank equal to each integrating capacitor joins it through a switch at its bottom plate, so gm is unchanged and the corner halves.
 
-![Drawn filter core](plots/core_layout.png)
+![Drawn analog side](plots/analog_layout.png)
 
-*The drawn core (hortune_core, 443 x 272 um): the MIM array with the banks and its dummy ring at the top, the routing channel, the five transconductors with a dummy at each end at the bottom left, and the switches with the two bank switches at the bottom right. Image from scripts/plot_gds.py of build/layout/hortune_core.gds.*
+*The drawn analog side (hortune_analog, 619 x 291 um). The core fills the right: its MIM array with the banks and a dummy ring at the top, its routing channel, the five transconductors at the bottom and the switches at the bottom right. On the left, under the channel's levels, stand the drivers (eleven kit-cell rows at the far left), the DAC's unit array with its mirror and tail-bias diode, and the comparator, each pin rising to a track. Image from scripts/plot_gds.py of build/layout/hortune_analog.gds.*
+
+| Block | Size | Area |
+|---|---|---|
+| hortune_analog, the whole analog side | 619.1 x 291.0 um | 180,130 um2 |
+| hortune_core (filter, replica, capacitors, banks) | 443 x 272 um | 120,703 um2 |
+| hortune_dac | 111.5 x 63.6 um | 7,101 um2 |
+| hortune_comparator | 18.1 x 29.6 um | 534 um2 |
+| hortune_driver (one of eleven; a kit tap, inv_1 and inv_2) | 3.22 x 2.72 um | 8.8 um2 |
+
+The areas are the sign-off's figures from the drawn blocks' own configurations; the driver's is its row of kit cells. Magic writes hortune_analog's LEF (`make build`, build/layout/hortune_analog.lef), with the pins that face the logic on the left edge (the drivers' inputs, code[4:0], done, cmp, iref, vdd and vss) and vin, vout, vcm, vcal and vthr on the right edge, all on metal2 or metal4.
 
 ## Pins
 
@@ -16,7 +26,7 @@ The filter is a biquad of four transconductors (G1 to G4) with two MIM capacitor
 | vout | output | filter output, DC at vcm |
 | vcm | reference | common-mode voltage, 0.820 V |
 | vcal | reference | calibration step level, vcm - 50 mV (0.770 V) |
-| vthr | reference | ramp threshold, 1.187 V |
+| vthr | reference | ramp threshold, 1.181 V |
 | iref | input | 10 uA into the pin, within 9.5 to 10.5 uA |
 | clk | input | 10 MHz clock |
 | rst_n | input | active-low reset; calibration starts when it is released |
@@ -65,47 +75,47 @@ done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code th
 
 ![Calibration at tt_1v80_27](plots/calibration.png)
 
-*The ramp against the threshold for the five trials at tt_1v80_27, extracted core, from the cal bench of the sign-off run.*
+*The ramp against the threshold for the five trials at tt_1v80_27, extracted analog side, from the cal bench of the sign-off run.*
 
 ## 500 kHz mode
 
 narrow is a static pin. Its inverter drives the gates of two switches that tie the bottom plates of C1b (ten units, equal to C1) and C2b (four units, equal to C2) to vss, so C1 and C2 double and the corner halves. The calibration does not depend on narrow: the replica, vthr and the integration time are shared, so the code found in either mode serves both, and narrow may change after done without a new calibration. With narrow low each bank floats and loads its node only through its bottom plate's parasitic, which the calibrated 1 MHz figures below include.
 
-After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. At tt_1v80_27, vout is back within 1 mV of its final level 2.55 us after narrow rises (2.48 to 2.99 us at the other four corners, from `signoff sim signoff/hortune.toml cal narrow mode` at the five corners with vthr at 1.183 V, outside the sign-off, where ss_1v62_85 ended at code 24 in place of 26), the code does not move, and a 500 kHz tone afterwards reads 0.496 MHz for the corner, within 0.003 dB of the .ac at the same code (mode bench). Allow 3 us after a change of narrow before you use vout.
+After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. At tt_1v80_27, vout is back within 1 mV of its final level 2.51 us after narrow rises (mode bench of the sign-off run, extracted analog side), the code does not move, and a 500 kHz tone afterwards reads 0.503 MHz for the corner. At the other four corners the same bench settled in 2.48 to 2.99 us in revision 3 (`signoff sim signoff/hortune.toml cal narrow mode` at the five corners with vthr at 1.183 V, extracted core with the DAC, comparator and drivers from their schematics, outside the sign-off); it was not rerun on the drawn analog side. Allow 3 us after a change of narrow before you use vout.
 
 ![Mode change at tt_1v80_27](plots/mode_change.png)
 
-*vout at tt_1v80_27 as narrow rises 9 us after power-up, after the calibration, and then carries a 20 mVpp tone at 500 kHz from 20 us (extracted core, mode bench of the sign-off run).*
+*vout at tt_1v80_27 as narrow rises 9 us after power-up, after the calibration, and then carries a 20 mVpp tone at 500 kHz from 20 us (extracted analog side, mode bench of the sign-off run).*
 
 ## Characteristics
 
-Each figure comes from `signoff run signoff/hortune.toml`, with the extracted core (capacitance extracted from the drawn layout) and the DAC, comparator, drivers and logic from their schematics, unless its source column says otherwise.
+Each figure comes from `signoff run signoff/hortune.toml`, with the extracted hortune_analog (core, DAC, comparator and drivers, capacitance extracted from the drawn layout) and the logic outside it, unless its source column says otherwise.
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Calibrated code | 10 | 9 | 26 | 2 | 9 | | extracted |
-| f-3dB after calibration | 0.987 MHz | 0.997 MHz | 1.000 MHz | 0.997 MHz | 0.982 MHz | 0.95 to 1.05 MHz | extracted |
+| Calibrated code | 10 | 8 | 25 | 2 | 9 | | extracted |
+| f-3dB after calibration | 1.000 MHz | 0.986 MHz | 0.998 MHz | 1.013 MHz | 0.991 MHz | 0.95 to 1.05 MHz | extracted |
 | Gain at 100 kHz | -0.14 dB | -0.17 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
 | Peaking | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
-| Q rise over 1/sqrt(2) | 2.4% | 2.1% | 1.9% | 4.5% | 3.5% | at most 10% | extracted |
-| THD, 100 mVpp at 200 kHz | -50.1 dBc | -45.3 dBc | -44.6 dBc | -43.9 dBc | -50.4 dBc | at most -40 dBc | extracted |
-| THD, input DC at vcm - 5 mV | -48.7 dBc | -44.2 dBc | -43.8 dBc | -42.0 dBc | -49.7 dBc | at most -40 dBc | extracted |
-| THD, input DC at vcm + 15 mV | -51.2 dBc | -42.8 dBc | -46.3 dBc | -42.6 dBc | -53.8 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 1 MHz | 78.1 uVrms | 63.4 uVrms | 83.7 uVrms | 69.4 uVrms | 91.9 uVrms | at most 250 uVrms | extracted |
-| f-3dB, narrow high | 0.496 MHz | 0.496 MHz | 0.501 MHz | 0.501 MHz | 0.495 MHz | 0.475 to 0.525 MHz | extracted |
+| Q rise over 1/sqrt(2) | 2.4% | 2.1% | 1.9% | 4.6% | 3.5% | at most 10% | extracted |
+| THD, 100 mVpp at 200 kHz | -50.3 dBc | -45.2 dBc | -44.7 dBc | -44.3 dBc | -50.6 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm - 5 mV | -48.8 dBc | -44.1 dBc | -43.8 dBc | -42.4 dBc | -49.9 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm + 15 mV | -51.5 dBc | -42.8 dBc | -46.4 dBc | -43.0 dBc | -54.0 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 1 MHz | 77.6 uVrms | 63.7 uVrms | 83.8 uVrms | 68.9 uVrms | 91.5 uVrms | at most 250 uVrms | extracted |
+| f-3dB, narrow high | 0.503 MHz | 0.491 MHz | 0.501 MHz | 0.510 MHz | 0.499 MHz | 0.475 to 0.525 MHz | extracted |
 | Gain at 50 kHz, narrow high | -0.15 dB | -0.18 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
 | Peaking, narrow high | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
 | Q rise over 1/sqrt(2), narrow high | -4.6% | -5.2% | -5.3% | -3.3% | -4.0% | at most 10% | extracted |
-| THD, 100 mVpp at 100 kHz, narrow high | -51.7 dBc | -45.6 dBc | -45.3 dBc | -44.3 dBc | -54.9 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 500 kHz, narrow high | 54.4 uVrms | 44.3 uVrms | 58.8 uVrms | 48.1 uVrms | 63.8 uVrms | at most 250 uVrms | extracted |
-| f-3dB at iref 9.5 uA | 0.988 MHz | 0.999 MHz | 0.992 MHz | 1.020 MHz | 0.984 MHz | 0.95 to 1.05 MHz | extracted |
-| f-3dB at iref 10.5 uA | 0.984 MHz | 0.992 MHz | 0.997 MHz | 1.027 MHz | 0.978 MHz | 0.95 to 1.05 MHz | extracted |
-| Code at iref 9.5 and 10.5 uA | 11, 9 | 10, 8 | 27, 24 | 3, 2 | 10, 8 | 1 to 30 | extracted |
-| Supply current after calibration | 65.3 uA | 58.0 uA | 114.5 uA | 37.8 uA | 64.8 uA | at most 80 uA at typical | extracted |
+| THD, 100 mVpp at 100 kHz, narrow high | -51.9 dBc | -45.5 dBc | -45.3 dBc | -44.6 dBc | -55.0 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 500 kHz, narrow high | 54.1 uVrms | 44.5 uVrms | 58.9 uVrms | 47.7 uVrms | 63.6 uVrms | at most 250 uVrms | extracted |
+| f-3dB at iref 9.5 uA | 1.000 MHz | 0.989 MHz | 0.991 MHz | 1.036 MHz | 0.992 MHz | 0.95 to 1.05 MHz | extracted |
+| f-3dB at iref 10.5 uA | 0.997 MHz | 1.013 MHz | 0.994 MHz | 1.043 MHz | 0.986 MHz | 0.95 to 1.05 MHz | extracted |
+| Code at iref 9.5 and 10.5 uA | 11, 9 | 9, 8 | 26, 23 | 3, 2 | 10, 8 | 1 to 30 | extracted |
+| Supply current after calibration | 66.8 uA | 56.6 uA | 113.7 uA | 38.7 uA | 66.0 uA | at most 80 uA at typical | extracted |
 | Calibration time | 57.53 cycles | 57.53 | 57.53 | 57.53 | 57.53 | at most 64 | extracted |
-| gm span, code 31 over code 0 | 2.19 | 2.22 | 2.05 | 2.30 | 2.12 | at least 1.9 | schematic |
+| gm span, code 31 over code 0 | 2.17 | 2.19 | 2.03 | 2.28 | 2.11 | at least 1.9 | extracted DAC |
 | Phase margin of G4, worse of codes 0 and 31 | 87.0 deg | 87.0 deg | 87.5 deg | 86.4 deg | 86.7 deg | at least 60 deg | schematic |
-| Mirror pole at code 0 | 11.44 MHz | 10.50 MHz | 10.17 MHz | 12.94 MHz | 10.93 MHz | | schematic |
+| Mirror pole at code 0 | 11.66 MHz | 10.78 MHz | 10.37 MHz | 13.19 MHz | 11.09 MHz | | schematic |
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
@@ -113,20 +123,20 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted co
 | f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.949 to 1.056 MHz, sigma 2.41% | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
 | f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.480 to 0.505 MHz, sigma 1.62% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
 | f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9.5 uA | 0.962 to 1.023 MHz, sigma 1.57%, codes 25 to 31 | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9.5u` |
-| Comparator offset sigma, 30 samples, tt_1v80_27 | 1.33 mV | at most 2 mV | schematic |
-| Output offset sigma before calibration, 20 samples | 2.75 mV | | extracted |
+| Comparator offset sigma, 30 samples, tt_1v80_27 | 1.29 mV | at most 2 mV | extracted comparator |
+| Output offset sigma before calibration, 20 samples | 2.74 mV | | extracted |
 | 1 MHz transient gain against .ac at the same code, tt_1v80_27 | -0.003 dB | +/- 0.087 dB | extracted |
-| Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.55 us | | extracted |
+| Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.51 us | | extracted |
 
 The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9.5 to 10.5 uA keeps a code to spare at both ends at every corner; at ss_1v62_85 and 9.5 uA one sample of the mismatch set reaches code 31 (still at 1.023 MHz), so the top of the range is used up there.
 
 ![Magnitude response](plots/response.png)
 
-*Magnitude response at the calibrated code at the five corners with narrow low (thick) and high (thin), extracted core, .ac of the cal and narrow benches to 10 MHz, against ideal second-order Butterworth responses at 1.00 and 0.50 MHz.*
+*Magnitude response at the calibrated code at the five corners with narrow low (thick) and high (thin), extracted analog side, .ac of the cal and narrow benches to 10 MHz, against ideal second-order Butterworth responses at 1.00 and 0.50 MHz.*
 
 ![Output noise density](plots/noise.png)
 
-*Output noise density at the calibrated code with narrow low (extracted core, noise bench).*
+*Output noise density at the calibrated code with narrow low (extracted analog side, noise bench).*
 
 ![Input DC window](plots/input_window.png)
 
@@ -142,16 +152,16 @@ The behavioural model, models/hortune_gm.va, is a Verilog-A transconductor for O
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Model f-3dB against transistors, code 11 | 0.44% | 1.13% | 0.65% | 0.54% | 0.52% | at most 3% | model and schematic |
-| THD at 200 mVpp, 200 kHz | -41.2 dBc | -33.8 dBc | -41.3 dBc | -39.4 dBc | -44.7 dBc | -40 dBc (stretch, not met at two corners) | model |
-| Dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude | 59.8 dB | 57.7 dB | 58.4 dB | 61.3 dB | 60.2 dB | at least 50 dB (stretch) | model |
-| Q rise from the mirror pole alone | 8.4% | 8.6% | 7.4% | 9.9% | 9.1% | at most 10% | model |
+| Model f-3dB against transistors, code 11 | 0.45% | 1.13% | 0.66% | 0.55% | 0.52% | at most 3% | model and schematic |
+| THD at 200 mVpp, 200 kHz | -41.6 dBc | -34.1 dBc | -41.6 dBc | -39.8 dBc | -45.0 dBc | -40 dBc (stretch, not met at two corners) | model |
+| Dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude | 60.1 dB | 58.0 dB | 58.5 dB | 61.5 dB | 60.4 dB | at least 50 dB (stretch) | model |
+| Q rise from the mirror pole alone | 8.4% | 8.6% | 7.5% | 9.9% | 9.1% | at most 10% | model |
 
 ![THD against amplitude on the model](sweep/thd_amplitude.png)
 
-*THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep).*
+*THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep), run when the model's bias came from the DAC's schematic. With the drawn DAC the model's THD at 200 mVpp (table above) moved by 0.3 to 0.4 dB.*
 
-At 100 mVpp, the amplitude that the specification holds, THD is at most -43.9 dBc on the extracted core at the calibrated code. On the model at code 11, THD reaches -40 dBc at 135 mVpp at ss_1v62_m40, where the input pair sits close to triode, and at 194 to 261 mVpp at the other corners.
+At 100 mVpp, the amplitude that the specification holds, THD is at most -44.3 dBc on the extracted analog side at the calibrated code. On the model at code 11 (`make sweep`, DAC schematic), THD reaches -40 dBc at 135 mVpp at ss_1v62_m40, where the input pair sits close to triode, and at 194 to 261 mVpp at the other corners.
 
 ## Plots
 
