@@ -6,5 +6,5 @@
 # and make input-window
 plots:
 	$(PYTHON) scripts/plot_datasheet.py
-	$(KLAYOUT_PYTHON) scripts/plot_gds.py --gds build/layout/hortune_core.gds \
-	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp --out doc/plots/core_layout.png
+	$(KLAYOUT_PYTHON) scripts/plot_gds.py --gds build/layout/hortune_analog.gds \
+	  --layers $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp --out doc/plots/analog_layout.png

@@ -176,7 +176,11 @@ The analog side is four drawn blocks. Each is drawn by a short Magic Tcl script 
 | hortune_comparator | layout/hortune_comparator.tcl | 18.1 x 29.6 um | 534 um2 | signoff/hortune_comparator.toml | comparator_decision: no wrong decision of 16 at +/-1 mV (at most 0); systematic offset 0.09 to 0.14 mV |
 | hortune_analog | layout/hortune_analog.tcl | 619.1 x 291.0 um | 180,130 um2 | signoff/hortune_analog.toml | trim_low 0.516 to 0.892 MHz (at most 1.00), trim_high 1.037 to 2.035 MHz (at least 1.00); LEF check |
 
-The areas are the tool's figures from the runs of each configuration. DRC reports no violation in any block (antenna and density rules are not run), and LVS matches 89 devices and 14 ports in the core, 101 devices in the DAC (parallel units merged), 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog.
+![hortune_analog](doc/plots/analog_layout.png)
+
+*hortune_analog as drawn: the core on the right, and on the left the drivers, the DAC and the comparator below the tracks that join them to the core's bus channel (scripts/plot_gds.py of build/layout/hortune_analog.gds).*
+
+The areas are the tool's figures from the runs of each configuration. DRC reports no violation in any block (antenna and density rules are not run), and LVS matches 89 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog.
 
 #### The DAC
 
