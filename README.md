@@ -123,20 +123,20 @@ The calibration absorbs iref only within the DAC's range. At 9.5 and 10.5 uA eve
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Codes | Outside 0.93 to 1.07 MHz |
 |---|---|---|---|---|---|---|
-| ss_1v62_85 at 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.962 to 1.023 MHz | 1.57% | 0.987 MHz | 25 to 31 | none: met, every sample also within 5%; sample 11 ends at code 31, with no code to spare |
+| ss_1v62_85 at 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.949 to 1.036 MHz | 2.18% | 0.990 MHz | 24 to 31 | none: met; sample 7 ends at code 31 (1.036 MHz), with no code to spare |
 
-The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. `make input-window` sweeps d from -20 to +30 mV at ff_1v98_m40 and ss_1v62_m40 (cal and thd benches, extracted core, run into build/input_window): THD at 100 mVpp and 200 kHz stays under -40 dBc from about -9.5 to +21 mV, the gain at 100 kHz stays within -0.24 to -0.12 dB and f-3dB within 0.974 to 1.003 MHz over the whole sweep. The stated window is vcm - 5 mV to vcm + 15 mV, held by thd_input_dc at both edges at the five corners (-42.0 to -53.8 dBc). The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows the sweep.
+The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. `make input-window` sweeps d from -20 to +30 mV at ff_1v98_m40 and ss_1v62_m40 (cal and thd benches, extracted analog side, run into build/input_window): THD at 100 mVpp and 200 kHz stays under -40 dBc from about -10 to +23 mV, the gain at 100 kHz stays within -0.25 to -0.12 dB and f-3dB within 0.968 to 1.018 MHz over the whole sweep. The stated window is vcm - 5 mV to vcm + 15 mV, held by thd_input_dc at both edges at the five corners (-42.4 to -54.0 dBc), which leaves 2.4 dB at the low edge at ff_1v98_m40. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows the sweep.
 
 ### Mismatch
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Outside the window |
 |---|---|---|---|---|---|
-| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.957 to 1.005 MHz | 1.60% | 0.982 MHz | none of 0.93 to 1.07 MHz: met |
-| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.949 to 1.056 MHz | 2.41% | 1.010 MHz | none of 0.93 to 1.07 MHz: met |
-| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | 0.480 to 0.505 MHz | 1.62% | 0.493 MHz | none of 0.465 to 0.535 MHz: met |
-| ss_1v62_85 at iref 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.962 to 1.023 MHz | 1.57% | 0.987 MHz | none of 0.93 to 1.07 MHz: met |
+| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | TT_SET |
+| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.956 to 1.058 MHz | 3.05% | 1.014 MHz | none of 0.93 to 1.07 MHz: met |
+| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | 0.469 to 0.512 MHz | 2.45% | 0.496 MHz | none of 0.465 to 0.535 MHz: met |
+| ss_1v62_85 at iref 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.949 to 1.036 MHz | 2.18% | 0.990 MHz | none of 0.93 to 1.07 MHz: met |
 
-Every set is the extracted core with the same fixed seeds. The search rounds to the nearest code, so the ff_1v98_m40 set, where a code step is about 6% of gm, now stays inside; the truncating search of revision 2 left one sample there at 1.105 MHz. The lowest sample of every set is sample 13. The sets at tt_1v80_27 sit about 2% under their centres, because vthr is held where ff_1v98_m40 cannot reach code 3 at 10 uA (doc/failures.md). The attempts that brought the row from 5.3% to 1.6% are in doc/failures.md.
+Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 5% of the tail current at tt_1v80_27 and about 6% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary: sample 20 ends at code 10 in the wide set and at code 9 in the narrow set, which gives the narrow set's lowest sample. The `make mc CORNER=ss_1v62_85 IREF=9.5u` run exits 1 because the supply-current row, bounded at typical only, is judged at that corner too (111.7 uA at 9.5 uA). The attempts that brought the row from 5.3% to 1.6% are in doc/failures.md, and the re-centring of vthr for the drawn analog side too.
 
 ### Mirror pole margin
 
@@ -154,16 +154,16 @@ The share follows f0/p closely, about 1.03 f0/p at every corner, against the 0.7
 
 ### Range crossings, outside CI
 
-`make crossings` adds four corners to a copy of the configuration (build/crossings/hortune.toml) and runs the ota, dac, comparator, replica and cosim benches and the calibrated cal and thd benches at each (extracted core, run into build/crossings). `signoff sim --corner` runs every chosen row at those corners in place of the row's own corners (`signoff help spec`), so the supply-current row, which the specification bounds at typical only, is judged at each crossing too. It misses at xff_1v62_85_high (103.7 uA), the run exits 1, and the target prints that miss before it exits; it is the only miss.
+`make crossings` adds four corners to a copy of the configuration (build/crossings/hortune.toml) and runs the ota, dac, comparator, replica and cosim benches and the calibrated cal and thd benches at each (extracted analog side, DAC and comparator, run into build/crossings). `signoff sim --corner` runs every chosen row at those corners in place of the row's own corners (`signoff help spec`), so the supply-current row, which the specification bounds at typical only, is judged at each crossing too. It misses at xff_1v62_85_high (101.9 uA), the run exits 1, and the target prints that miss before it exits; it is the only miss.
 
 | Crossing | Code | f-3dB | f-3dB at 9.5 and 10.5 uA | THD | THD at -5 and +15 mV | Q rise | Supply | gm span | PM, worse code | Mirror pole, code 0 | Ramp ratio | Comparator offset | Cosim code error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xss_1v62_m40_typ (ss, 1.62 V, -40 C, passives typical) | 6 | 1.009 MHz | 1.017, 1.037 MHz | -44.6 dBc | -43.1, -42.7 dBc | 3.7% | 48.4 uA | 2.22 | 86.6 deg | 10.48 MHz | 0.875 | -0.07 mV | 0 |
-| xff_1v62_85_low (ff, 1.62 V, 85 C, res and cap low) | 11 | 1.022 MHz | 1.021, 1.020 MHz | -51.0 dBc | -50.1, -50.7 dBc | 3.9% | 70.2 uA | 2.11 | 86.7 deg | 10.03 MHz | 0.990 | 0.09 mV | 0 |
-| xff_1v62_85_high (ff, 1.62 V, 85 C, res and cap high) | 21 | 0.983 MHz | 0.989, 0.990 MHz | -50.8 dBc | -50.3, -50.0 dBc | 1.0% | 103.7 uA | 2.11 | 87.5 deg | 10.06 MHz | 0.796 | 0.07 mV | 0 |
-| xss_1v98_m40_low (ss, 1.98 V, -40 C, res and cap low) | 3 | 1.013 MHz | 1.031, 1.043 MHz | -44.5 dBc | -42.6, -43.7 dBc | 4.6% | 40.1 uA | 2.26 | 86.4 deg | 13.03 MHz | 0.980 | 0.07 mV | 0 |
+| xss_1v62_m40_typ (ss, 1.62 V, -40 C, passives typical) | 6 | 1.031 MHz | 1.039, 1.019 MHz | -44.8 dBc | -43.4, -42.9 dBc | 3.7% | 50.0 uA | 2.19 | 86.6 deg | 10.77 MHz | 0.875 | 0.29 mV | 0 |
+| xff_1v62_85_low (ff, 1.62 V, 85 C, res and cap low) | 10 | 1.004 MHz | 1.004, 1.001 MHz | -50.9 dBc | -50.0, -50.5 dBc | 3.9% | 67.8 uA | 2.09 | 86.7 deg | 10.15 MHz | 0.989 | 0.31 mV | 0 |
+| xff_1v62_85_high (ff, 1.62 V, 85 C, res and cap high) | 20 | 0.974 MHz | 0.981, 0.980 MHz | -50.9 dBc | -50.4, -50.1 dBc | 1.0% | 101.9 uA | 2.09 | 87.5 deg | 10.18 MHz | 0.795 | 0.24 mV | 0 |
+| xss_1v98_m40_low (ss, 1.98 V, -40 C, res and cap low) | 3 | 1.037 MHz | 1.007, 1.014 MHz | -44.9 dBc | -43.1, -44.4 dBc | 4.7% | 41.5 uA | 2.23 | 86.4 deg | 13.42 MHz | 0.979 | 0.27 mV | 0 |
 
-Every crossing calibrates inside 0.95 to 1.05 MHz, also at the edges of the iref window, and meets every row that these benches print, apart from the supply current above. The narrow, noise, tone and mode benches and the mismatch sets were not run at the crossings. The comparator offset here is the nominal one, without mismatch.
+Every crossing calibrates inside 0.95 to 1.05 MHz, also at the edges of the iref window, and meets every row that these benches print, apart from the supply current above. The narrow, noise, tone and mode benches and the mismatch sets were not run at the crossings. The comparator offset here is the nominal one of the extracted comparator, without mismatch.
 
 ### The drawn analog side
 

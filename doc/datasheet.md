@@ -119,16 +119,16 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| f-3dB over 20 mismatch samples, tt_1v80_27 | 0.957 to 1.005 MHz, sigma 1.60% | 0.93 to 1.07 MHz | extracted |
-| f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.949 to 1.056 MHz, sigma 2.41% | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
-| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.480 to 0.505 MHz, sigma 1.62% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
-| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9.5 uA | 0.962 to 1.023 MHz, sigma 1.57%, codes 25 to 31 | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9.5u` |
+| f-3dB over 20 mismatch samples, tt_1v80_27 | TT_DS | 0.93 to 1.07 MHz | extracted |
+| f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.956 to 1.058 MHz, sigma 3.05% | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
+| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.469 to 0.512 MHz, sigma 2.45% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
+| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9.5 uA | 0.949 to 1.036 MHz, sigma 2.18%, codes 24 to 31 | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9.5u` |
 | Comparator offset sigma, 30 samples, tt_1v80_27 | 1.29 mV | at most 2 mV | extracted comparator |
 | Output offset sigma before calibration, 20 samples | 2.74 mV | | extracted |
 | 1 MHz transient gain against .ac at the same code, tt_1v80_27 | -0.003 dB | +/- 0.087 dB | extracted |
 | Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.51 us | | extracted |
 
-The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9.5 to 10.5 uA keeps a code to spare at both ends at every corner; at ss_1v62_85 and 9.5 uA one sample of the mismatch set reaches code 31 (still at 1.023 MHz), so the top of the range is used up there.
+The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9.5 to 10.5 uA keeps a code to spare at both ends at every corner; at ss_1v62_85 and 9.5 uA one sample of the mismatch set reaches code 31 (still at 1.036 MHz), so the top of the range is used up there.
 
 ![Magnitude response](plots/response.png)
 
@@ -140,11 +140,11 @@ The noise is from .noise at the calibrated code with the logic stopped, since ng
 
 ![Input DC window](plots/input_window.png)
 
-*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two worst corners (extracted core, `make input-window`). The stated window, vcm - 5 mV to vcm + 15 mV, leaves at least 2 dB to -40 dBc there.*
+*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two worst corners (extracted analog side, `make input-window`). The stated window, vcm - 5 mV to vcm + 15 mV, leaves at least 2 dB to -40 dBc there.*
 
 ![Mismatch sets](plots/mismatch.png)
 
-*f-3dB after calibration over 20 mismatch samples: at tt_1v80_27 (the sign-off run) and ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`) with the 0.93 to 1.07 MHz window, and at tt_1v80_27 with narrow high (`make mc NARROW=1`) with the 0.465 to 0.535 MHz window, extracted core.*
+*f-3dB after calibration over 20 mismatch samples: at tt_1v80_27 (the sign-off run) and ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`) with the 0.93 to 1.07 MHz window, and at tt_1v80_27 with narrow high (`make mc NARROW=1`) with the 0.465 to 0.535 MHz window, extracted analog side.*
 
 ## Model
 
