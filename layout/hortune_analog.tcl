@@ -32,47 +32,7 @@ set output_pitch 1.5
 set driver_width 3.22
 
 # Geometry helpers
-proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# Vias are queued and painted last so that no later wire covers them.
-set via_queue {}
-proc via {kind x y} { lappend ::via_queue [list $kind $x $y] }
-
-proc paint_vias {} {
-    foreach entry $::via_queue {
-        lassign $entry kind x y
-        switch $kind {
-            mcon {
-                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
-            via1 {
-                rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via2 {
-                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-            via3 {
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-        }
-    }
-    set ::via_queue {}
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Record a vertical that meets its track, and draw it on m3
 proc riser {net x y_from {width 0.8}} {
@@ -106,12 +66,12 @@ proc draw_driver {} {
     }
     set y 1.195
     via mcon 0.945 $y
-    via via1 0.945 $y
+    via via1 0.945 $y h
     rect metal1 1.25 [expr {$y - 0.145}] 2.255 [expr {$y + 0.145}]
     via mcon 1.395 $y
     via mcon 2.11 $y
     via mcon 2.57 $y
-    via via1 2.57 $y
+    via via1 2.57 $y h
     paint_vias
     rect metal2 0.785 [expr {$y - 0.13}] 1.105 [expr {$y + 0.13}]
     label a c metal2
@@ -229,7 +189,7 @@ for {set rail 0} {$rail <= $driver_count} {incr rail} {
     set y [expr {$driver_y + $rail * $row_height}]
     set x [expr {$rail % 2 ? $vdd_x : $vss_x}]
     rect metal1 [expr {$x - 0.3}] [expr {$y - 0.24}] $driver_x [expr {$y + 0.24}]
-    via via1 $x $y
+    via via1 $x $y h
     via via2 $x $y
 }
 riser vss $vss_x [expr {$driver_y + 0.3}] 1.0

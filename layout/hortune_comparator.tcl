@@ -28,16 +28,7 @@ set clock_jog_y 28.4
 set trunk_right 9.5
 
 # Geometry helpers
-proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Absolute x of a point dx from the axis
 proc at {dx} { return [expr {$::axis + $dx}] }
@@ -45,33 +36,6 @@ proc at {dx} { return [expr {$::axis + $dx}] }
 # Wires of width w along x or y
 proc hwire {layer x1 x2 y {w 0.26}} { rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}] }
 proc vwire {layer x y1 y2 {w 0.26}} { rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2 }
-
-# Vias are queued and painted last so that no later wire covers them.
-set via_queue {}
-proc via {kind x y {along v}} { lappend ::via_queue [list $kind $x $y $along] }
-
-proc paint_vias {} {
-    foreach entry $::via_queue {
-        lassign $entry kind x y along
-        switch $kind {
-            mcon {
-                rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-                rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-            }
-            via1 {
-                if {$along eq "v"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
-                rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-                rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via2 {
-                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-        }
-    }
-}
 
 # Stack from a device's metal1 up to metal3
 proc stack {x y {along v}} {
@@ -293,6 +257,6 @@ foreach {name dx width height} $pins {
 
 # Write the layout
 select top cell
-puts "hortune_comparator: [llength $via_queue] vias, bounding box [box values]"
+puts "hortune_comparator: $via_count vias, bounding box [box values]"
 gds write $out_dir/hortune_comparator.gds
 quit -noprompt

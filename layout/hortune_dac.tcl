@@ -42,39 +42,7 @@ set track_y 1.0
 set track_pitch 0.45
 
 # Geometry helpers
-proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    set left [grid [expr {min($x1, $x2)}]]
-    set right [grid [expr {max($x1, $x2)}]]
-    set bottom [grid [expr {min($y1, $y2)}]]
-    set top [grid [expr {max($y1, $y2)}]]
-    box ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
-
-# Vias are queued and painted last so that no later wire covers them.
-set via_queue {}
-proc via {kind x y {along v}} { lappend ::via_queue [list $kind $x $y $along] }
-
-proc paint_vias {} {
-    foreach entry $::via_queue {
-        lassign $entry kind x y along
-        switch $kind {
-            via1 {
-                if {$along eq "v"} {set dx 0.13; set dy 0.16} else {set dx 0.16; set dy 0.13}
-                rect metal1 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-                rect metal2 [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-                rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-            }
-            via2 {
-                rect metal2 [expr {$x - 0.2}] [expr {$y - 0.16}] [expr {$x + 0.2}] [expr {$y + 0.16}]
-                rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-            }
-        }
-    }
-}
+source [file join [file dirname [info script]] geometry.tcl]
 
 # Place a kit device; its origin goes to x y
 proc device {model x y args} {
@@ -395,6 +363,6 @@ paint_vias
 # Write the layout
 foreach line $pins { puts $line }
 select top cell
-puts "hortune_dac: [llength $via_queue] vias, bounding box [box values]"
+puts "hortune_dac: $via_count vias, bounding box [box values]"
 gds write $out_dir/hortune_dac.gds
 quit -noprompt
