@@ -28,7 +28,8 @@ Vdone ldone 0 {vdd}
 Vnarrow narrow 0 0
 
 * input at vcm with the AC drive
-Vin vin 0 dc {vcm} ac 1
+Vin vin_source 0 dc {vcm} ac 1
+Rin vin_source vin 1k
 
 * next stage's input device on vout
 * The same lvt w=8 l=8 as a transconductor's input, so that vout carries its gate load.

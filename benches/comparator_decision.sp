@@ -19,12 +19,15 @@
 Vdd vdd 0 {vdd}
 
 * clock, 10 MHz with 1 ns edges
-Vclk clk 0 pulse(0 {vdd} {tfirst} 1n 1n {tper/2-1n} {tper})
+Vclk clk_source 0 pulse(0 {vdd} {tfirst} 1n 1n {tper/2-1n} {tper})
+Rclk clk_source clk 50
 
-* inputs held by stiff sources
+* inputs held stiffly, through 100 ohm
 * inp sits 1 mV above inn, then 1 mV below it, then ramps across it for the offset.
-Vinn inn 0 {vthr}
-Vinp inp 0 pwl(0 {vthr+vstep} {tswitch} {vthr+vstep} {tswitch+1n} {vthr-vstep}
+Vinn inn_source 0 {vthr}
+Rinn inn_source inn 100
+Rinp inp_source inp 100
+Vinp inp_source 0 pwl(0 {vthr+vstep} {tswitch} {vthr+vstep} {tswitch+1n} {vthr-vstep}
 + {tramp} {vthr-vstep} {tramp+1n} {vthr-vspan} {tend} {vthr+vspan})
 
 * comparator
