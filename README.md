@@ -63,7 +63,7 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 |---|---|---|---|---|---|
 | f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 1.000 MHz | tt_1v80_27 | cal | extracted analog side |
 | f-3dB after calibration | 0.95 to 1.05 MHz | 0.986 to 1.013 MHz | all five | cal | extracted analog side |
-| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.967 to 1.029 MHz (sigma 1.88%), all inside | tt_1v80_27 | cal | extracted analog side |
+| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.933 to 1.018 MHz (sigma 2.40%), all inside | tt_1v80_27 | cal | extracted analog side |
 | calibration time | at most 64 cycles | 57.53 | all five | cal | extracted analog side |
 | THD, 100 mVpp at 200 kHz | at most -40 dBc | -44.3 dBc | ff_1v98_m40 | thd | extracted analog side |
 | output noise, 10 kHz to 1 MHz | at most 250 uVrms | 91.5 uVrms | ff_1v98_85 | noise | extracted analog side |
@@ -75,11 +75,11 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 | comparator offset sigma, 30 samples | at most 2 mV | 1.29 mV | tt_1v80_27 | comparator | extracted comparator |
 | phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 86.4 to 87.5 deg | all five | ota | schematic, bias from the extracted DAC |
 | mirror pole at code 0 (reported) | | 10.37 to 13.19 MHz | all five | ota | schematic, bias from the extracted DAC |
-| output offset sigma before calibration (reported) | | 2.74 mV | tt_1v80_27 | cal | extracted analog side |
+| output offset sigma before calibration (reported) | | 2.49 mV | tt_1v80_27 | cal | extracted analog side |
 | code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim | schematic |
 | 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted analog side |
 | replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.018 to +0.006 mV | all five | replica | schematic |
-| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.491 to 0.510 MHz | all five | narrow | extracted analog side |
+| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.499 to 0.510 MHz | all five | narrow | extracted analog side |
 | narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | narrow | extracted analog side |
 | narrow peaking above the 50 kHz gain (peaking_narrow) | at most 1 dB | 0 dB | all five | narrow | extracted analog side |
 | narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -5.3 to -3.3% | all five | narrow | extracted analog side |
@@ -110,12 +110,12 @@ The same run gives, at each corner (extracted analog side):
 | Corner | Code | f-3dB | THD | Noise | Supply current | Q rise | Narrow f-3dB | Narrow THD at 100 kHz | Narrow noise to 500 kHz | Narrow Q rise |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_1v80_27 | 10 | 1.000 MHz | -50.3 dBc | 77.6 uVrms | 66.8 uA | 2.4% | 0.503 MHz | -51.9 dBc | 54.1 uVrms | -4.6% |
-| ss_1v62_m40 | 8 | 0.986 MHz | -45.2 dBc | 63.7 uVrms | 56.6 uA | 2.1% | 0.491 MHz | -45.5 dBc | 44.5 uVrms | -5.2% |
+| ss_1v62_m40 | 8 | 0.986 MHz | -45.2 dBc | 63.7 uVrms | 56.6 uA | 2.1% | 0.507 MHz | -45.7 dBc | 43.9 uVrms | -5.2% |
 | ss_1v62_85 | 25 | 0.998 MHz | -44.7 dBc | 83.8 uVrms | 113.7 uA | 1.9% | 0.501 MHz | -45.3 dBc | 58.9 uVrms | -5.3% |
 | ff_1v98_m40 | 2 | 1.013 MHz | -44.3 dBc | 68.9 uVrms | 38.7 uA | 4.6% | 0.510 MHz | -44.6 dBc | 47.7 uVrms | -3.3% |
 | ff_1v98_85 | 9 | 0.991 MHz | -50.6 dBc | 91.5 uVrms | 66.0 uA | 3.5% | 0.499 MHz | -55.0 dBc | 63.6 uVrms | -4.0% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.986 to 1.013 MHz against 0.982 to 1.000 MHz in revision 3. ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 440 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took CI_MINUTES minutes.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.986 to 1.013 MHz against 0.982 to 1.000 MHz in revision 3. The narrow bench calibrates on its own, and at ss_1v62_m40 its search ends a code higher than the cal bench's (9 against 8), so its corner reads 0.507 MHz. ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 440 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took CI_MINUTES minutes.
 
 ### Windows of iref and the input DC
 
@@ -131,12 +131,12 @@ The filter is DC coupled, so an input DC of vcm + d puts every transconductor at
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Outside the window |
 |---|---|---|---|---|---|
-| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | TT_SET |
+| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.933 to 1.018 MHz | 2.40% | 0.986 MHz | none of 0.93 to 1.07 MHz: met, sample 20 at 0.933 MHz (code 9) |
 | ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.956 to 1.058 MHz | 3.05% | 1.014 MHz | none of 0.93 to 1.07 MHz: met |
 | tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | 0.469 to 0.512 MHz | 2.45% | 0.496 MHz | none of 0.465 to 0.535 MHz: met |
 | ss_1v62_85 at iref 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.949 to 1.036 MHz | 2.18% | 0.990 MHz | none of 0.93 to 1.07 MHz: met |
 
-Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 5% of the tail current at tt_1v80_27 and about 6% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary: sample 20 ends at code 10 in the wide set and at code 9 in the narrow set, which gives the narrow set's lowest sample. The `make mc CORNER=ss_1v62_85 IREF=9.5u` run exits 1 because the supply-current row, bounded at typical only, is judged at that corner too (111.7 uA at 9.5 uA). The attempts that brought the row from 5.3% to 1.6% are in doc/failures.md, and the re-centring of vthr for the drawn analog side too.
+Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 5% of the tail current at tt_1v80_27 and about 6% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. Sample 20 ends at code 9 in both the wide and the narrow set, where its neighbours in the draw sit a code higher, and gives both sets' lowest sample (0.933 and 0.469 MHz), 0.4% and 0.8% inside the windows. Moving vthr would trade that margin against the ff_1v98_m40 set's top, 1.058 MHz, which is also set by a whole step. The `make mc CORNER=ss_1v62_85 IREF=9.5u` run exits 1 because the supply-current row, bounded at typical only, is judged at that corner too (111.7 uA at 9.5 uA). The attempts that brought the row from 5.3% to 1.6% are in doc/failures.md, and the re-centring of vthr for the drawn analog side too.
 
 ### Mirror pole margin
 

@@ -99,15 +99,15 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 | Peaking | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
 | Q rise over 1/sqrt(2) | 2.4% | 2.1% | 1.9% | 4.6% | 3.5% | at most 10% | extracted |
 | THD, 100 mVpp at 200 kHz | -50.3 dBc | -45.2 dBc | -44.7 dBc | -44.3 dBc | -50.6 dBc | at most -40 dBc | extracted |
-| THD, input DC at vcm - 5 mV | -48.8 dBc | -44.1 dBc | -43.8 dBc | -42.4 dBc | -49.9 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm - 5 mV | -48.8 dBc | -44.5 dBc | -43.8 dBc | -42.4 dBc | -49.9 dBc | at most -40 dBc | extracted |
 | THD, input DC at vcm + 15 mV | -51.5 dBc | -42.8 dBc | -46.4 dBc | -43.0 dBc | -54.0 dBc | at most -40 dBc | extracted |
 | Output noise, 10 kHz to 1 MHz | 77.6 uVrms | 63.7 uVrms | 83.8 uVrms | 68.9 uVrms | 91.5 uVrms | at most 250 uVrms | extracted |
-| f-3dB, narrow high | 0.503 MHz | 0.491 MHz | 0.501 MHz | 0.510 MHz | 0.499 MHz | 0.475 to 0.525 MHz | extracted |
+| f-3dB, narrow high | 0.503 MHz | 0.507 MHz | 0.501 MHz | 0.510 MHz | 0.499 MHz | 0.475 to 0.525 MHz | extracted |
 | Gain at 50 kHz, narrow high | -0.15 dB | -0.18 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
 | Peaking, narrow high | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
 | Q rise over 1/sqrt(2), narrow high | -4.6% | -5.2% | -5.3% | -3.3% | -4.0% | at most 10% | extracted |
-| THD, 100 mVpp at 100 kHz, narrow high | -51.9 dBc | -45.5 dBc | -45.3 dBc | -44.6 dBc | -55.0 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 500 kHz, narrow high | 54.1 uVrms | 44.5 uVrms | 58.9 uVrms | 47.7 uVrms | 63.6 uVrms | at most 250 uVrms | extracted |
+| THD, 100 mVpp at 100 kHz, narrow high | -51.9 dBc | -45.7 dBc | -45.3 dBc | -44.6 dBc | -55.0 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 500 kHz, narrow high | 54.1 uVrms | 43.9 uVrms | 58.9 uVrms | 47.7 uVrms | 63.6 uVrms | at most 250 uVrms | extracted |
 | f-3dB at iref 9.5 uA | 1.000 MHz | 0.989 MHz | 0.991 MHz | 1.036 MHz | 0.992 MHz | 0.95 to 1.05 MHz | extracted |
 | f-3dB at iref 10.5 uA | 0.997 MHz | 1.013 MHz | 0.994 MHz | 1.043 MHz | 0.986 MHz | 0.95 to 1.05 MHz | extracted |
 | Code at iref 9.5 and 10.5 uA | 11, 9 | 9, 8 | 26, 23 | 3, 2 | 10, 8 | 1 to 30 | extracted |
@@ -119,12 +119,12 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| f-3dB over 20 mismatch samples, tt_1v80_27 | TT_DS | 0.93 to 1.07 MHz | extracted |
+| f-3dB over 20 mismatch samples, tt_1v80_27 | 0.933 to 1.018 MHz, sigma 2.40% | 0.93 to 1.07 MHz | extracted |
 | f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.956 to 1.058 MHz, sigma 3.05% | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
 | f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.469 to 0.512 MHz, sigma 2.45% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
 | f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9.5 uA | 0.949 to 1.036 MHz, sigma 2.18%, codes 24 to 31 | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9.5u` |
 | Comparator offset sigma, 30 samples, tt_1v80_27 | 1.29 mV | at most 2 mV | extracted comparator |
-| Output offset sigma before calibration, 20 samples | 2.74 mV | | extracted |
+| Output offset sigma before calibration, 20 samples | 2.49 mV | | extracted |
 | 1 MHz transient gain against .ac at the same code, tt_1v80_27 | -0.003 dB | +/- 0.087 dB | extracted |
 | Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.51 us | | extracted |
 
