@@ -231,3 +231,8 @@ The plan for revisions 3 and 4 was given to one fresh reviewer with only the spe
      - low
      - The mode bench powers up with narrow low, calibrates, raises narrow 9 us after power-up, and then measures a 500 kHz tone.
      - Rows mode_change_corner, mode_change_code and mode_change_settling at tt_1v80_27: 0.496 MHz after the change (0.002 dB from the .ac), code unchanged, vout within 1 mV 2.55 us after narrow rises. The same bench at the other four corners (`signoff sim signoff/hortune.toml cal narrow mode` at the five corners with vthr at 1.183 V, outside the sign-off, ss_1v62_85 at code 24 in place of 26) settles in 2.48 to 2.99 us.
+
+Revision 4
+----------
+
+Revision 4 draws the DAC, the comparator, the drivers and hortune_analog, and changes no block, current, capacitor ratio or phase of the plan, so it had no review of its own. Its one change of a constant, vthr from 1.187 to 1.181 V for the comparator's lane on the ramp (doc/failures.md), is checked by the runs named there and by the sign-off, not by a review. With the drawn analog side the sign-off run reads f3db at 0.986 to 1.013 MHz, f3db_mismatch at 0.933 to 1.018 MHz (sigma 2.40%), f3db_narrow at 0.499 to 0.510 MHz and mode_change_corner at 0.503 MHz, and the ff_1v98_m40 set (`make mc CORNER=ff_1v98_m40`) 0.956 to 1.058 MHz, every sample inside.

@@ -115,7 +115,7 @@ The same run gives, at each corner (extracted analog side):
 | ff_1v98_m40 | 2 | 1.013 MHz | -44.3 dBc | 68.9 uVrms | 38.7 uA | 4.6% | 0.510 MHz | -44.6 dBc | 47.7 uVrms | -3.3% |
 | ff_1v98_85 | 9 | 0.991 MHz | -50.6 dBc | 91.5 uVrms | 66.0 uA | 3.5% | 0.499 MHz | -55.0 dBc | 63.6 uVrms | -4.0% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.986 to 1.013 MHz against 0.982 to 1.000 MHz in revision 3. The narrow bench calibrates on its own, and at ss_1v62_m40 its search ends a code higher than the cal bench's (9 against 8), so its corner reads 0.507 MHz. ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 440 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took CI_MINUTES minutes.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.986 to 1.013 MHz against 0.982 to 1.000 MHz in revision 3. The narrow bench calibrates on its own, and at ss_1v62_m40 its search ends a code higher than the cal bench's (9 against 8), so its corner reads 0.507 MHz. ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 403 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took 7.3 minutes.
 
 ### Windows of iref and the input DC
 
