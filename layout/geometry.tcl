@@ -52,3 +52,15 @@ proc paint_vias {} {
     incr ::via_count [llength $::via_queue]
     set ::via_queue {}
 }
+
+# Place a kit device; its origin goes to x y
+# device_options go to every device, by default a guard ring with metal on its top and bottom sides.
+set device_options {guard 1 viagt 100 viagb 100}
+proc device {model x y args} {
+    set key [list $model {*}$args]
+    if {![info exists ::device_cells($key)]} {
+        set ::device_cells($key) [magic::gencell_makecell sky130::$model {*}$args {*}$::device_options]
+    }
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $::device_cells($key) child 0 0
+}

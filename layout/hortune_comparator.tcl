@@ -43,16 +43,6 @@ proc stack {x y {along v}} {
     via via2 $x $y
 }
 
-# Place a kit device; every one has its guard ring, with metal on its top and bottom sides
-proc device {model x y args} {
-    set key [list $model {*}$args]
-    if {![info exists ::device_cells($key)]} {
-        set ::device_cells($key) [magic::gencell_makecell sky130::$model {*}$args guard 1 viagt 100 viagb 100]
-    }
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $::device_cells($key) child 0 0
-}
-
 # Place a kit standard cell by its lower-left corner, or mirrored by its lower-right corner
 proc kit_cell {name x y {mirrored 0}} {
     box ${x}um ${y}um ${x}um ${y}um

@@ -58,16 +58,6 @@ proc tap_bus {net x layer} {
 }
 set bus_taps [dict create]
 
-# Place a kit device; every one has its guard ring, with metal on its top and bottom sides
-proc device {model x y args} {
-    set key [list $model {*}$args]
-    if {![info exists ::device_cells($key)]} {
-        set ::device_cells($key) [magic::gencell_makecell sky130::$model {*}$args guard 1 viagt 100 viagb 100]
-    }
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $::device_cells($key) child 0 0
-}
-
 # Draw straps and their m3 verticals for one column
 # Each strap is {group net y via_xs along}; straps of one group share a vertical at
 # the group's slot, and a strap with no via_xs is a stack onto a guard ring.

@@ -44,15 +44,8 @@ set track_pitch 0.45
 # Geometry helpers
 source [file join [file dirname [info script]] geometry.tcl]
 
-# Place a kit device; its origin goes to x y
-proc device {model x y args} {
-    set key [list $model {*}$args]
-    if {![info exists ::device_cells($key)]} {
-        set ::device_cells($key) [magic::gencell_makecell sky130::$model {*}$args]
-    }
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $::device_cells($key) child 0 0
-}
+# Each device below names its own guard ring and contacts
+set device_options {}
 
 # Join terminals on a metal2 strap and take it to a metal3 lane at x = slot
 proc strap {y xs slot {along v}} {
