@@ -136,7 +136,8 @@ proc rise_pins {block offset nets} {
 load hortune_analog
 
 # Core at its own origin
-lassign [place_block hortune_core [lindex $block_box(hortune_core) 0] [lindex $block_box(hortune_core) 1]] core_dx core_dy
+box 0um 0um 0um 0um
+getcell hortune_core child 0 0
 
 # Blocks left of the core, right to left: comparator, DAC, driver outputs, drivers, supplies, pins
 set core_left [lindex $block_box(hortune_core) 0]
@@ -203,7 +204,7 @@ dict for {net xs} $track_ends {
     set right [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     if {$net in $left_pins} { set left $edge_x }
     if {[dict exists $core_nets $net]} {
-        set right [expr {[lindex $block_pin(hortune_core,[dict get $core_nets $net]) 0] + $core_dx + 0.6}]
+        set right [expr {[lindex $block_pin(hortune_core,[dict get $core_nets $net]) 0] + 0.6}]
     }
     rect metal4 $left [expr {$y - 0.6}] $right [expr {$y + 0.6}]
 }
@@ -213,7 +214,7 @@ paint_vias
 set right_x [expr {[lindex $block_box(hortune_core) 2] + $pin_margin}]
 foreach net $right_pins {
     lassign $block_pin(hortune_core,$net) x y
-    rect metal4 [expr {$x + $core_dx - 0.6}] [expr {$y - 0.6}] $right_x [expr {$y + 0.6}]
+    rect metal4 [expr {$x - 0.6}] [expr {$y - 0.6}] $right_x [expr {$y + 0.6}]
     pin $net metal4 [expr {$right_x - 1.2}] [expr {$y - 0.6}] $right_x [expr {$y + 0.6}]
 }
 
