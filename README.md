@@ -180,15 +180,15 @@ The analog side is four drawn blocks. Each is drawn by a short Magic Tcl script 
 
 *hortune_analog as drawn: the core on the right, and on the left the drivers, the DAC and the comparator below the tracks that join them to the core's bus channel (scripts/plot_gds.py of build/layout/hortune_analog.gds).*
 
-The areas are the tool's figures from the runs of each configuration. DRC reports no violation in any block (antenna and density rules are not run), and LVS matches 89 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog.
+The areas are the sign-off's figures from `signoff run` of each block's configuration, on the extracted layout. DRC reports no violation in any block (antenna and density rules are not run), and LVS matches 89 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog.
 
 #### The DAC
 
-Every unit transistor (the 35 of the reference diode, the 8 of the base with its half unit, the rounding half unit and the 31 of the segments) sits in one 9 by 9 array with three spare slots, inside a ring of dummy units tied to vss, at a pitch of 5.0 by 4.85 um with a substrate tap rail under every row. Each group is placed in mirror pairs about the centre, so its centroid is the array's centre, and the 1-unit segment takes the centre unit. The reference diode and the spares have odd counts, so one unit of each sits next to the centre, which moves the reference's centroid by 1/35 of a row pitch. scripts/write_dac.py writes the array's plan (layout/hortune_dac_units.tcl) with the netlist, so the layout and the schematic change together. The summing and copy pfets are 14 fingers of w=6 (drains copy, sum, copy, copy, sum, copy in each half, a dummy at each end), so both centroids sit on the middle finger, and the tail-bias diode is eight fingers of w=16 like every tail in the core. The block's own bench (benches/dac_current.sp) mirrors nbias into one tail at a 0.4 V drain: at tt_1v80_27 it carries 5.11, 13.55, 14.11 and 22.50 uA at codes 0, 15, 16 and 31.
+Every unit transistor (the 35 of the reference diode, the 8 of the base with its half unit, the rounding half unit and the 31 of the segments) sits in one 9 by 9 array with three spare slots, inside a ring of dummy units tied to vss, at a pitch of 5.0 by 4.85 um with a substrate tap rail under every row. Each group is placed in mirror pairs about the centre, so its centroid is the array's centre, and the 1-unit segment takes the centre unit. The reference diode and the spares have odd counts, so one unit of each sits next to the centre, which moves the reference's centroid by 1/35 of a row pitch. scripts/write_dac.py writes the array's plan (layout/hortune_dac_units.tcl) with the netlist, so the layout and the schematic change together. The summing and copy pfets are 14 fingers of w=6 (drains copy, sum, copy, copy, sum, copy in each half, a dummy at each end), so both centroids sit on the middle finger, and the tail-bias diode is eight fingers of w=16 like every tail in the core. The block's own bench (benches/dac_current.sp) mirrors nbias into one tail at a 0.4 V drain: in `signoff run signoff/hortune_dac.toml` (extracted DAC) at tt_1v80_27 it carries 5.11, 13.55, 14.11 and 22.50 uA at codes 0, 15, 16 and 31.
 
 #### The comparator
 
-Each input device is four fingers of w=4, drawn AABBBBAA between two dummy fingers, which the schematic lists (Xpairdummy), since LVS keeps a dummy whose drain and source are both on tail. The latch, the precharge devices and the two buffers are mirrored about the pair's axis, so ol and or, and xl and xr, see the same wiring; the clock runs down the block's right edge, away from the pair. The buffers and the NOR SR latch are kit cells (inv_1, nor2_1) with three kit tap cells. The block's own bench (benches/comparator_decision.sp) holds inn at vthr and inp 1 mV above it for 8 clock cycles and 1 mV below for 8, stiffly driven. The extracted block's systematic offset is 0.09 to 0.14 mV at the five corners (-0.01 mV on the schematic at tt_1v80_27), mostly 0.04 fF more on xl than on xr.
+Each input device is four fingers of w=4, drawn AABBBBAA between two dummy fingers, which the schematic lists (Xpairdummy), since LVS keeps a dummy whose drain and source are both on tail. The latch, the precharge devices and the two buffers are mirrored about the pair's axis, so ol and or, and xl and xr, see the same wiring; the clock runs down the block's right edge, away from the pair. The buffers and the NOR SR latch are kit cells (inv_1, nor2_1) with three kit tap cells. The block's own bench (benches/comparator_decision.sp) holds inn at vthr and inp 1 mV above it for 8 clock cycles and 1 mV below for 8, stiffly driven. In `signoff run signoff/hortune_comparator.toml` the extracted block's systematic offset reads 0.09 to 0.14 mV at the five corners (-0.01 mV on the schematic at tt_1v80_27, `signoff sim --schematic`), mostly 0.04 fF more on xl than on xr.
 
 #### hortune_analog and its LEF
 

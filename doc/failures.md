@@ -159,7 +159,7 @@ Fix: 35 reference units (0.286 uA a unit). On the redrawn core at 9.5, 10 and 10
 
 That run read 0.980 to 0.997 MHz at the five corners at 10 uA, a little low, and the first whole sign-off on it (`signoff run signoff/hortune.toml`, vthr 1.183 V) missed f3db_mismatch: sample 13 ended at code 9 and read 0.9296 MHz, under 0.93 MHz. A trial at vthr 1.187 V (`signoff sim signoff/hortune.toml cal thd noise tone narrow mode --out build/r3b`, each row at its own corners) put that sample at code 10 and 0.957 MHz, and moved no code at four of the five corners. It moved ss_1v62_85 from code 24 to 26 (0.980 to 1.000 MHz), more than the 0.3% of ramp height would explain; which part of the replica makes ss_1v62_85 so steep there was not separated.
 
-Fix: vthr is 1.187 V. It is not raised further, because ff_1v98_m40 limits the centring: its replica tracks about 3% above the other corners (corner_to_slope 1.096 against 1.039 to 1.068), a code step there is about 6% of gm, and code 3 at 10 uA would read about 1.05 MHz. The runs at 9.5, 10 and 10.5 uA put the ideal current there within about 2.5% of the point where the search would choose code 3.
+Fix: vthr went to 1.187 V (1.181 V since the analog side was drawn, last entry). It was not raised further, because ff_1v98_m40 limits the centring: its replica tracks about 3% above the other corners (corner_to_slope 1.096 against 1.039 to 1.068), a code step there is about 6% of gm, and code 3 at 10 uA would read about 1.05 MHz. The runs at 9.5, 10 and 10.5 uA put the ideal current there within about 2.5% of the point where the search would choose code 3.
 
 ## Input DC window at ff_1v98_m40
 
@@ -206,3 +206,5 @@ The first sign-off on the extracted hortune_analog (`signoff run signoff/hortune
 ### Attempt 2: vthr at 1.181 V
 
 vthr carries the extracted ramp-to-filter ratio, so it went down by the ramp's 1.6% of its 0.36 V height, to 1.181 V. The same sets (`signoff sim signoff/hortune.toml cal --corner ...`, run into build/v1181_*) read 0.983 to 1.067 MHz at ff_1v98_m40 (sample 13 at code 3 is the highest), 0.967 to 1.029 MHz at tt_1v80_27 and 0.971 to 1.024 MHz at ss_1v62_85 at 9.5 uA (codes 23 to 30), every sample inside 0.93 to 1.07 MHz. ss_1v62_85 moved three codes down for the 6 mV, as sensitive as in revision 3. vthr is 1.181 V. The ff_1v98_m40 set keeps 0.3% to its upper edge, and the corner's 6% code step, not the centring, sets that margin.
+
+The blocks were then placed by Magic's own bounding boxes, which moved them by about 15 nm, and the mismatch draw follows each device's place in the extracted netlist, so the samples were drawn afresh. On that layout the sets read 0.933 to 1.018 MHz at tt_1v80_27 (the sign-off run; sample 20 at code 9 keeps 0.4% to the lower edge), 0.956 to 1.058 MHz at ff_1v98_m40 and 0.949 to 1.036 MHz at ss_1v62_85 at 9.5 uA (`make mc`), every sample inside.
