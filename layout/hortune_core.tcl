@@ -31,8 +31,12 @@ set plates {
 set buses {ramp inn vout v1 x thr vin vcm nbias vthr vcal step stepb rst az enb1 enb2 enb3 enb4 enb5 narrow c1b c2b vdd vss}
 set ports {vin vout vcm vcal vthr ramp thr rst az step nbias narrow vdd vss}
 
-# Tail length of the transconductors, in um
+# Transconductor device sizes, in um: tail length, pair and mirror finger width and length
 set tail_l 2
+set pair_w 4
+set pair_l 8
+set load_w 10
+set load_l 1.5
 
 # Floorplan, in um
 set channel_y 40.0
@@ -41,6 +45,7 @@ set ota_pitch 40.0
 set switch_x 290.0
 set switch_pitch 4.5
 set switch_y 28.0
+set unit_side 22.2
 set unit_pitch_x 33.0
 set unit_pitch_y 25.0
 set array_x 70.0
@@ -91,15 +96,21 @@ proc route_column {x0 slots straps} {
 }
 
 # Transconductor column
-# tail: w=128 as 8 fingers; pair: ABBA fingers of 4 um; mirror: ABBA fingers of 12 um
+# tail: w=128 as 8 fingers; pair: ABBA fingers of 4 um; mirror: ABBA fingers of 10 um
+# Contacts sit one finger pitch (l + 0.29) apart, and gate straps clear the
+# diffusion by 0.275 (nfet) or 0.32 (pfet).
 proc ota {x0 inp inn out {dummy 0}} {
     set tail_y 0.0
     set pair_y 14.5
     set load_y 27.5
     set tail_pitch [expr {$::tail_l + 0.29}]
+    set pair_pitch [expr {$::pair_l + 0.29}]
+    set load_pitch [expr {$::load_l + 0.29}]
+    set pair_half [expr {$::pair_w / 2.0}]
+    set load_half [expr {$::load_w / 2.0}]
     device sky130_fd_pr__nfet_01v8 $x0 $tail_y w 16 l $::tail_l nf 8
-    device sky130_fd_pr__nfet_01v8_lvt $x0 $pair_y w 4 l 8 nf 4
-    device sky130_fd_pr__pfet_01v8 $x0 $load_y w 12 l 2 nf 4
+    device sky130_fd_pr__nfet_01v8_lvt $x0 $pair_y w $::pair_w l $::pair_l nf 4
+    device sky130_fd_pr__pfet_01v8 $x0 $load_y w $::load_w l $::load_l nf 4
 
     set drains {}
     set sources {}
@@ -113,17 +124,18 @@ proc ota {x0 inp inn out {dummy 0}} {
         [list vss vss [expr {$tail_y - 3}] $sources v] \
         [list nbias nbias [expr {$tail_y + 8.275}] $gates h] \
         [list vss vss [expr {$tail_y + 8.785}] {} h] \
-        [list out out [expr {$pair_y + 1.2}] {0} v] \
-        [list tail tail $pair_y {-8.29 8.29} v] \
-        [list mirror mirror [expr {$pair_y - 1.2}] {-16.58 16.58} v] \
-        [list inp inp [expr {$pair_y + 2.275}] {-12.435 12.435} h] \
-        [list inn inn [expr {$pair_y - 2.275}] {-4.145 4.145} h] \
-        [list vss vss [expr {$pair_y + 2.785}] {} h] \
+        [list out out [expr {$pair_y + 0.6 * $pair_half}] {0} v] \
+        [list tail tail $pair_y [list -$pair_pitch $pair_pitch] v] \
+        [list mirror mirror [expr {$pair_y - 0.6 * $pair_half}] [list [expr {-2 * $pair_pitch}] [expr {2 * $pair_pitch}]] v] \
+        [list inp inp [expr {$pair_y + $pair_half + 0.275}] [list [expr {-1.5 * $pair_pitch}] [expr {1.5 * $pair_pitch}]] h] \
+        [list inn inn [expr {$pair_y - $pair_half - 0.275}] [list [expr {-0.5 * $pair_pitch}] [expr {0.5 * $pair_pitch}]] h] \
+        [list vss vss [expr {$pair_y + $pair_half + 0.785}] {} h] \
         [list out_load out [expr {$load_y + 2}] {0} v] \
-        [list vdd vdd $load_y {-2.29 2.29} v] \
-        [list mirror_load mirror [expr {$load_y - 2}] {-4.58 4.58} v] \
-        [list mirror_load mirror [expr {$load_y + 6.32}] {-3.435 -1.145 1.145 3.435} h] \
-        [list vdd vdd [expr {$load_y + 6.83}] {} h] \
+        [list vdd vdd $load_y [list -$load_pitch $load_pitch] v] \
+        [list mirror_load mirror [expr {$load_y - 2}] [list [expr {-2 * $load_pitch}] [expr {2 * $load_pitch}]] v] \
+        [list mirror_load mirror [expr {$load_y + $load_half + 0.32}] \
+            [lmap k {-1.5 -0.5 0.5 1.5} {expr {$k * $load_pitch}}] h] \
+        [list vdd vdd [expr {$load_y + $load_half + 0.83}] {} h] \
     ]
     set slots {vss -5 vdd 1 out 5 inp -6 inn -7 nbias -8 tail 3 mirror -3}
 
@@ -185,8 +197,9 @@ proc unit_center {col row} {
 proc cap_array {} {
     set cols [expr {[llength [lindex $::cap_rows 0]] + 2}]
     set rows [expr {[llength $::cap_rows] + 2}]
-    set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.2 l 22.2]
-    set gap 12.12
+    set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $::unit_side l $::unit_side]
+    set edge [expr {$::unit_side / 2.0}]
+    set gap [expr {$edge + 1.02}]
 
     # Fill the grid, with the ring of dummies
     for {set row 0} {$row < $rows} {incr row} {
@@ -207,13 +220,13 @@ proc cap_array {} {
             getcell $unit child 0 0
             lassign $nets($col,$row) top bottom
             if {$top eq $bottom} {
-                rect metal4 [expr {$x + 10.1}] [expr {$y - 5}] [expr {$x + 11.6}] [expr {$y + 5}]
+                rect metal4 [expr {$x + $edge - 1.0}] [expr {$y - 5}] [expr {$x + $edge + 0.5}] [expr {$y + 5}]
             }
             if {$col + 1 < $cols && $bottom eq [lindex $nets([expr {$col + 1}],$row) 1]} {
-                rect metal3 [expr {$x + 12.0}] [expr {$y - 5}] [expr {$x + $::unit_pitch_x - 12.0}] [expr {$y + 5}]
+                rect metal3 [expr {$x + $edge + 0.9}] [expr {$y - 5}] [expr {$x + $::unit_pitch_x - $edge - 0.9}] [expr {$y + 5}]
             }
             if {$row + 1 < $rows && $bottom eq [lindex $nets($col,[expr {$row + 1}]) 1]} {
-                rect metal3 [expr {$x - 5}] [expr {$y + 11.25}] [expr {$x + 5}] [expr {$y + $::unit_pitch_y - 11.25}]
+                rect metal3 [expr {$x - 5}] [expr {$y + $edge + 0.15}] [expr {$x + 5}] [expr {$y + $::unit_pitch_y - $edge - 0.15}]
             }
         }
     }
@@ -234,7 +247,7 @@ proc cap_array {} {
                 if {[llength $lanes] > 2} { error "column $col holds the top plates of more than two nets" }
                 set lane [expr {$x - 14.4 - 3.2 * [lsearch -exact $lanes $top]}]
                 set stub_y [expr {$y + 8.0}]
-                rect metal4 [expr {$lane - 0.6}] [expr {$stub_y - 0.6}] [expr {$x - 11.0}] [expr {$stub_y + 0.6}]
+                rect metal4 [expr {$lane - 0.6}] [expr {$stub_y - 0.6}] [expr {$x - $edge + 0.1}] [expr {$stub_y + 0.6}]
                 via via4 $lane $stub_y
                 dict set reach $top $lane $stub_y
             }
@@ -243,7 +256,7 @@ proc cap_array {} {
                 if {[llength $bottoms] > 1} { error "column $col holds the bottom plates of more than one net besides vss" }
             }
             if {$bottom ne "vss" || ($row == 0 && $col in $ground_taps)} {
-                rect metal4 [expr {$x + 11.53}] [expr {$y - 0.59}] [expr {$x + 12.71}] [expr {$y + 0.59}]
+                rect metal4 [expr {$x + $edge + 0.43}] [expr {$y - 0.59}] [expr {$x + $edge + 1.61}] [expr {$y + 0.59}]
                 via via4 [expr {$x + $gap}] $y
                 dict set reach $bottom [expr {$x + $gap}] $y
             }
