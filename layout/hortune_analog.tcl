@@ -182,8 +182,18 @@ foreach {input output} $drivers {
     rect metal2 [expr {$driver_x + $driver_y_x}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
     via via2 $x $y
     riser $output $x $y 0.4
+    set output_x($output) $x
     incr index
 }
+
+# Join done to the DAC's pin on m2 just above the blocks
+# The DAC's done riser meets only the rounding switch's gate until the m4 track is made,
+# and reached a metal3 antenna ratio of 409 against 400. The jumper ties it to the driver.
+set jumper_y [expr {$block_top + 1.0}]
+set pin_x [expr {[lindex $block_pin(hortune_dac,done) 0] + [lindex $dac_offset 0]}]
+rect metal2 [expr {$output_x(done) - 0.2}] [expr {$jumper_y - 0.16}] [expr {$pin_x + 0.2}] [expr {$jumper_y + 0.16}]
+via via2 $output_x(done) $jumper_y
+via via2 $pin_x $jumper_y
 
 # Driver rails to the supply risers, VGND on even rails and VPWR on odd ones
 for {set rail 0} {$rail <= $driver_count} {incr rail} {

@@ -160,9 +160,22 @@ proc switch_device {x0 model w l drain gate source body} {
     route_column $x0 {gate -2.0 drain -1.2 body 0.0 source 1.2} [list \
         [list drain $drain $::switch_y [list -$contact] v] \
         [list source $source $::switch_y [list $contact] v] \
-        [list gate $gate $gate_y {0} h] \
+        [list gate ${gate}_stub $gate_y {0} h] \
         [list body $body $ring_y {} h] \
     ]
+
+    # Hop the gate's vertical over a gap on m4 just above its contact
+    # A small gate on an unbroken m3 vertical to the bus exceeds the metal3 antenna ratio
+    # of 400 (1458 for the az inverter's nfet), since the driver joins the net only on m4.
+    set slot [expr {$x0 - 2.0}]
+    set hop_y [expr {$gate_y + 0.6}]
+    set rise_y [expr {$hop_y + 1.0}]
+    rect metal3 [expr {$slot - 0.2}] [expr {$gate_y - 0.2}] [expr {$slot + 0.2}] [expr {$hop_y + 0.2}]
+    via via3 $slot $hop_y
+    rect metal4 [expr {$slot - 0.2}] [expr {$hop_y - 0.2}] [expr {$slot + 0.2}] [expr {$rise_y + 0.2}]
+    via via3 $slot $rise_y
+    rect metal3 [expr {$slot - 0.2}] [expr {$rise_y - 0.2}] [expr {$slot + 0.2}] [expr {[bus_y $gate] + 0.2}]
+    tap_bus $gate $slot metal3
 }
 
 # Transmission gate: enable inverter and switch pair

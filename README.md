@@ -62,7 +62,7 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 | Row | Limit | Result | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
 | f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 1.000 MHz | tt_1v80_27 | cal | extracted analog side |
-| f-3dB after calibration | 0.95 to 1.05 MHz | 0.986 to 1.013 MHz | all five | cal | extracted analog side |
+| f-3dB after calibration | 0.95 to 1.05 MHz | 0.991 to 1.017 MHz | all five | cal | extracted analog side |
 | f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.933 to 1.018 MHz (sigma 2.40%), all inside | tt_1v80_27 | cal | extracted analog side |
 | calibration time | at most 64 cycles | 57.53 | all five | cal | extracted analog side |
 | THD, 100 mVpp at 200 kHz | at most -40 dBc | -44.3 dBc | ff_1v98_m40 | thd | extracted analog side |
@@ -79,7 +79,7 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 | code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim | schematic |
 | 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted analog side |
 | replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.018 to +0.006 mV | all five | replica | schematic |
-| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.499 to 0.510 MHz | all five | narrow | extracted analog side |
+| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.491 to 0.510 MHz | all five | narrow | extracted analog side |
 | narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | narrow | extracted analog side |
 | narrow peaking above the 50 kHz gain (peaking_narrow) | at most 1 dB | 0 dB | all five | narrow | extracted analog side |
 | narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -5.3 to -3.3% | all five | narrow | extracted analog side |
@@ -91,7 +91,7 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 | f-3dB at iref 9.5 and 10.5 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.986 to 1.043 MHz | all five | cal | extracted analog side |
 | code at iref 9.5 and 10.5 uA (code_spare_iref) | 1 to 30 | 2 to 26 | all five | cal | extracted analog side |
 | THD with the input DC at vcm - 5 mV and vcm + 15 mV (thd_input_dc) | at most -40 dBc | -42.4 dBc | ff_1v98_m40, -5 mV | thd | extracted analog side |
-| core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.018 to 1.118 MHz/(V/us) | 1.039 to 1.096 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
+| core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.018 to 1.118 MHz/(V/us) | 1.038 to 1.095 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
 | core f-3dB over replica ramp slope, narrow high (narrow_to_slope) | 0.511 to 0.561 MHz/(V/us) | 0.521 to 0.550 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
 | model f-3dB against the transistor biquad, code 11 | at most 3% | 0.45 to 1.13% | all five | model | model and schematic, bias from the extracted DAC |
 | Q rise from the mirror pole alone, code 11 (own row) | at most 10% | 7.5 to 9.9% | all five | model | model |
@@ -110,12 +110,12 @@ The same run gives, at each corner (extracted analog side):
 | Corner | Code | f-3dB | THD | Noise | Supply current | Q rise | Narrow f-3dB | Narrow THD at 100 kHz | Narrow noise to 500 kHz | Narrow Q rise |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt_1v80_27 | 10 | 1.000 MHz | -50.3 dBc | 77.6 uVrms | 66.8 uA | 2.4% | 0.503 MHz | -51.9 dBc | 54.1 uVrms | -4.6% |
-| ss_1v62_m40 | 8 | 0.986 MHz | -45.2 dBc | 63.7 uVrms | 56.6 uA | 2.1% | 0.507 MHz | -45.7 dBc | 43.9 uVrms | -5.2% |
-| ss_1v62_85 | 25 | 0.998 MHz | -44.7 dBc | 83.8 uVrms | 113.7 uA | 1.9% | 0.501 MHz | -45.3 dBc | 58.9 uVrms | -5.3% |
+| ss_1v62_m40 | 9 | 1.017 MHz | -45.4 dBc | 62.8 uVrms | 59.9 uA | 2.1% | 0.491 MHz | -45.5 dBc | 44.5 uVrms | -5.2% |
+| ss_1v62_85 | 25 | 0.998 MHz | -44.7 dBc | 83.8 uVrms | 113.7 uA | 1.9% | 0.500 MHz | -45.3 dBc | 58.9 uVrms | -5.3% |
 | ff_1v98_m40 | 2 | 1.013 MHz | -44.3 dBc | 68.9 uVrms | 38.7 uA | 4.6% | 0.510 MHz | -44.6 dBc | 47.7 uVrms | -3.3% |
 | ff_1v98_85 | 9 | 0.991 MHz | -50.6 dBc | 91.5 uVrms | 66.0 uA | 3.5% | 0.499 MHz | -55.0 dBc | 63.6 uVrms | -4.0% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.986 to 1.013 MHz against 0.982 to 1.000 MHz in revision 3. The narrow bench calibrates on its own, and at ss_1v62_m40 its search ends a code higher than the cal bench's (9 against 8), so its corner reads 0.507 MHz. ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 403 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took 7.3 minutes.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.991 to 1.017 MHz against 0.982 to 1.000 MHz in revision 3. The narrow bench calibrates on its own, and at ss_1v62_m40 its search ends a code lower than the cal bench's (8 against 9), so its corner reads 0.491 MHz. The target at ss_1v62_m40 sits almost exactly between codes 8 and 9, so a layout change of a fraction of a fF on the switch lines can move either search across that boundary (doc/failures.md). ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 403 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took 7.3 minutes.
 
 ### Windows of iref and the input DC
 
@@ -145,7 +145,7 @@ The doublet of each transconductor's mirror (pole p, zero 2p) adds excess phase 
 | Corner | Code 11: pole, Q rise | Calibrated code | Biquad f-3dB there | Pole there | Q rise from the pole alone | Margin to 10% |
 |---|---|---|---|---|---|---|
 | tt_1v80_27 | 13.82 MHz, 8.4% | 10 | 1.095 MHz | 13.45 MHz | 8.4% | 1.6 points |
-| ss_1v62_m40 | 14.07 MHz, 8.6% | 8 | 1.075 MHz | 12.96 MHz | 8.6% | 1.4 points |
+| ss_1v62_m40 | 14.07 MHz, 8.6% | 9 | 1.108 MHz | 13.35 MHz | 8.6% | 1.4 points |
 | ss_1v62_85 | 12.22 MHz, 7.5% | 25 | 1.094 MHz | 14.46 MHz | 7.9% | 2.1 points |
 | ff_1v98_m40 | 16.07 MHz, 9.9% | 2 | 1.110 MHz | 11.25 MHz | 10.04% | none at 1.110 MHz; about 0.8 points at the calibrated 1.013 MHz |
 | ff_1v98_85 | 13.02 MHz, 9.1% | 9 | 1.093 MHz | 12.31 MHz | 9.1% | 0.9 points |
@@ -171,16 +171,16 @@ The analog side is four drawn blocks. Each is drawn by a short Magic Tcl script 
 
 | Block | Script | Size | Area | Configuration | Own rows, extracted, five corners |
 |---|---|---|---|---|---|
-| hortune_core | layout/hortune_core.tcl | 443 x 272 um | 120,703 um2 | signoff/hortune_core.toml | corner_to_slope 1.039 to 1.096, narrow_to_slope 0.521 to 0.550 (below) |
-| hortune_dac | layout/hortune_dac.tcl | 111.5 x 63.6 um | 7,101 um2 | signoff/hortune_dac.toml | dac_tail_span 4.389 to 4.419 (4.22 to 4.67), dac_carry_step 0.990 to 0.996 units (0.5 to 1.5) |
-| hortune_comparator | layout/hortune_comparator.tcl | 18.1 x 29.6 um | 534 um2 | signoff/hortune_comparator.toml | comparator_decision: no wrong decision of 16 at +/-1 mV (at most 0); systematic offset 0.09 to 0.14 mV |
-| hortune_analog | layout/hortune_analog.tcl | 619.1 x 291.0 um | 180,130 um2 | signoff/hortune_analog.toml | trim_low 0.516 to 0.892 MHz (at most 1.00), trim_high 1.037 to 2.035 MHz (at least 1.00); LEF check |
+| hortune_core | layout/hortune_core.tcl | 443 x 272 um | 120,703 um2 | signoff/hortune_core.toml | corner_to_slope 1.038 to 1.095, narrow_to_slope 0.521 to 0.550 (below); antenna_violations 0 (at most 0) |
+| hortune_dac | layout/hortune_dac.tcl | 111.5 x 63.6 um | 7,101 um2 | signoff/hortune_dac.toml | dac_tail_span 4.389 to 4.419 (4.22 to 4.67), dac_carry_step 0.990 to 0.996 units (0.5 to 1.5); antenna_violations 0 (at most 0) |
+| hortune_comparator | layout/hortune_comparator.tcl | 18.1 x 29.6 um | 534 um2 | signoff/hortune_comparator.toml | comparator_decision: no wrong decision of 16 at +/-1 mV (at most 0); systematic offset 0.09 to 0.14 mV; antenna_violations 0 (at most 0) |
+| hortune_analog | layout/hortune_analog.tcl | 619.1 x 291.0 um | 180,130 um2 | signoff/hortune_analog.toml | trim_low 0.516 to 0.892 MHz (at most 1.00), trim_high 1.037 to 2.035 MHz (at least 1.00); antenna_violations 0 (at most 0); LEF check |
 
 ![hortune_analog](doc/plots/analog_layout.png)
 
 *hortune_analog as drawn: the core on the right, and on the left the drivers, the DAC and the comparator below the tracks that join them to the core's bus channel (scripts/plot_gds.py of build/layout/hortune_analog.gds).*
 
-The areas are the sign-off's figures from `signoff run` of each block's configuration, on the extracted layout. DRC reports no violation in any block (antenna and density rules are not run), and LVS matches 89 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog.
+The areas are the sign-off's figures from `signoff run` of each block's configuration, on the extracted layout. DRC reports no violation in any block (density rules are not run), and LVS matches 89 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog. The sign-off's DRC runs no antenna rules, so each block has its own row, antenna_violations, which benches/run_antenna.py takes from Magic's antennacheck after an extraction of the block's GDS (`python3 benches/run_antenna.py CELL` runs it alone after `make build`). It reads 0 in every block.
 
 #### The DAC
 
@@ -192,21 +192,22 @@ Each input device is four fingers of w=4, drawn AABBBBAA between two dummy finge
 
 #### hortune_analog and its LEF
 
-The core sits at its own origin. To its left, hanging below the level of the core's bus channel, stand the comparator, the DAC and a column of the eleven drivers, each driver a kit tap, inv_1 and inv_2 in one row, with the rows flipped in pairs to share rails. Every pin of a block rises on metal3 from the block's top edge to a metal4 track at one of the channel's levels. A net into the core (nbias, ramp, thr, rst, az, step, narrow_on, vdd and vss) runs along its own bus level into the core's bus. The nets between the other blocks (code[4:0], done, cmp_clk, cmp, iref) take the levels of core buses that never leave the core on that side. scripts/read_pins.py reads the blocks' pin places and sizes from their GDS for the script. The pins that face the logic are on the left edge: the drivers' inputs on metal2 at their rows, and code[4:0], done, cmp, iref, vdd and vss on metal4. vin, vout, vcm, vcal and vthr leave on the right edge, on metal4 along their core buses. The corner above the left-hand blocks (about 170 by 150 um) holds nothing.
+The core sits at its own origin. To its left, hanging below the level of the core's bus channel, stand the comparator, the DAC and a column of the eleven drivers, each driver a kit tap, inv_1 and inv_2 in one row, with the rows flipped in pairs to share rails. Every pin of a block rises on metal3 from the block's top edge to a metal4 track at one of the channel's levels. done is also joined on metal2 from its driver to the DAC's pin just above the blocks, because its riser alone, which meets only the rounding switch's gate, is over the metal3 antenna ratio. A net into the core (nbias, ramp, thr, rst, az, step, narrow_on, vdd and vss) runs along its own bus level into the core's bus. The nets between the other blocks (code[4:0], done, cmp_clk, cmp, iref) take the levels of core buses that never leave the core on that side. scripts/read_pins.py reads the blocks' pin places and sizes from their GDS for the script. The pins that face the logic are on the left edge: the drivers' inputs on metal2 at their rows, and code[4:0], done, cmp, iref, vdd and vss on metal4. vin, vout, vcm, vcal and vthr leave on the right edge, on metal4 along their core buses. The corner above the left-hand blocks (about 170 by 150 um) holds nothing.
 
 Magic writes the LEF (`lef write -hide`) into build/layout/hortune_analog.lef: a block of 619.075 by 290.965 um with its 26 pins and one obstruction over the rest of each layer. The sign-off's lef check finds every pin on its own net's metal and no metal outside a pin or an obstruction.
 
 #### The core
 
-`make layout` draws hortune_core with layout/hortune_core.tcl (Magic, the kit's device generators, one script that places and routes), then runs `signoff run signoff/hortune_core.toml`: DRC, netgen LVS, extraction of capacitance, and the core bench on the extracted netlist at the five corners. The five transconductors stand side by side in one orientation with dummies at the ends; each input pair (four fingers) and each mirror (four fingers) is interdigitated ABBA. Every MIM unit of C1, C2, C1b, C2b, Crep, Caz and the thr capacitor sits in one 10 by 4 array with a ring of dummy units, so that Crep and the bank units see the surroundings of a filter unit; four spare slots are drawn as units tied to vss. The banks take three columns of their own and column 0's two former spare slots, where no v1 lane runs beside the thr lane. The two bank switches stand at the end of the switch row.
+`make layout` draws hortune_core with layout/hortune_core.tcl (Magic, the kit's device generators, one script that places and routes), then runs `signoff run signoff/hortune_core.toml`: DRC, netgen LVS, extraction of capacitance, and the core bench on the extracted netlist at the five corners. The five transconductors stand side by side in one orientation with dummies at the ends; each input pair (four fingers) and each mirror (four fingers) is interdigitated ABBA. Every MIM unit of C1, C2, C1b, C2b, Crep, Caz and the thr capacitor sits in one 10 by 4 array with a ring of dummy units, so that Crep and the bank units see the surroundings of a filter unit; four spare slots are drawn as units tied to vss. The banks take three columns of their own and column 0's two former spare slots, where no v1 lane runs beside the thr lane. The two bank switches stand at the end of the switch row. Each switch gate's metal3 vertical hops over a short gap on metal4 just above the gate contact, so that the vertical's metal3 is not joined to the small gate before metal4 is made.
 
 | Check | Result |
 |---|---|
-| DRC (Magic, the kit's rules) | 0 errors; antenna and density rules are not run |
+| DRC (Magic, the kit's rules) | 0 errors; density rules are not run |
+| Antenna (Magic's antennacheck, own row) | 0 violations |
 | LVS (netgen) | match, 89 devices and 14 ports |
 | Area | 120,703 um2 (443 x 272 um) |
-| corner_to_slope (core bench, narrow low, extracted) | 1.061 tt_1v80_27, 1.057 ss_1v62_m40, 1.039 ss_1v62_85, 1.096 ff_1v98_m40, 1.068 ff_1v98_85 |
-| narrow_to_slope (core bench, narrow high, extracted) | 0.533, 0.530, 0.522, 0.550, 0.537; narrow over wide f-3dB 0.501 to 0.503 |
+| corner_to_slope (core bench, narrow low, extracted) | 1.061 tt_1v80_27, 1.057 ss_1v62_m40, 1.038 ss_1v62_85, 1.095 ff_1v98_m40, 1.067 ff_1v98_85 |
+| narrow_to_slope (core bench, narrow high, extracted) | 0.533, 0.530, 0.521, 0.550, 0.537; narrow over wide f-3dB 0.501 to 0.503 |
 | the same two on the schematic (`signoff sim --schematic`, outside the sign-off) | 1.024 to 1.072 and 0.502 to 0.522 |
 
 Each row's limits are the extracted envelope widened by 2% on each side; they guard the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio. The banks moved corner_to_slope down from the 1.062 to 1.126 of the core without them, so its limits were derived again (doc/failures.md).
@@ -236,10 +237,10 @@ The nets between the blocks, summed in the same way from the extracted netlist t
 | ramp (replica to comparator inp) | 1 fF at the comparator | 148 fF | 185 fF | 142 fF | 9 fF to vdd, 7 fF to inn |
 | thr (threshold to comparator inn) | 1 fF at the comparator | 149 fF | 196 fF | 129 fF | 13 fF to vin |
 | code0 to code4 (drivers to the DAC) | 5 fF each | | 20 to 24 fF each | 6 to 9 fF | 5 to 7 fF to each neighbouring code line |
-| done (driver to the DAC and the pin) | 25 fF | | 25 fF | 9 fF | 8 fF to code4 |
+| done (driver to the DAC and the pin) | 25 fF | | 35 fF | 17 fF | 8 fF to code4 |
 | cmp_clk (driver to the comparator) | 7 fF | | 37 fF | 14 fF | 7 fF to cmp |
 | cmp (comparator to the pin) | 6 fF | | 30 fF | 10 fF | 7 fF to cmp_clk |
-| rst, az, step (drivers to the core's switches) | 5 fF each | 93, 73, 34 fF | 157, 134, 105 fF | 45, 51, 39 fF | 23 fF between rst and az |
+| rst, az, step (drivers to the core's switches) | 5 fF each | 93, 73, 34 fF | 157, 134, 105 fF | 46, 51, 39 fF | 23 fF between rst and az |
 | narrow_on (driver to the bank switches) | 5 fF | 25 fF | 100 fF | 51 fF | 18 fF to c1b |
 
 The ramp and thr lanes to the comparator add 37 and 47 fF, about 2% of their two-unit capacitors. The drivers' code and control lines carry a few fF from line to line and a driver's output holds each at a rail, so the coupling moves no bias. The nets into the core run the length of the core's bus channel, so rst, az, step and narrow_on carry about 70 fF more than the core alone.

@@ -93,25 +93,25 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Calibrated code | 10 | 8 | 25 | 2 | 9 | | extracted |
-| f-3dB after calibration | 1.000 MHz | 0.986 MHz | 0.998 MHz | 1.013 MHz | 0.991 MHz | 0.95 to 1.05 MHz | extracted |
+| Calibrated code | 10 | 9 | 25 | 2 | 9 | | extracted |
+| f-3dB after calibration | 1.000 MHz | 1.017 MHz | 0.998 MHz | 1.013 MHz | 0.991 MHz | 0.95 to 1.05 MHz | extracted |
 | Gain at 100 kHz | -0.14 dB | -0.17 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
 | Peaking | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
 | Q rise over 1/sqrt(2) | 2.4% | 2.1% | 1.9% | 4.6% | 3.5% | at most 10% | extracted |
-| THD, 100 mVpp at 200 kHz | -50.3 dBc | -45.2 dBc | -44.7 dBc | -44.3 dBc | -50.6 dBc | at most -40 dBc | extracted |
-| THD, input DC at vcm - 5 mV | -48.8 dBc | -44.5 dBc | -43.8 dBc | -42.4 dBc | -49.9 dBc | at most -40 dBc | extracted |
+| THD, 100 mVpp at 200 kHz | -50.3 dBc | -45.4 dBc | -44.7 dBc | -44.3 dBc | -50.6 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm - 5 mV | -48.8 dBc | -44.1 dBc | -43.8 dBc | -42.4 dBc | -49.9 dBc | at most -40 dBc | extracted |
 | THD, input DC at vcm + 15 mV | -51.5 dBc | -42.8 dBc | -46.4 dBc | -43.0 dBc | -54.0 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 1 MHz | 77.6 uVrms | 63.7 uVrms | 83.8 uVrms | 68.9 uVrms | 91.5 uVrms | at most 250 uVrms | extracted |
-| f-3dB, narrow high | 0.503 MHz | 0.507 MHz | 0.501 MHz | 0.510 MHz | 0.499 MHz | 0.475 to 0.525 MHz | extracted |
+| Output noise, 10 kHz to 1 MHz | 77.6 uVrms | 62.8 uVrms | 83.8 uVrms | 68.9 uVrms | 91.5 uVrms | at most 250 uVrms | extracted |
+| f-3dB, narrow high | 0.503 MHz | 0.491 MHz | 0.500 MHz | 0.510 MHz | 0.499 MHz | 0.475 to 0.525 MHz | extracted |
 | Gain at 50 kHz, narrow high | -0.15 dB | -0.18 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
 | Peaking, narrow high | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
 | Q rise over 1/sqrt(2), narrow high | -4.6% | -5.2% | -5.3% | -3.3% | -4.0% | at most 10% | extracted |
-| THD, 100 mVpp at 100 kHz, narrow high | -51.9 dBc | -45.7 dBc | -45.3 dBc | -44.6 dBc | -55.0 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 500 kHz, narrow high | 54.1 uVrms | 43.9 uVrms | 58.9 uVrms | 47.7 uVrms | 63.6 uVrms | at most 250 uVrms | extracted |
+| THD, 100 mVpp at 100 kHz, narrow high | -51.9 dBc | -45.5 dBc | -45.3 dBc | -44.6 dBc | -55.0 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 500 kHz, narrow high | 54.1 uVrms | 44.5 uVrms | 58.9 uVrms | 47.7 uVrms | 63.6 uVrms | at most 250 uVrms | extracted |
 | f-3dB at iref 9.5 uA | 1.000 MHz | 0.989 MHz | 0.991 MHz | 1.036 MHz | 0.992 MHz | 0.95 to 1.05 MHz | extracted |
 | f-3dB at iref 10.5 uA | 0.997 MHz | 1.013 MHz | 0.994 MHz | 1.043 MHz | 0.986 MHz | 0.95 to 1.05 MHz | extracted |
 | Code at iref 9.5 and 10.5 uA | 11, 9 | 9, 8 | 26, 23 | 3, 2 | 10, 8 | 1 to 30 | extracted |
-| Supply current after calibration | 66.8 uA | 56.6 uA | 113.7 uA | 38.7 uA | 66.0 uA | at most 80 uA at typical | extracted |
+| Supply current after calibration | 66.8 uA | 59.9 uA | 113.7 uA | 38.7 uA | 66.0 uA | at most 80 uA at typical | extracted |
 | Calibration time | 57.53 cycles | 57.53 | 57.53 | 57.53 | 57.53 | at most 64 | extracted |
 | gm span, code 31 over code 0 | 2.17 | 2.19 | 2.03 | 2.28 | 2.11 | at least 1.9 | extracted DAC |
 | Phase margin of G4, worse of codes 0 and 31 | 87.0 deg | 87.0 deg | 87.5 deg | 86.4 deg | 86.7 deg | at least 60 deg | schematic |

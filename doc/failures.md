@@ -208,3 +208,21 @@ The first sign-off on the extracted hortune_analog (`signoff run signoff/hortune
 vthr carries the extracted ramp-to-filter ratio, so it went down by the ramp's 1.6% of its 0.36 V height, to 1.181 V. The same sets (`signoff sim signoff/hortune.toml cal --corner ...`, run into build/v1181_*) read 0.983 to 1.067 MHz at ff_1v98_m40 (sample 13 at code 3 is the highest), 0.967 to 1.029 MHz at tt_1v80_27 and 0.971 to 1.024 MHz at ss_1v62_85 at 9.5 uA (codes 23 to 30), every sample inside 0.93 to 1.07 MHz. ss_1v62_85 moved three codes down for the 6 mV, as sensitive as in revision 3. vthr is 1.181 V. The ff_1v98_m40 set keeps 0.3% to its upper edge, and the corner's 6% code step, not the centring, sets that margin.
 
 The blocks were then placed by Magic's own bounding boxes, which moved them by about 15 nm, and the mismatch draw follows each device's place in the extracted netlist, so the samples were drawn afresh. On that layout the sets read 0.933 to 1.018 MHz at tt_1v80_27 (the sign-off run; sample 20 at code 9 keeps 0.4% to the lower edge), 0.956 to 1.058 MHz at ff_1v98_m40 and 0.949 to 1.036 MHz at ss_1v62_85 at 9.5 uA (`make mc`), every sample inside.
+
+## Antenna ratio on metal3 at small switch gates
+
+The first antenna check of the drawn blocks (benches/run_antenna.py, Magic's antennacheck after an extraction) found three gates over the metal3 ratio of 400 in hortune_analog, and two of them in hortune_core alone:
+
+| Net | Gate | Ratio | Found in |
+|---|---|---|---|
+| az | enable inverter nfet (w=0.42) of the az switch at ramp | 1458 | hortune_core, hortune_analog |
+| rst | enable inverter nfet of the rst switch at ramp | 1378 | hortune_core, hortune_analog |
+| done | the DAC's rounding switch (w=1) | 409 | hortune_analog |
+
+In the core, every switch gate rose on its own m3 vertical, about 55 um long, to its m4 bus, and the driver's diffusion joins the net only through that bus. In hortune_analog, the done pin's m3 riser climbs about 26 um from the DAC's top edge to its m4 track and meets only the rounding switch before the track is made. Magic checks every gate net from one device only, so the other small gates on az and rst were over the ratio too without being reported.
+
+A first attempt joined the three en gates of each transmission gate on m2 below the row to one shared vertical (worst ratio 327), and joined every driver output into the DAC and the comparator on m2 above the blocks, where the cmp_clk join crossed the comparator's ramp and thr risers. It removed the en verticals beside the ramp and thr verticals, so ramp and thr lost 2.5 and 6 fF of their coupling to az and rst, and the cal bench (`signoff sim signoff/hortune.toml cal`) read the mismatch set at 0.933 to 1.041 MHz (sigma 2.62%) against 0.933 to 1.018 MHz (2.40%). That attempt was dropped to keep the wiring of the replica's nets.
+
+Fix: every switch gate in the core hops over a 0.6 um gap in its m3 vertical on m4, just above its gate contact, so the long vertical joins the gate only once m4 is made. In hortune_analog, done is joined on m2 from its driver's riser to the DAC's pin just above the blocks. A scratch copy of the kit's Magic rules with the limit lowered to 100 finds no gate of the core over 100 on metal3, and the code lines into the DAC, which keep their risers, read 206 to 375 (code4 highest). The wiring moves by 0.5 fF at most on every net but done (35 fF against 25 fF) and vss, and LVS matches the same devices.
+
+The whole sign-off (`signoff run signoff/hortune.toml`) passes on the mended layout, and the mismatch set and the iref rows read as before. At ss_1v62_m40 the cal bench now ends at code 9 (1.017 MHz) and the narrow bench at code 8 (0.491 MHz), the other way round from before (code 8 at 0.986 MHz and code 9 at 0.507 MHz). The target at that corner sits almost exactly between the two codes, so either search can cross the boundary on a fraction of a fF.
