@@ -16,8 +16,11 @@ include $(wildcard mk/*.mk)
 build: $(COSIM_LIB)
 
 # Run the whole filter with calibration at typical
+# The copy leaves out the rows that sweep iref, the input DC, the load or the amplitude,
+# so that only the typical point runs.
 typ: build
-	signoff sim $(CONFIG) cal thd --corner tt_1v80_27 --samples 0 --out build/typ -j 2
+	$(PYTHON) scripts/typical_config.py $(CONFIG) build/typ/hortune.toml
+	signoff sim build/typ/hortune.toml cal thd --corner tt_1v80_27 --samples 0 --out build/typ/runs -j $(JOBS)
 
 # Run one corner, e.g. make corners CORNER=ss_1v62_m40
 corners: build
@@ -49,7 +52,7 @@ endif
 input-window: build
 	mkdir -p build
 	signoff sim $(CONFIG) cal thd --corner ff_1v98_m40,ss_1v62_m40 --samples 0 \
-	  --at vin_offset=-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025,0.03 \
+	  --at vin_offset=-0.025,-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025 \
 	  --out build/input_window -j $(JOBS) > build/input_window.log 2>&1; \
 	  status=$$?; cat build/input_window.log; \
 	  echo "input-window: rows missed over the sweep:"; \

@@ -16,3 +16,6 @@ Xload_bias load_bias load_bias 0 0 sky130_fd_pr__nfet_01v8 w=128 l=2 ad=37.12 as
 Xload vout vcm load_out load_bias vdd_load 0 hortune_ota
 Rload load_out vcm 10meg
 Cload load_out 0 1p
+
+* added load on vout, zero unless a row sets it
+Cvout_load vout 0 {vout_load}

@@ -5,6 +5,9 @@ hortune model bench: transistor biquad at the model code
 .include model_code.inc
 .include trim_bias.inc
 .include ../circuits/hortune_biquad.spice
+
+* the bench's next stage alone on vout
+.param vout_load=0
 .include filter_bench.inc
 
 * supply and input

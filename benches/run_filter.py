@@ -34,8 +34,8 @@ from measure import (  # noqa: E402
 USAGE = """usage: run_filter.py cal|thd|noise|tone|narrow|mode|includes
 
 signoff runs this script with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
-SIGNOFF_VDD and SIGNOFF_CORNER set, and SIGNOFF_IREF or SIGNOFF_VIN_OFFSET where
-a row's `at` sets them. The script writes signoff.inc, levels.inc, bench.inc and
+SIGNOFF_VDD and SIGNOFF_CORNER set, and SIGNOFF_IREF, SIGNOFF_VIN_OFFSET,
+SIGNOFF_THD_VPP or SIGNOFF_VOUT_LOAD where a row's `at` sets them. The script writes signoff.inc, levels.inc, bench.inc and
 found_code.inc into $SIGNOFF_DIR and runs the decks of benches/ there.
 
 To run the calibration by hand, set the first three variables, then:
@@ -55,7 +55,7 @@ CLOCK_PERIOD = 100e-9
 CALIBRATION_STOP = 7.6e-6
 
 # Parameters that a row's `at` may set, with their defaults
-PARAMETERS = {"iref": "10u", "vin_offset": "0"}
+PARAMETERS = {"iref": "10u", "vin_offset": "0", "thd_vpp": "0.1", "vout_load": "0"}
 
 # Sine test of benches/tied_thd.sp, after 10 us of settling
 THD_PERIODS = 4
@@ -87,7 +87,8 @@ NOISE_LOW = 10e3
 CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]
 ANALYSIS_DECKS = {"cal": ["tied_ac"], "thd": ["tied_thd"], "noise": ["tied_noise"], "tone": ["tied_tone"],
                   "narrow": ["tied_ac", "tied_noise", "tied_thd"], "mode": ["tied_ac"]}
-FIGURES = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv"],
+FIGURES = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv",
+                   "psrr_100k_db", "psrr_1m_db"],
            "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"],
            "tone": ["code", "ac_gain_db", "tone_gain_db", "error_db"],
            "narrow": ["code", "f3db_mhz", "gain_50k_db", "peaking_db", "q_rise_pct", "noise_uvrms", "thd_dbc"],
@@ -136,6 +137,7 @@ def write_bench_include(folder, analysis):
     values = {name: os.environ.get(f"SIGNOFF_{name.upper()}") or default for name, default in PARAMETERS.items()}
     lines = ["* hortune bench parameters",
              f".param iref_dc={values['iref']} vin_offset={values['vin_offset']}",
+             f".param thd_vpp={values['thd_vpp']} vout_load={values['vout_load']}",
              f".param narrow={settings['narrow']} thd_hz={settings['thd_hz']:g}"
              f" thd_stop={THD_SETTLE + THD_PERIODS / settings['thd_hz']:g}"]
     lines += [f".param {name}={value:g}" for name, value in calibration.items()]
@@ -291,6 +293,8 @@ def main():
             figures["cycles"] = found["cycles"]
             figures["idd_ua"] = found["idd_ua"]
             figures["offset_mv"] = 1e3 * operating_point(output, "reset_offset")
+            figures["psrr_100k_db"] = operating_point(output, "supply_gain_100k_db")
+            figures["psrr_1m_db"] = operating_point(output, "supply_gain_1m_db")
             check_same_sample(found, 1e3 * operating_point(output, "found_offset"))
         elif deck == "tied_thd":
             figures["thd_dbc"] = thd_dbc(vectors["time"], vectors["v(vout)"], settings["thd_hz"], periods=THD_PERIODS)

@@ -20,6 +20,15 @@ print found_offset
 ac dec 50 10k 10meg
 write analysis.raw v(vout)
 
+* take the supply's gain to vout with the input quiet
+alter vin acmag = 0
+alter vsupply acmag = 1
+ac dec 50 10k 10meg
+let supply_db = db(v(vout))
+meas ac supply_gain_100k_db find supply_db at=100k
+meas ac supply_gain_1m_db find supply_db at=1meg
+alter vsupply acmag = 0
+
 * take the offset at code 0, before calibration
 * The sources are altered rather than the code parameter so that no
 * reset can draw another mismatch sample.

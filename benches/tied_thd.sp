@@ -8,8 +8,8 @@ hortune distortion at the found code
 .include filter_bench.inc
 .include tied_code.inc
 
-* 100 mVpp, read by run_filter.py over the last four periods
-Vin vin_source 0 dc {vcm+vin_offset} sin({vcm+vin_offset} 50m {thd_hz})
+* thd_vpp peak to peak, 100 mVpp unless a row sets it, read over the last four periods
+Vin vin_source 0 dc {vcm+vin_offset} sin({vcm+vin_offset} {thd_vpp/2} {thd_hz})
 Rin vin_source vin 1k
 
 .tran 2n {thd_stop} 0 5n

@@ -129,6 +129,10 @@ def plot_mismatch(sets, narrow_sets, out):
     save(figure, out / "mismatch.png")
 
 
+# Input DC window stated in the datasheet, in mV from vcm
+STATED_WINDOW_MV = (-10, 20)
+
+
 def window_values(values_csv, row_name, corner):
     """Return the input DC offsets (mV) and the row's figures of a dc-window run at one corner."""
     points = []
@@ -151,6 +155,8 @@ def plot_input_window(window, out):
         offsets, gain = window_values(window / "values.csv", "gain_100k", corner)
         axes[1].plot(offsets, gain, "o-", label=corner)
     axes[0].axhline(-40, color="red", linestyle="--", linewidth=1)
+    for axis in axes:
+        axis.axvspan(*STATED_WINDOW_MV, color="green", alpha=0.08)
     axes[0].set_ylabel("THD, 100 mVpp at 200 kHz (dBc)")
     axes[1].set_ylabel("gain at 100 kHz (dB)")
     for axis in axes:

@@ -226,3 +226,39 @@ A first attempt joined the three en gates of each transmission gate on m2 below 
 Fix: every switch gate in the core hops over a 0.6 um gap in its m3 vertical on m4, just above its gate contact, so the long vertical joins the gate only once m4 is made. In hortune_analog, done is joined on m2 from its driver's riser to the DAC's pin just above the blocks. A scratch copy of the kit's Magic rules with the limit lowered to 100 finds no gate of the core over 100 on metal3, and the code lines into the DAC, which keep their risers, read 206 to 375 (code4 highest). The wiring moves by 0.5 fF at most on every net but done (35 fF against 25 fF) and vss, and LVS matches the same devices.
 
 The whole sign-off (`signoff run signoff/hortune.toml`) passes on the mended layout, and the mismatch set and the iref rows read as before. At ss_1v62_m40 the cal bench now ends at code 9 (1.017 MHz) and the narrow bench at code 8 (0.491 MHz), the other way round from before (code 8 at 0.986 MHz and code 9 at 0.507 MHz). The target at that corner sits almost exactly between the two codes, so either search can cross the boundary on a fraction of a fF.
+
+## Overdrive of the pair at the cold corners
+
+At the cold corners the calibration asks for the least current for a given gm, so the input pair's linear range is smallest there: THD at 200 mVpp reads about -34 dBc at ss_1v62_m40 on the model. Trading gm and capacitance down at the same current raises the pair's overdrive, and each attempt below changed the pair's W/L, vcm and the MIM unit together, calibrated the extracted analog side at the five corners and at iref 9.5 and 10.5 uA (`signoff sim signoff/hortune.toml cal`), and was judged first on the trim range.
+
+### Attempt 1: W/L 0.7 and vcm 0.88 V
+
+Pair w=5.6 l=8, mirror w=24 l=1, vcm 0.88 V, vthr 1.241 V and the MIM unit at 20.4 um (0.844 of the area). A one-transconductor probe at the calibrated currents gave 3 to 4 dB more linearity at ss_1v62_m40 and ff_1v98_m40 at 200 mVpp. The calibration ended at code 31 at ss_1v62_85 at 9.5, 10 and 10.5 uA (0.972, 0.983 and 0.992 MHz) and at codes 2, 2 and 1 at ff_1v98_m40, with tt_1v80_27 at 0.967 MHz before vthr was centred. At a lower W/L the pair's gm follows the square root of its current more closely at the strongly inverted hot corner than at the weakly inverted cold one, so the gm spread over the corners grew by about 5% and no longer fits the 5-bit range with a code to spare. gm_span read 1.953 at ss_1v62_85.
+
+### Attempt 2: W/L 0.8 and vcm 0.88 V
+
+Pair w=6.4 l=8, the MIM unit at 21.4 um (0.929 of the area), the rest as attempt 1. The calibration still ended at code 31 at ss_1v62_85 at 9.5 and 10 uA. With vthr 30 mV lower the same corner fell from code 31 to 21 while tt_1v80_27 fell only from 11 to 8, so the replica at ss_1v62_85 loses slope as its ramp passes about 1.21 V: the output pfet at 1.62 V and 85 C runs out of Vsd there, and a ramp from vcm = 0.88 V to 1.24 V spends its last 30 mV in that knee.
+
+### Attempt 3: W/L 1, the shorter mirror and vcm 0.83 V
+
+Back to the pair w=8 l=8 and the 22.2 um unit, with vcm 0.83 V, so that the ramp ends near 1.20 V. This holds the trim range (codes 2 to 29 at the iref window's edges) and gm_span (2.06 to 2.30), and it is the design. The linearity at the cold corners is then what the stack allows: at ss_1v62_m40 the upper input limit (mirror node plus Vth) sits 54 mV over vcm + 100 mV, and at ss_1v62_85 the tail keeps 11 mV over its Vdsat at code 31. More overdrive needs more Vgs at ss_1v62_85, where the tail has no room, or a higher vcm, which the top of the input range at ss_1v62_m40 and the replica's ramp at ss_1v62_85 do not allow. The README's design section gives the stack.
+
+Not fixed. THD at 200 mVpp on the transistors (own stretch row thd_200mvpp) and on the model (thd_200mvpp_model) stays over -40 dBc at the cold corners, and the input DC window and the -46 dBc target at 100 mVpp are what this stack gives (figures in the README). signoff/pending lists the shortfalls.
+
+## Mirror size: pole against matching
+
+The mirror's own Q rise at ff_1v98_m40's calibrated code 2 read 10.04% in revision 4 (w=24 l=2), and the target is at most 6%. The pole is set by the mirror's gate area, and at the currents of this design the mirror runs near weak inversion, so its current mismatch falls only with the square root of its area. Each size below was checked with the model bench at ff_1v98_m40 code 2 (`make model CORNER=ff_1v98_m40 MODEL_CODE=2`), the gm mismatch of one transconductor over 20 samples at code 11 (dac bench, schematic), and where named the mismatch set of the sign-off.
+
+| Mirror | Gate area | W/L | Mirror's own Q rise, ff_1v98_m40 code 2 | gm sigma, one transconductor | Mismatch set at tt_1v80_27 |
+|---|---|---|---|---|---|
+| w=24 l=2 (revision 4) | 48 um2 | 12 | 10.04% | 1.04% | 0.933 to 1.018 MHz, sigma 2.40% (revision 4) |
+| w=16 l=0.8 (attempt 1) | 12.8 um2 | 20 | 5.65% | 1.91% | 0.917 to 1.053 MHz, 2 samples under 0.93 MHz |
+| w=12 l=1 | 12 um2 | 12 | 5.73% | 1.66% | not run |
+| w=20 l=1 | 20 um2 | 20 | 6.43% | 1.59% | not run |
+| w=24 l=1 (attempt 2) | 24 um2 | 24 | 6.80% | 1.54% | 0.950 to 1.109 MHz, sample 9 at code 13 over 1.07 MHz |
+| w=24 l=1.5 | 36 um2 | 16 | 8.31% | 1.21% | not run |
+| w=20 l=1.5 (attempt 3, the design) | 30 um2 | 13 | 7.79% | 1.22% | SETR5 |
+
+f-3dB after calibration moves with g2 + g3 - g4 - g5, so its sigma is about twice a transconductor's gm sigma, and the locked row holds every one of the 20 samples within 7%. Attempts 1 and 2 met the 6% target, or came near it, and failed that row. The mirror of attempt 3 keeps the row and 2.2 points of the specification's 10% margin at the lowest-current operating point, against none in revision 4.
+
+Not fixed: the own target of 6% is out of reach with a five-transistor pair whose mirror must stay near weak inversion for the upper input limit (a lower W/L at the same area matches better but lowers the mirror node). signoff/pending keeps mirror_margin with these figures.
