@@ -236,3 +236,173 @@ Revision 4
 ----------
 
 Revision 4 draws the DAC, the comparator, the drivers and hortune_analog, and changes no block, current, capacitor ratio or phase of the plan, so it had no review of its own. Its one change of a constant, vthr from 1.187 to 1.181 V for the comparator's lane on the ramp (doc/failures.md), is checked by the runs named there and by the sign-off, not by a review. With the drawn analog side the sign-off run reads f3db at 0.986 to 1.013 MHz, f3db_mismatch at 0.933 to 1.018 MHz (sigma 2.40%), f3db_narrow at 0.499 to 0.510 MHz and mode_change_corner at 0.503 MHz, and the ff_1v98_m40 set (`make mc CORNER=ff_1v98_m40`) 0.956 to 1.058 MHz, every sample inside.
+
+Review of revision 4
+--------------------
+
+Revision 4 as landed was read as a designer would read it: the netlists of every block, the layout image, the mismatch and THD plots, the sign-off report of a clean clone, signoff/pending and the configurations. Cases were run on copies of the tree. R10 to R17 are its findings, each with the run on revision 5 that covers it. Unless a row says otherwise, a result comes from `signoff run signoff/hortune.toml` on revision 5 (extracted hortune_analog, the logic cosimulated).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R10
+     - The mirror's own Q rise read 10.04% at ff_1v98_m40's calibrated code 2 (model bench), so the margin that the specification asks to be shown was under one point. The pole was set by the mirror's 48 um2 of gate (w=24 l=2).
+     - high
+     - The mirror is w=20 l=1.5 (30 um2). A shorter mirror was tried down to 12.8 um2, which meets the 6% target, but its mismatch then fails the locked f3db_mismatch row (doc/failures.md, Mirror size: pole against matching). The 6% target stays open in signoff/pending as mirror_margin.
+     - `make model CORNER=... MODEL_CODE=...` at each corner's calibrated code: 7.80% at ff_1v98_m40 code 2, 7.18% at ff_1v98_85 code 10, 6.79% at ss_1v62_m40 code 9, 6.63% at tt_1v80_27 code 10 and 6.15% at ss_1v62_85 code 25 (schematic biquad at 1.08 to 1.11 MHz). Own row mirror_q_rise at code 11, tightened from 10 to 8%: 5.9 to 7.7%, met.
+   * - R11
+     - THD at 200 mVpp on the model read -34.1 dBc at ss_1v62_m40 and -39.8 dBc at ff_1v98_m40; at ss_1v62_m40 the pair's upper input limit already binds.
+     - medium
+     - The pair's overdrive was raised twice (W/L 0.7 and 0.8 with every capacitor scaled and vcm 0.88 V), and both attempts broke the trim range at ss_1v62_85 (doc/failures.md, Overdrive of the pair at the cold corners). The stack analysis is in the README's design section. The target is out of reach with this stack, and thd_200mvpp_model stays listed.
+     - Own stretch row thd_200mvpp on the transistor thd bench: -44.6 to -31.2 dBc, missed at ss_1v62_m40 (-33.8 dBc), ss_1v62_85 (-38.0 dBc) and ff_1v98_m40 (-31.2 dBc). Stretch row thd_200mvpp_model at code 11: -45.1 to -34.4 dBc, missed at ss_1v62_m40 (-34.4 dBc) and ff_1v98_m40 (-39.9 dBc).
+   * - R12
+     - The stated input DC window was vcm - 5 mV to vcm + 15 mV.
+     - medium
+     - The window is restated from a sweep at the five corners on revision 5. The target of -/+25 mV is not reached and stays in signoff/pending as input_window.
+     - Row thd_input_dc at vcm - 10 mV and vcm + 20 mV: -40.8 to -55.8 dBc at the five corners, 0.8 dB to spare at ff_1v98_m40. Sweep: the thd bench at -25 to +25 mV at the five corners (README), -35.2 dBc at -25 mV and -39.3 dBc at +25 mV at ff_1v98_m40.
+   * - R13
+     - The mismatch set's lowest sample read 0.933 MHz, 0.4% inside the row, and no budget said which terms set the spread.
+     - medium
+     - The budget is below. The largest term, the transconductors' gm mismatch, is mostly the mirror's, and its size was chosen between pole and matching (R10). The larger step needs the overdrive that the stack does not give, so the step stays at 50 mV.
+     - f3db_mismatch: 0.948 to 1.022 MHz, sigma 1.90%, every sample inside 0.93 to 1.07 MHz. Own row f3db_mismatch_5pct (0.95 to 1.05 MHz): sample 7 at 0.948 MHz, the other 19 inside; listed.
+   * - R14
+     - The datasheet allowed one transconductor gate on vout and said that a larger load was not simulated.
+     - low
+     - The cal bench takes an added capacitance on vout (vout_load), and the datasheet states a window of up to 0.5 pF beside the bench's next stage. At 1 pF the Q rise reached 11.0% at ff_1v98_m40 in a first run (mirror w=24 l=1), over the locked 10%.
+     - Own rows f3db_load, q_rise_load and peaking_load at 0.5 pF: f-3dB 0.990 to 1.008 MHz, Q rise 4.0 to 7.4%, peaking at most 0.008 dB at the five corners.
+   * - R15
+     - The datasheet said the mode change at the four other corners was not rerun on the drawn analog side.
+     - low
+     - The mode bench was run at the five corners on the drawn analog side.
+     - MODERUN.
+   * - R16
+     - Magic's antennacheck after an extraction of hortune_analog reported three violations on metal3 (done at the DAC's rounding switch, 409; az at a gate in the core, 1458; a driver's output into the core, 1378).
+     - medium
+     - Each switch gate's metal3 vertical in the core hops over a short gap on metal4 above its contact, so the gate sees only its own stub until the driver's net is joined; done is joined to the DAC's pin on metal2 beside its driver.
+     - Own row antenna_violations (benches/run_antenna.py, Magic's antennacheck after an extraction) in each drawn block's configuration: 0 in hortune_core, hortune_dac, hortune_comparator and hortune_analog.
+   * - R17
+     - The datasheet gave no supply rejection.
+     - low
+     - The cal bench's .ac also drives the supply with the input quiet.
+     - Stretch rows supply_gain_100k and supply_gain_1m: -36.6 to -31.2 dB at 100 kHz and -32.2 to -28.1 dB at 1 MHz over the five corners.
+
+Review of the plan for revision 5
+---------------------------------
+
+The plan for revisions 5 and 6 was given to one fresh reviewer with only the specification, the plan and the locked limits, before design work. P6 and P7 are its findings for revision 5; P8 to P10 belong to revision 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - P6
+     - Doubling the pair's overdrive at revision 4's current leaves 0.086 V on the tail at ss_1v62_m40 with the best vcm, and the pair's gm at -/+125 mV on the mirror-side gate falls to 0.86 and 0.83 of its small-signal value, so most of the linearity gain is lost; the tanh model has no headroom.
+     - high
+     - Confirmed. The 200 mVpp row is judged on the transistor thd bench, and the stack at ss_1v62_m40 is written out in the README. The mirror was not widened for headroom.
+     - Own stretch row thd_200mvpp: -44.6 to -31.2 dBc, missed at ss_1v62_m40 (-33.8 dBc), ss_1v62_85 (-38.0 dBc) and ff_1v98_m40 (-31.2 dBc).
+   * - P7
+     - With W/L of 1/4 and vcm 0.95 V, code 31 at ss_1v62_85 leaves 0.025 V on the tail and gm_span falls to 1.43 to 1.89.
+     - high
+     - Confirmed in kind at a milder W/L: W/L 0.7 left ss_1v62_85 at code 31 at every iref, with gm_span 1.953. The pair stays at W/L 1, and code 31 at ss_1v62_85 leaves 0.089 V on the tail (Vdsat 0.078 V).
+     - gm_span: 2.05 to 2.28. code_spare_iref: codes 1 to 29 at 9 and 11 uA.
+
+The operating point was then changed twice, and each changed plan was given to one fresh reviewer with only the specification and the plan. The first plan (pair W/L 0.7, mirror w=24 l=1, vcm 0.88 V, every MIM unit at 0.844 of its area) drew P11 to P14; the reviewer ran one transconductor and an idealised biquad and replica on the schematic. The second plan (pair W/L 1, mirror w=24 l=1, vcm 0.83 V, vthr 1.196 V) drew P15 to P18, from the same kind of runs. The mirror went to w=20 l=1.5 after both reviews, for the mismatch row (R10); that change was checked by the runs named here, not by a third review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - P11
+     - With W/L 0.7 at ss_1v62_85 the tail sets THD: 0.087 V on the tail at the calibrated current, 11 mV over Vdsat at rest and 22 mV under it at the negative peak with the input 25 mV low; one transconductor reads -41.1 dBc at 100 mVpp, against -44.3 dBc in revision 4.
+     - high
+     - Confirmed by the trim runs of attempt 1 (doc/failures.md); the pair stays at W/L 1.
+     - thd at ss_1v62_85: -45.9 dBc at 100 mVpp, code 26 (revision 4: -44.7 dBc).
+   * - P12
+     - The l=1 mirror halves the replica's output resistance: at ss_1v62_85 the ramp current falls 12% from the auto-zero level to 1.24 V, against 6.3% in revision 4, which moves the calibration by about 3% there.
+     - medium
+     - Confirmed: with vthr 30 mV lower, ss_1v62_85 fell ten codes and tt_1v80_27 three (attempt 2). vcm went back to 0.83 V, so the ramp ends at 1.196 V, and the mirror to l=1.5.
+     - corner_to_slope (hortune_core.toml): 1.025 to 1.078 at the five corners, limits re-derived. cal at ss_1v62_85: 1.005 MHz at code 26.
+   * - P13
+     - The trim range runs out at both ends of the iref window with W/L 0.7.
+     - medium
+     - Confirmed (attempt 1); the pair stays at W/L 1.
+     - code_spare_iref: codes 1 to 29 at 9 and 11 uA.
+   * - P14
+     - THD at 200 mVpp misses -40 dBc at three corners by the plan's own probe.
+     - low
+     - Accepted; the row stays a stretch row and listed.
+     - thd_200mvpp: -44.6 to -31.2 dBc, missed at ss_1v62_m40 (-33.8 dBc), ss_1v62_85 (-38.0 dBc) and ff_1v98_m40 (-31.2 dBc).
+   * - P15
+     - At ff_1v98_m40, code 2, the pair runs at gm/ID of 14.6 /V, so the biquad reads -43.5 dBc at 100 mVpp, short of the -46 dBc target, and -30.9 dBc at 200 mVpp.
+     - medium
+     - Confirmed; out of reach with this stack (R11). The -46 dBc target is printed by the own stretch row thd_target.
+     - thd_target: -51.6 to -44.8 dBc, missed at ff_1v98_m40 (-44.8), ss_1v62_m40 (-45.9) and ss_1v62_85 (-45.9).
+   * - P16
+     - At ss_1v62_85 and 9.5 uA, the four codes above the calibrated one add only about 4% of gm, since the tail leaves saturation.
+     - low
+     - Accepted: code_spare_iref holds a code to spare, and the ss_1v62_85 set at 9.5 uA (outside CI) shows how many samples reach the top code.
+     - code_spare_iref: codes 1 to 29 at 9 and 11 uA. SS85SET.
+   * - P17
+     - The plan's probe figures were taken at vcm 0.84 V, not 0.83 V; the tail at ss_1v62_85 code 25 reads 0.106 V at 0.83 V.
+     - low
+     - The README's stack is taken at 0.83 V and the calibrated codes.
+     - README, design section.
+   * - P18
+     - The equivalent mirror pole at ff_1v98_m40 code 2 reads 16.0 MHz with junction areas, not the 20.3 MHz quoted, so ff cold is the worst corner for the Q rise.
+     - low
+     - Confirmed by the model bench: ff_1v98_m40 at code 2 is the worst corner (R10).
+     - 7.80% at ff_1v98_m40 code 2, 7.18% at ff_1v98_85 code 10, 6.79% at ss_1v62_m40 code 9, 6.63% at tt_1v80_27 code 10 and 6.15% at ss_1v62_85 code 25 (schematic biquad at 1.08 to 1.11 MHz).
+
+Mismatch budget
+---------------
+
+After calibration, f-3dB follows g2 + g3 - g4 - g5: the -3 dB point of a second-order low-pass near Q = 1/sqrt(2) moves with Q at a sensitivity of about 1, and the calibration scales every tail so that g5 meets its target. Each term below is a sigma of f-3dB at tt_1v80_27, code 10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 12 53
+
+   * - Term
+     - Sigma
+     - Source
+   * - Code step after rounding
+     - 0.71%
+     - The step near code 10 is 2.45% of gm (dac bench); rounding leaves a uniform error of one step, so its sigma is the step over sqrt(12).
+   * - G5's offset on the start level
+     - 0.54%
+     - Auto-zero leaves the ramp at vcm plus G5's offset, which shortens or lengthens the 0.366 V ramp. G5's offset is taken as the output offset sigma before calibration (2.77 mV, 20 samples) over sqrt(2), since the filter's DC offset is G1's and G2's together.
+   * - Comparator
+     - 0.35%
+     - 1.29 mV sigma (comparator row, 30 samples) on the 0.366 V ramp.
+   * - Charge injection left on the step
+     - 0.1% (estimate)
+     - The step switches stay on through the integration and drive x back to vcal within a few ns; what is left is the mismatch of the az switch's charge on Caz, a few percent of about 2 fC on 4 pF, 0.05 mV on the 50 mV step. Not run.
+   * - Transconductors' gm mismatch
+     - 2.4%
+     - Twice the gm sigma of one transconductor, 1.22% at code 11 over 20 samples (dac bench, schematic). Of that, the mirror gives about 0.95% and the pair and tail about 0.72%, from the same run at mirror sizes of 12 and 48 um2 at W/L 12 (1.66 and 1.04%).
+   * - Sum
+     - 2.6%
+     - Root of the sum of squares.
+   * - Measured
+     - 1.90%
+     - f3db_mismatch over the 20 samples.
+
+The terms add to 2.6%, more than the 1.90% of the set. A sigma from 20 samples is known to about 16%, and the gm term comes from one transconductor on the DAC's schematic, so the budget is read for the weight of each term rather than for the total.
+
+The gm mismatch is the largest term, and the mirror is most of it. The mirror's size sets both that term and the mirror pole, so it was chosen between the two (R10): at 12.8 um2 the gm sigma is 1.91% and the set fails the locked row, and at 48 um2 it is 1.04% with no margin left to the Q rise. A larger step would halve only the charge-injection term and the sensitivity to vcm - vcal, and needs more overdrive in G5 than the stack gives, so the step stays at 50 mV and the datasheet's sensitivity table stands.

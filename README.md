@@ -26,7 +26,7 @@ doc/datasheet.md is the user's guide: pins, references and their accuracy, the i
 
 | Cell | Contents |
 |---|---|
-| hortune_ota | five-transistor pair: nfet_01v8_lvt input pair w=8 l=8, pfet_01v8 mirror w=24 l=2, nfet_01v8 tail w=128 l=2 |
+| hortune_ota | five-transistor pair: nfet_01v8_lvt input pair w=8 l=8, pfet_01v8 mirror w=20 l=1.5, nfet_01v8 tail w=128 l=2 |
 | hortune_biquad | G1 to G4, C1 (ten cap_mim_m3_1 units of 22.2 x 22.2 um, about 1.0 pF each), C2 (four units), and the narrow banks C1b (ten units) and C2b (four units), each with its bottom plate switched to vss by one nfet_01v8 (w=10 and w=4, l=0.15) |
 | hortune_replica | G5, Crep (two units), Caz (four), the thr capacitor (two) and their switches |
 | hortune_core | biquad and replica, drawn in layout/hortune_core.tcl |
@@ -42,12 +42,12 @@ doc/datasheet.md is the user's guide: pins, references and their accuracy, the i
 | Pin | Direction | Value |
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
-| vin | input | DC from vcm - 5 mV to vcm + 15 mV, 100 mVpp |
-| vout | output | DC at vcm, at most one hortune_ota input of load (a w=8 l=8 gate), as in the benches |
-| vcm | reference | 0.820 V |
+| vin | input | DC from vcm - 10 mV to vcm + 20 mV, 100 mVpp |
+| vout | output | DC at vcm; load of one hortune_ota input (a w=8 l=8 gate, as in the benches) and up to 0.5 pF more |
+| vcm | reference | 0.830 V |
 | vcal | reference | vcm - 50 mV; 1 mV of error moves f-3dB by about 2% |
-| vthr | reference | 1.181 V, a design constant |
-| iref | input | 10 uA into the pin, within 9.5 to 10.5 uA |
+| vthr | reference | 1.196 V, a design constant |
+| iref | input | 10 uA into the pin, within 9 to 11 uA |
 | clk | input | 10 MHz |
 | rst_n | input | low resets; calibration starts on release |
 | narrow | input | high selects the 500 kHz corner; static, and may change after done without a new calibration |
@@ -55,47 +55,83 @@ doc/datasheet.md is the user's guide: pins, references and their accuracy, the i
 
 After rst_n rises, the logic tries each bit of the code from the top down. A bit takes 11 clock cycles: reset of the replica with the trial code on the DAC, 5 cycles of auto-zero, 4 cycles of integration of the 50 mV step, and one compare cycle. done rises 57.5 clock periods after the release. The code then holds, the comparator clock stops and the replica stays in reset. The search tries 8.5 + code units of tail current and the filter runs on 9 + code units once done is high, so the search ends at the code nearest its target rather than the one below it.
 
+## Design of the transconductor
+
+Every transconductor is the same five-transistor pair, sized by the procedure of *Analysis and Design of MOS Differential Amplifier* (technical report, October 2016), section Design of Differential Amplifier. The five tails share one bias line from the DAC, so each step is checked at the corner and code where it binds.
+
+| Step | Rule | Result |
+|---|---|---|
+| Tail current from gm and slew | gm sets f0 = gm / (2 pi sqrt(C1 C2)) with C1 of ten and C2 of four 1.0 pF units, so about 45 uS at f0. The slew rate I/C2 must exceed the 200 mVpp tone's 2 pi f A at 1 MHz (0.63 V/us) | 10 uA at tt_1v80_27 (code 10), 4.5 to 21 uA over the codes and corners; I/C2 is at least 1.1 V/us at code 0 |
+| Output resistance from gain | each integrator loses gm/A to the output conductance, so a gain A of 40 dB keeps the loss near 1% of gm | 40.8 to 44.8 dB over codes 0 and 31 at the five corners (ota bench) |
+| Mirror W/L from the upper common-mode limit | at ss_1v62_m40 the mirror-side input device must stay saturated with G3's mirror-side gate at vcm + 100 mV: vcm + 0.1 V at most V(mirror) + Vth | w=24 l=1 (W/L 24), l=1 for the mirror pole |
+| Tail W/L from the lower common-mode limit | at ss_1v62_85 and code 31 the tail must keep vcm - Vgs above its Vdsat | w=128 l=2 (W/L 64) |
+
+The stack at the two corners that bound it, one transconductor at the calibrated code with its output at vcm (DC operating point, schematic, bias from the DAC's schematic):
+
+| Quantity | ss_1v62_m40, code 9 | ss_1v62_85, code 31 |
+|---|---|---|
+| supply | 1.62 V | 1.62 V |
+| tail current | 8.9 uA | 19.6 uA |
+| mirror Vsg | 1.17 V | 1.02 V |
+| mirror node | 0.450 V | 0.599 V |
+| pair Vth (with body effect) | 0.534 V | 0.418 V |
+| upper input limit, mirror node + Vth | 0.984 V | 1.017 V |
+| highest input, vcm + 100 mV | 0.930 V | 0.930 V |
+| pair Vgs | 0.678 V | 0.741 V |
+| tail node, vcm - Vgs | 0.152 V | 0.089 V |
+| tail Vdsat | 0.042 V | 0.078 V |
+
+The upper limit binds at ss_1v62_m40, where the mirror's Vsg is largest, and the lower one at ss_1v62_85, where the pair needs the most Vgs for the most current. vcm (0.83 V) sits where both hold, with 54 mV above the highest input at ss_1v62_m40 and 11 mV over the tail's Vdsat at ss_1v62_85 and code 31. More overdrive in the pair would buy linearity at the cold corners, but it raises Vgs at ss_1v62_85, where the tail has no room left, and a higher vcm to pay for it runs into the top at ss_1v62_m40 and into the replica's output stage at the top of its ramp. doc/failures.md keeps the attempts that found these limits.
+
 ## Results
 
 Unless a row says otherwise, every figure below comes from one run, `signoff run signoff/hortune.toml` (its folder is build/signoff/hortune), which runs every bench at the five corners of signoff/hortune.limits.toml and the mismatch rows at tt_1v80_27. The cal, thd, noise, tone, narrow and mode benches simulate the extracted hortune_analog (core, DAC, comparator and drivers, capacitance extracted by Magic from the drawn layout) with only the logic outside it; the sign-off tool labels these figures "on the schematic", since the bench also holds the next stage on vout, a hortune_ota from its schematic. The dac and comparator benches simulate the extracted DAC and comparator with drivers from their schematic. The ota, cosim and replica benches are schematic only.
 
 | Row | Limit | Result | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 1.000 MHz | tt_1v80_27 | cal | extracted analog side |
-| f-3dB after calibration | 0.95 to 1.05 MHz | 0.991 to 1.017 MHz | all five | cal | extracted analog side |
-| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.933 to 1.018 MHz (sigma 2.40%), all inside | tt_1v80_27 | cal | extracted analog side |
+| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 0.989 MHz | tt_1v80_27 | cal | extracted analog side |
+| f-3dB after calibration | 0.95 to 1.05 MHz | 0.989 to 1.007 MHz | all five | cal | extracted analog side |
+| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.948 to 1.022 MHz (sigma 1.90%), all inside | tt_1v80_27 | cal | extracted analog side |
 | calibration time | at most 64 cycles | 57.53 | all five | cal | extracted analog side |
-| THD, 100 mVpp at 200 kHz | at most -40 dBc | -44.3 dBc | ff_1v98_m40 | thd | extracted analog side |
-| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 91.5 uVrms | ff_1v98_85 | noise | extracted analog side |
-| gain at 100 kHz | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | cal | extracted analog side |
+| THD, 100 mVpp at 200 kHz | at most -40 dBc | -44.8 dBc | ff_1v98_m40 | thd | extracted analog side |
+| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 90.7 uVrms | ff_1v98_85 | noise | extracted analog side |
+| gain at 100 kHz | 0 +/- 1 dB | -0.22 to -0.13 dB | all five | cal | extracted analog side |
 | peaking | at most 1 dB | 0 dB | all five | cal | extracted analog side |
-| supply current | at most 80 uA at typical | 66.8 uA | tt_1v80_27 | cal | extracted analog side |
-| Q rise over 1/sqrt(2) | at most 10% | 1.9 to 4.6% | all five | cal | extracted analog side |
-| gm span, code 31 over code 0 | at least 1.9 | 2.03 to 2.28 | all five | dac | extracted DAC |
-| comparator offset sigma, 30 samples | at most 2 mV | 1.29 mV | tt_1v80_27 | comparator | extracted comparator |
-| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 86.4 to 87.5 deg | all five | ota | schematic, bias from the extracted DAC |
-| mirror pole at code 0 (reported) | | 10.37 to 13.19 MHz | all five | ota | schematic, bias from the extracted DAC |
-| output offset sigma before calibration (reported) | | 2.49 mV | tt_1v80_27 | cal | extracted analog side |
+| supply current | at most 80 uA at typical | 66.9 uA | tt_1v80_27 | cal | extracted analog side |
+| Q rise over 1/sqrt(2) | at most 10% | 0.0 to 2.3% | all five | cal | extracted analog side |
+| gm span, code 31 over code 0 | at least 1.9 | 2.05 to 2.28 | all five | dac | extracted DAC |
+| comparator offset sigma, 30 samples | at most 2 mV | 1.26 mV | tt_1v80_27 | comparator | extracted comparator |
+| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 87.4 to 88.2 deg | all five | ota | schematic, bias from the extracted DAC |
+| mirror pole at code 0 (reported) | | 13.80 to 17.67 MHz | all five | ota | schematic, bias from the extracted DAC |
+| output offset sigma before calibration (reported) | | 2.77 mV | tt_1v80_27 | cal | extracted analog side |
 | code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim | schematic |
 | 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted analog side |
-| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.018 to +0.006 mV | all five | replica | schematic |
-| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.491 to 0.510 MHz | all five | narrow | extracted analog side |
-| narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.20 to -0.13 dB | all five | narrow | extracted analog side |
+| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.019 to +0.007 mV | all five | replica | schematic |
+| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.500 to 0.510 MHz | all five | narrow | extracted analog side |
+| narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.22 to -0.14 dB | all five | narrow | extracted analog side |
 | narrow peaking above the 50 kHz gain (peaking_narrow) | at most 1 dB | 0 dB | all five | narrow | extracted analog side |
-| narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -5.3 to -3.3% | all five | narrow | extracted analog side |
-| narrow THD, 100 mVpp at 100 kHz (thd_narrow) | at most -40 dBc | -44.6 dBc | ff_1v98_m40 | narrow | extracted analog side |
-| narrow output noise, 10 kHz to 500 kHz (noise_narrow) | at most 250 uVrms | 63.6 uVrms | ff_1v98_85 | narrow | extracted analog side |
-| f-3dB after narrow rises after done, from a 500 kHz tone (mode_change_corner) | 0.475 to 0.525 MHz | 0.503 MHz | tt_1v80_27 | mode | extracted analog side |
+| narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -6.4 to -4.4% | all five | narrow | extracted analog side |
+| narrow THD, 100 mVpp at 100 kHz (thd_narrow) | at most -40 dBc | -44.9 dBc | ff_1v98_m40 | narrow | extracted analog side |
+| narrow output noise, 10 kHz to 500 kHz (noise_narrow) | at most 250 uVrms | 63.7 uVrms | ff_1v98_85 | narrow | extracted analog side |
+| f-3dB after narrow rises after done, from a 500 kHz tone (mode_change_corner) | 0.475 to 0.525 MHz | 0.500 MHz | tt_1v80_27 | mode | extracted analog side |
 | code after narrow rises, minus the code before (mode_change_code) | 0 | 0 | tt_1v80_27 | mode | extracted analog side |
-| vout within 1 mV after narrow rises (mode_change_settling, reported) | | 2.51 us | tt_1v80_27 | mode | extracted analog side |
-| f-3dB at iref 9.5 and 10.5 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.986 to 1.043 MHz | all five | cal | extracted analog side |
-| code at iref 9.5 and 10.5 uA (code_spare_iref) | 1 to 30 | 2 to 26 | all five | cal | extracted analog side |
-| THD with the input DC at vcm - 5 mV and vcm + 15 mV (thd_input_dc) | at most -40 dBc | -42.4 dBc | ff_1v98_m40, -5 mV | thd | extracted analog side |
-| core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.018 to 1.118 MHz/(V/us) | 1.038 to 1.095 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
-| core f-3dB over replica ramp slope, narrow high (narrow_to_slope) | 0.511 to 0.561 MHz/(V/us) | 0.521 to 0.550 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
-| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.45 to 1.13% | all five | model | model and schematic, bias from the extracted DAC |
-| Q rise from the mirror pole alone, code 11 (own row) | at most 10% | 7.5 to 9.9% | all five | model | model |
-| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -45.0 to -34.1 dBc, two corners not met | all five | model | model |
+| vout within 1 mV after narrow rises (mode_change_settling, reported) | | 2.52 us | tt_1v80_27 | mode | extracted analog side |
+| f-3dB at iref 9 and 11 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.981 to 1.039 MHz | all five | cal | extracted analog side |
+| code at iref 9 and 11 uA (code_spare_iref) | 1 to 30 | 1 to 29 | all five | cal | extracted analog side |
+| THD with the input DC at vcm - 10 mV and vcm + 20 mV (thd_input_dc) | at most -40 dBc | -40.8 dBc | ff_1v98_m40, -10 mV | thd | extracted analog side |
+| f-3dB with 0.5 pF more on vout (f3db_load) | 0.95 to 1.05 MHz | 0.990 to 1.008 MHz | all five | cal | extracted analog side |
+| Q rise with 0.5 pF more on vout (q_rise_load) | at most 10% | 4.0 to 7.4% | all five | cal | extracted analog side |
+| peaking with 0.5 pF more on vout (peaking_load) | at most 1 dB | at most 0.008 dB | all five | cal | extracted analog side |
+| THD at 200 mVpp, 200 kHz, on the transistors (thd_200mvpp, stretch) | at most -40 dBc | -44.6 to -31.2 dBc, three corners not met | all five | thd | extracted analog side |
+| THD at 100 mVpp against the design's -46 dBc target (thd_target, stretch) | at most -46 dBc | -51.6 to -44.8 dBc, three corners not met | all five | thd | extracted analog side |
+| f-3dB, 20 mismatch samples, within 5% (f3db_mismatch_5pct, stretch until met) | 0.95 to 1.05 MHz | 0.948 to 1.022 MHz, one sample under | tt_1v80_27 | cal | extracted analog side |
+| gain from vdd to vout at 100 kHz (supply_gain_100k, reported) | | -36.6 to -31.2 dB | all five | cal | extracted analog side |
+| gain from vdd to vout at 1 MHz (supply_gain_1m, reported) | | -32.2 to -28.1 dB | all five | cal | extracted analog side |
+| core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.004 to 1.099 MHz/(V/us) | 1.025 to 1.078 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
+| core f-3dB over replica ramp slope, narrow high (narrow_to_slope) | 0.506 to 0.557 MHz/(V/us) | 0.517 to 0.545 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
+| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.32 to 1.01% | all five | model | model and schematic, bias from the extracted DAC |
+| Q rise from the mirror pole alone, code 11 (own row) | at most 8% | 5.9 to 7.7% | all five | model | model |
+| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -45.1 to -34.4 dBc, two corners not met | all five | model | model |
 | dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude (stretch) | at least 50 dB | 58.0 to 61.5 dB | all five | model | model |
 | self-checking logic testbench, failures | 0 | 0 (32 target codes, 288 searches) | none | logic | RTL, Icarus |
 | unknown or high-impedance outputs from the first clock edge in reset | 0 | 0 (818 checks) | none | logic | RTL, Icarus |
@@ -103,40 +139,54 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 | worst setup or hold slack, slow corner, 5% derate | at least 0 | 0.647 ns (hold) | ss_n40C_1v60 | flow | routed, ORFS sky130hd |
 | worst setup or hold slack, fast corner, 5% derate | at least 0 | 0.159 ns (hold) | ff_n40C_1v95 | flow | routed, ORFS sky130hd |
 
-The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model bench runs at code 11, away from every corner's calibrated code. The run ends in SIGNOFF PASS, and so do the runs of signoff/hortune_analog.toml, hortune_core.toml, hortune_dac.toml and hortune_comparator.toml. What stays open is listed at the end of this page and in signoff/pending.
+The noise is an estimate from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The model bench runs at code 11, away from every corner's calibrated code. The run ends in SIGNOFF PASS, and so do the runs of signoff/hortune_analog.toml, hortune_core.toml, hortune_dac.toml and hortune_comparator.toml. The stretch rows print and gate nothing. What stays open is listed at the end of this page and in signoff/pending.
 
 The same run gives, at each corner (extracted analog side):
 
-| Corner | Code | f-3dB | THD | Noise | Supply current | Q rise | Narrow f-3dB | Narrow THD at 100 kHz | Narrow noise to 500 kHz | Narrow Q rise |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 10 | 1.000 MHz | -50.3 dBc | 77.6 uVrms | 66.8 uA | 2.4% | 0.503 MHz | -51.9 dBc | 54.1 uVrms | -4.6% |
-| ss_1v62_m40 | 9 | 1.017 MHz | -45.4 dBc | 62.8 uVrms | 59.9 uA | 2.1% | 0.491 MHz | -45.5 dBc | 44.5 uVrms | -5.2% |
-| ss_1v62_85 | 25 | 0.998 MHz | -44.7 dBc | 83.8 uVrms | 113.7 uA | 1.9% | 0.500 MHz | -45.3 dBc | 58.9 uVrms | -5.3% |
-| ff_1v98_m40 | 2 | 1.013 MHz | -44.3 dBc | 68.9 uVrms | 38.7 uA | 4.6% | 0.510 MHz | -44.6 dBc | 47.7 uVrms | -3.3% |
-| ff_1v98_85 | 9 | 0.991 MHz | -50.6 dBc | 91.5 uVrms | 66.0 uA | 3.5% | 0.499 MHz | -55.0 dBc | 63.6 uVrms | -4.0% |
+| Corner | Code | f-3dB | THD | THD at 200 mVpp | Noise | Supply current | Q rise | Supply to vout at 100 kHz, 1 MHz | Narrow f-3dB | Narrow THD at 100 kHz | Narrow noise to 500 kHz | Narrow Q rise |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27 | 10 | 0.989 MHz | -51.1 dBc | -40.8 dBc | 78.0 uVrms | 66.9 uA | 0.5% | -35.4, -31.5 dB | 0.500 MHz | -52.5 dBc | 54.9 uVrms | -5.6% |
+| ss_1v62_m40 | 9 | 1.007 MHz | -45.9 dBc | -33.8 dBc | 63.2 uVrms | 60.0 uA | 0.3% | -31.5, -28.1 dB | 0.504 MHz | -46.1 dBc | 44.6 uVrms | -6.2% |
+| ss_1v62_85 | 26 | 1.005 MHz | -45.9 dBc | -38.0 dBc | 84.2 uVrms | 117.6 uA | 0.0% | -31.2, -28.3 dB | 0.501 MHz | -47.0 dBc | 60.0 uVrms | -6.4% |
+| ff_1v98_m40 | 2 | 1.000 MHz | -44.8 dBc | -31.2 dBc | 68.8 uVrms | 38.8 uA | 2.3% | -36.6, -32.2 dB | 0.507 MHz | -44.9 dBc | 48.1 uVrms | -4.4% |
+| ff_1v98_85 | 10 | 1.006 MHz | -51.6 dBc | -44.6 dBc | 90.7 uVrms | 69.6 uA | 1.5% | -35.9, -31.6 dB | 0.510 MHz | -56.1 dBc | 63.7 uVrms | -5.1% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. The narrow Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks; the response stays flat to the corner (no peaking). Against revision 3, where the DAC, comparator and drivers were schematics beside the extracted core, the ramp carries 184.5 fF of wiring in hortune_analog against 147.7 fF in the core alone (the lane to the comparator and its input wiring), about 1.6% more capacitance on Crep and its loads, which lowers the replica's slope against the filter's. vthr carries that ratio and went from 1.187 to 1.181 V (doc/failures.md), so the corners read 0.991 to 1.017 MHz against 0.982 to 1.000 MHz in revision 3. The narrow bench calibrates on its own, and at ss_1v62_m40 its search ends a code lower than the cal bench's (8 against 9), so its corner reads 0.491 MHz. The target at ss_1v62_m40 sits almost exactly between codes 8 and 9, so a layout change of a fraction of a fF on the switch lines can move either search across that boundary (doc/failures.md). ff_1v98_m40 stays at code 2, where the drawn DAC gives the tails 2 to 3% more current than its schematic did, so it reads 1.013 MHz against 0.997 MHz. The spec step of that run took 403 s on 8 cores, with the model, logic and flow benches, and the whole of `.ci/run` on a clean clone with an empty HOME took 7.3 minutes.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. Revision 5 shortened the mirror (w=24 l=2 to w=20 l=1.5) and raised vcm from 0.82 to 0.83 V and vthr from 1.181 to 1.196 V, with the same DAC, capacitors and pair. Against revision 4 the codes are the same or one higher, the corners read 0.989 to 1.007 MHz against 0.986 to 1.013 MHz, and the worst THD at 100 mVpp moved from -44.3 to -44.8 dBc (ff_1v98_m40). The higher mirror pole adds less excess phase to each integrator, so Q sits about 2 points lower than in revision 4, both wide (0.0 to 2.3%) and narrow (-6.4 to -4.4%), as the mirror's own Q rise at code 11 fell from 7.5 to 9.9% to 5.9 to 7.7%; the response stays flat to the corner (no peaking). The supply reaches vout through every mirror, at -31 to -37 dB at 100 kHz and -28 to -32 dB at 1 MHz. The spec step of that run took 1164 s on 8 cores, with the model, logic and flow benches; it holds about 70 calibrations, each of 100 to 290 s on one core.
 
-### Windows of iref and the input DC
+### Windows of iref, the input DC and the output load
 
-The calibration absorbs iref only within the DAC's range. At 9.5 and 10.5 uA every corner calibrates within 0.986 to 1.043 MHz at codes 2 to 26 (rows f3db_iref and code_spare_iref above), so the stated window is 9.5 to 10.5 uA. The mismatch spread at ss_1v62_85 uses most of the room at the top:
+The calibration absorbs iref only within the DAC's range. At 9 and 11 uA every corner calibrates within 0.981 to 1.039 MHz at codes 1 to 29 (rows f3db_iref and code_spare_iref above), so the stated window is 9 to 11 uA, wider than revision 4's 9.5 to 10.5 uA: the shorter mirror narrows the spread of gm over the corners at the ends of the range. ff_1v98_m40 ends at code 1 at 11 uA and ss_1v62_85 at code 29 at 9 uA, each with one code to spare. The mismatch spread at ss_1v62_85 uses the room at the top:
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Codes | Outside 0.93 to 1.07 MHz |
 |---|---|---|---|---|---|---|
-| ss_1v62_85 at 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.949 to 1.036 MHz | 2.18% | 0.990 MHz | 24 to 31 | none: met; sample 7 ends at code 31 (1.036 MHz), with no code to spare |
+| ss_1v62_85 at 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | SS85RANGE | SS85SIGMA | SS85MEAN | SS85CODES | SS85OUT |
 
-The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. `make input-window` sweeps d from -20 to +30 mV at ff_1v98_m40 and ss_1v62_m40 (cal and thd benches, extracted analog side, run into build/input_window): THD at 100 mVpp and 200 kHz stays under -40 dBc from about -10 to +23 mV, the gain at 100 kHz stays within -0.25 to -0.12 dB and f-3dB within 0.968 to 1.018 MHz over the whole sweep. The stated window is vcm - 5 mV to vcm + 15 mV, held by thd_input_dc at both edges at the five corners (-42.4 to -54.0 dBc), which leaves 2.4 dB at the low edge at ff_1v98_m40. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows the sweep.
+The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. The thd bench at the five corners with d from -25 to +25 mV (`signoff sim signoff/hortune.toml thd --samples 0 --at vin_offset=-0.025,-0.02,-0.015,-0.01,0.015,0.02,0.025`, extracted analog side, outside CI) reads:
+
+| d | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 |
+|---|---|---|---|---|---|
+| -25 mV | -43.2 dBc | -38.9 dBc | -41.2 dBc | -35.2 dBc | -46.4 dBc |
+| -20 mV | -44.7 dBc | -40.3 dBc | -42.5 dBc | -37.0 dBc | -47.8 dBc |
+| -15 mV | -46.3 dBc | -41.9 dBc | -43.1 dBc | -38.8 dBc | -49.0 dBc |
+| -10 mV | -48.0 dBc | -43.5 dBc | -44.1 dBc | -40.9 dBc | -50.0 dBc |
+| +15 mV | -51.5 dBc | -43.1 dBc | -47.6 dBc | -42.7 dBc | -55.0 dBc |
+| +20 mV | -50.9 dBc | -41.5 dBc | -48.3 dBc | -40.9 dBc | -55.8 dBc |
+| +25 mV | -50.5 dBc | -40.0 dBc | -48.0 dBc | -39.3 dBc | -54.4 dBc |
+
+The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.8 to -55.8 dBc). It leaves 0.8 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides. `make input-window` sweeps d from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window): INPUTWINDOW. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
+
+The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.990 to 1.008 MHz with a Q rise of 4.0 to 7.4% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads LOAD1P. The stated window is one hortune_ota input and up to 0.5 pF more.
 
 ### Mismatch
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Outside the window |
 |---|---|---|---|---|---|
-| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.933 to 1.018 MHz | 2.40% | 0.986 MHz | none of 0.93 to 1.07 MHz: met, sample 20 at 0.933 MHz (code 9) |
-| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.956 to 1.058 MHz | 3.05% | 1.014 MHz | none of 0.93 to 1.07 MHz: met |
-| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | 0.469 to 0.512 MHz | 2.45% | 0.496 MHz | none of 0.465 to 0.535 MHz: met |
-| ss_1v62_85 at iref 9.5 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9.5u` | 0.949 to 1.036 MHz | 2.18% | 0.990 MHz | none of 0.93 to 1.07 MHz: met |
+| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.948 to 1.022 MHz | 1.90% | 0.995 MHz | none of 0.93 to 1.07 MHz: met; sample 7 at 0.948 MHz (code 9) is under the 0.95 MHz of the own 5% row |
+| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | FFRANGE | FFSIGMA | FFMEAN | FFOUT |
+| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | NRANGE | NSIGMA | NMEAN | NOUT |
+| ss_1v62_85 at iref 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | SS85RANGE | SS85SIGMA | SS85MEAN | SS85OUT |
 
-Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 5% of the tail current at tt_1v80_27 and about 6% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. Sample 20 ends at code 9 in both the wide and the narrow set, where its neighbours in the draw sit a code higher, and gives both sets' lowest sample (0.933 and 0.469 MHz), 0.4% and 0.8% inside the windows. Moving vthr would trade that margin against the ff_1v98_m40 set's top, 1.058 MHz, which is also set by a whole step. The `make mc CORNER=ss_1v62_85 IREF=9.5u` run exits 1 because the supply-current row, bounded at typical only, is judged at that corner too (111.7 uA at 9.5 uA). The attempts that brought the row from 5.3% to 1.6% are in doc/failures.md, and the re-centring of vthr for the drawn analog side too.
+Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 2.5% of gm at tt_1v80_27 and about 6.8% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. The budget of the spread, term by term, is in doc/design_review.rst (Mismatch budget): the transconductors' gm mismatch is the largest term, and the mirror is most of it, so the mirror's size was chosen between its pole and its matching (doc/failures.md). The sigma of 1.90% compares with 2.40% in revision 4, on another draw. The own row that holds the set within 5% misses by one sample and is listed in signoff/pending after three attempts.
 
 ### Mirror pole margin
 
@@ -144,15 +194,17 @@ The doublet of each transconductor's mirror (pole p, zero 2p) adds excess phase 
 
 | Corner | Code 11: pole, Q rise | Calibrated code | Biquad f-3dB there | Pole there | Q rise from the pole alone | Margin to 10% |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | 13.82 MHz, 8.4% | 10 | 1.095 MHz | 13.45 MHz | 8.4% | 1.6 points |
-| ss_1v62_m40 | 14.07 MHz, 8.6% | 9 | 1.108 MHz | 13.35 MHz | 8.6% | 1.4 points |
-| ss_1v62_85 | 12.22 MHz, 7.5% | 25 | 1.094 MHz | 14.46 MHz | 7.9% | 2.1 points |
-| ff_1v98_m40 | 16.07 MHz, 9.9% | 2 | 1.110 MHz | 11.25 MHz | 10.04% | none at 1.110 MHz; about 0.8 points at the calibrated 1.013 MHz |
-| ff_1v98_85 | 13.02 MHz, 9.1% | 9 | 1.093 MHz | 12.31 MHz | 9.1% | 0.9 points |
+| tt_1v80_27 | 17.67 MHz, 6.6% | 10 | 1.082 MHz | 17.20 MHz | 6.63% | 3.4 points |
+| ss_1v62_m40 | 17.83 MHz, 6.8% | 9 | 1.096 MHz | 16.93 MHz | 6.79% | 3.2 points |
+| ss_1v62_85 | 15.50 MHz, 5.9% | 25 | 1.089 MHz | 18.73 MHz | 6.15% | 3.9 points |
+| ff_1v98_m40 | 20.75 MHz, 7.7% | 2 | 1.094 MHz | 14.55 MHz | 7.80% | 2.2 points |
+| ff_1v98_85 | 16.57 MHz, 7.2% | 10 | 1.109 MHz | 16.14 MHz | 7.18% | 2.8 points |
 
-The share follows f0/p closely, about 1.03 f0/p at every corner, against the 0.71 f0/p of the first-order estimate 2 Q f0/(2p). The model's biquad has no layout wiring, so it sits 9 to 12% above the extracted analog side's corner at the calibrated code. Scaled to the extracted 1.013 MHz, the lowest-current corner, ff_1v98_m40 at code 2, reads about 9.2%: the margin there is under one point, and it is listed in signoff/pending. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads 2.1 to 4.6% on the extracted analog side. With narrow high f0/p halves, so the pole's share falls to about 4 to 5%.
+The calibrated-code runs took ss_1v62_85 at code 25, where an earlier calibration of the same circuit had ended, and the sign-off run ends a code higher there. The share follows f0/p, at about 1.03 f0/p. The model's biquad has no layout wiring, so it sits 8 to 11% above the extracted analog side's corner at the calibrated code, and the figures above are that much high. The lowest-current corner, ff_1v98_m40 at code 2, keeps 2.2 points to the specification's 10%, against none in revision 4 (10.04%). The target of at most 6% is not met at any corner but ss_1v62_85: the mirrors that meet it (12 to 13 um2 of gate) fail the locked mismatch row, and signoff/pending keeps mirror_margin. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads 0.0 to 2.3% on the extracted analog side.
 
 ### Range crossings, outside CI
+
+The figures of this section are revision 4's (mirror w=24 l=2, vcm 0.82 V, vthr 1.181 V, iref rows at 9.5 and 10.5 uA and the input DC at -5 and +15 mV); `make crossings` was not rerun on revision 5.
 
 `make crossings` adds four corners to a copy of the configuration (build/crossings/hortune.toml) and runs the ota, dac, comparator, replica and cosim benches and the calibrated cal and thd benches at each (extracted analog side, DAC and comparator, run into build/crossings). `signoff sim --corner` runs every chosen row at those corners in place of the row's own corners (`signoff help spec`), so the supply-current row, which the specification bounds at typical only, is judged at each crossing too. It misses at xff_1v62_85_high (101.9 uA), the run exits 1, and the target prints that miss before it exits; it is the only miss.
 
@@ -206,13 +258,13 @@ Magic writes the LEF (`lef write -hide`) into build/layout/hortune_analog.lef: a
 | Antenna (Magic's antennacheck, own row) | 0 violations |
 | LVS (netgen) | match, 89 devices and 14 ports |
 | Area | 120,703 um2 (443 x 272 um) |
-| corner_to_slope (core bench, narrow low, extracted) | 1.061 tt_1v80_27, 1.057 ss_1v62_m40, 1.038 ss_1v62_85, 1.095 ff_1v98_m40, 1.067 ff_1v98_85 |
-| narrow_to_slope (core bench, narrow high, extracted) | 0.533, 0.530, 0.521, 0.550, 0.537; narrow over wide f-3dB 0.501 to 0.503 |
-| the same two on the schematic (`signoff sim --schematic`, outside the sign-off) | 1.024 to 1.072 and 0.502 to 0.522 |
+| corner_to_slope (core bench, narrow low, extracted) | 1.046 tt_1v80_27, 1.043 ss_1v62_m40, 1.025 ss_1v62_85, 1.077 ff_1v98_m40, 1.050 ff_1v98_85 |
+| narrow_to_slope (core bench, narrow high, extracted) | 0.528, 0.526, 0.517, 0.545, 0.532; narrow over wide f-3dB 0.504 to 0.507 |
+| the same two on the schematic (`signoff sim --schematic`, outside the sign-off) | 1.011 to 1.054 and 0.498 to 0.518 |
 
-Each row's limits are the extracted envelope widened by 2% on each side; they guard the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio. The banks moved corner_to_slope down from the 1.062 to 1.126 of the core without them, so its limits were derived again (doc/failures.md).
+Each row's limits are the extracted envelope widened by 2% on each side; they guard the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio. The banks moved corner_to_slope down from the 1.062 to 1.126 of the core without them, so its limits were derived again (doc/failures.md). Revision 5's shorter mirror moved both rows down by about 1.5% (1.039 to 1.096 and 0.521 to 0.550 in revision 4), and their limits were derived again by the same rule from the new envelope: 1.004 to 1.099 and 0.506 to 0.557.
 
-Extracted wiring, summed from the coupling capacitors of the extracted netlist that `signoff run signoff/hortune_core.toml` writes (build/signoff/hortune_core/netlists/hortune_core.spice), total to every other net. The schematic's former estimates were removed from the drawn blocks; revision 2 is the core before the banks.
+Extracted wiring, summed from the coupling capacitors of the extracted netlist that `signoff run signoff/hortune_core.toml` writes (build/signoff/hortune_core/netlists/hortune_core.spice), total to every other net, as read on revision 4. The schematic's former estimates were removed from the drawn blocks; revision 2 is the core before the banks. Revision 5 changed the inside of the transconductor columns and the switch gates' verticals, and the tables were not summed again.
 
 | Net | Schematic estimate | Revision 2 | Extracted now | Of which to vss | Other large parts |
 |---|---|---|---|---|---|
@@ -253,7 +305,8 @@ The ramp and thr lanes to the comparator add 37 and 47 fF, about 2% of their two
 | c1_unit_open: one C1 unit's top plate left unconnected in the layout | tests/faults/c1_unit_open.patch | lvs:hortune_core in `signoff run signoff/hortune_core.toml` |
 | comparator_clock_riser: the comparator's precharge clock dropped straight down beside the xr riser, in place of down the block's edge; DRC and LVS pass, and the extraction couples 1.68 fF from clk onto xr against 0.40 fF onto xl | tests/faults/comparator_clock_riser.patch | spec:comparator_decision in `signoff run signoff/hortune_comparator.toml` (8 wrong decisions of 16 at every corner) |
 | bank_size: C1b drawn and written as eight units in place of ten, in schematic and layout alike, so LVS passes | tests/faults/bank_size.patch | spec:narrow_to_slope in `signoff run signoff/hortune_core.toml` (0.583 to 0.615, every corner above 0.561) |
-| ota_mirror_length: the transconductor's mirror drawn l=4 for l=2 | tests/faults/ota_mirror_length.patch | spec:mirror_q_rise (the model bench fits a lower mirror pole, and its own Q rise goes over 10%) |
+| ota_mirror_length: the transconductor's mirror written l=4 for l=1.5 | tests/faults/ota_mirror_length.patch | spec:mirror_q_rise (the model bench fits a lower mirror pole, and its own Q rise reads 12.8 to 17.4%) |
+| mirror_revision4: every transconductor's mirror written and drawn at w=24 l=2, its size before revision 5, so LVS passes | tests/faults/mirror_revision4.patch | spec:mirror_q_rise, after the build redraws the core (7.5 to 9.9% at code 11, four corners over 8%) |
 | sar_bit_decision: hortune_sar stores cmp in place of ~cmp | tests/faults/sar_bit_decision.patch | spec:logic_bench (288 failures) |
 
 Each patch is applied by the sign-off tool to a copy of the project, and its first lines say that it is a deliberate test bug.
@@ -273,7 +326,7 @@ make setup typ      # install the Python packages, build the logic, run the typi
 make setup check    # the same set-up, then the tests and the whole sign-off
 ```
 
-`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, `make mc CORNER=ff_1v98_m40` at another corner, `make mc NARROW=1` the narrow bench over the same samples, and `make mc CORNER=ss_1v62_85 IREF=9.5u` the cal bench at another reference current. `make input-window` sweeps THD and gain against the input's DC level at ff_1v98_m40 and ss_1v62_m40. `make layout`, `make layout-dac`, `make layout-comparator` and `make layout-analog` draw a block and sign it off alone, and `make crossings` runs the range crossings. `make model CORNER=...` fits and compares the model at one corner (MODEL_CODE=N for another code than 11), and `make sweep` records THD against amplitude and long spectra on the model at the five corners into doc/sweep. `make logic-bench` and `make flow` run the logic's testbench and flow alone, and `make plots` redraws the datasheet plots from the last sign-off run and the runs of `make mc CORNER=ff_1v98_m40`, `make mc NARROW=1` and `make input-window`. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library, compiles the model and draws the four blocks, with hortune_analog's LEF in build/layout/hortune_analog.lef. scripts/write_dac.py writes circuits/hortune_dac.spice and layout/hortune_dac_units.tcl, which are committed; run it after you change the DAC's unit counts.
+`make typ` prints the trim code, the -3 dB frequency and the THD at tt_1v80_27, from a copy of the configuration without the rows that sweep iref, the input DC, the load or the amplitude, so it runs the typical point alone (two transients) on every core of the machine. `make corners CORNER=ss_1v62_m40` runs every bench at one corner. `make mc` runs the mismatch set at typical, `make mc CORNER=ff_1v98_m40` at another corner, `make mc NARROW=1` the narrow bench over the same samples, and `make mc CORNER=ss_1v62_85 IREF=9u` the cal bench at another reference current. `make input-window` sweeps THD and gain against the input's DC level from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40. `make layout`, `make layout-dac`, `make layout-comparator` and `make layout-analog` draw a block and sign it off alone, and `make crossings` runs the range crossings. `make model CORNER=...` fits and compares the model at one corner (MODEL_CODE=N for another code than 11), and `make sweep` records THD against amplitude and long spectra on the model at the five corners into doc/sweep. `make logic-bench` and `make flow` run the logic's testbench and flow alone, and `make plots` redraws the datasheet plots from the last sign-off run and the runs of `make mc CORNER=ff_1v98_m40`, `make mc NARROW=1` and `make input-window`. `make test` runs the tests of the measurement code alone. `make build` builds the logic's library, compiles the model and draws the four blocks, with hortune_analog's LEF in build/layout/hortune_analog.lef. scripts/write_dac.py writes circuits/hortune_dac.spice and layout/hortune_dac_units.tcl, which are committed; run it after you change the DAC's unit counts.
 
 The project needs the sign-off command `signoff` and does not contain it. `make check` runs `signoff run` on each configuration in signoff/: hortune.toml (the filter, kind models), and hortune_analog.toml, hortune_comparator.toml, hortune_core.toml and hortune_dac.toml (the drawn blocks, kind analog). Only SIGNOFF PASS, the last line of `signoff run`, means signed off. A row listed in signoff/pending that fails ends the run in SIGNOFF OPEN.
 
@@ -304,7 +357,7 @@ The measurement code is the Python package `measure` (THD, integrated noise, res
 
 ## Documents
 
-doc/datasheet.md is the user's guide, with its plots in doc/plots. doc/design_review.rst holds the findings of the reviews of the plan, of the first circuit, of revision 2 and of the plan for revisions 3 and 4, and the run that covers each. doc/failures.md keeps each design failure with its cause and fix. doc/sweep holds the model's THD sweep and spectra.
+doc/datasheet.md is the user's guide, with its plots in doc/plots. doc/design_review.rst holds the findings of the reviews of the plan, of the first circuit, of revision 2, of the plan for revisions 3 and 4, of revision 4 and of the plans for revision 5, with the run that covers each, and the budget of the mismatch spread. doc/failures.md keeps each design failure with its cause and fix. doc/sweep holds the model's THD sweep and spectra.
 
 The sizing of the transconductor follows *Analysis and Design of MOS Differential Amplifier* (technical report, October 2016), section Design of Differential Amplifier: tail current from gm and slew, output resistance from gain, mirror W/L from the upper common-mode limit and tail W/L from the lower one. The mirror pole follows its section Frequency Response.
 
@@ -312,6 +365,9 @@ The sizing of the transconductor follows *Analysis and Design of MOS Differentia
 
 These stay open, and signoff/pending lists each with its figure:
 
-- thd_200mvpp_model: the stretch row misses -40 dBc at 200 mVpp at two corners on the model (worst -34.1 dBc at ss_1v62_m40).
-- mirror_margin: the mirror pole's own Q rise at the lowest-current operating point is about 9.2%, under one point below 10%.
+- thd_200mvpp_model and thd_200mvpp: THD at 200 mVpp misses -40 dBc at the cold corners on the model (worst -34.4 dBc at ss_1v62_m40, code 11) and on the transistors (worst -31.2 dBc at ff_1v98_m40); the stack leaves no room for more overdrive (design section above, doc/failures.md).
+- thd_target: THD at 100 mVpp misses the design's -46 dBc target at three corners (worst -44.8 dBc at ff_1v98_m40); the specification's -40 dBc is met everywhere.
+- input_window: the input DC window is vcm - 10 mV to vcm + 20 mV, short of the -/+25 mV aimed for.
+- mirror_margin: the mirror pole's own Q rise at the calibrated code is at most 7.80% (ff_1v98_m40), short of the 6% aimed for; the specification's 10% keeps a margin of 2.2 points.
+- f3db_mismatch_5pct: one of the 20 mismatch samples reads 0.948 MHz, under the 0.95 MHz of the own 5% row.
 - rawfile_variable_index: one test of the rawfile reader is a listed expected failure (see Benches).

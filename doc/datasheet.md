@@ -22,12 +22,12 @@ The areas are the sign-off's figures from the drawn blocks' own configurations; 
 
 | Pin | Direction | Description |
 |---|---|---|
-| vin | input | signal input, DC from vcm - 5 mV to vcm + 15 mV |
-| vout | output | filter output, DC at vcm |
-| vcm | reference | common-mode voltage, 0.820 V |
-| vcal | reference | calibration step level, vcm - 50 mV (0.770 V) |
-| vthr | reference | ramp threshold, 1.181 V |
-| iref | input | 10 uA into the pin, within 9.5 to 10.5 uA |
+| vin | input | signal input, DC from vcm - 10 mV to vcm + 20 mV |
+| vout | output | filter output, DC at vcm; load window below |
+| vcm | reference | common-mode voltage, 0.830 V |
+| vcal | reference | calibration step level, vcm - 50 mV (0.780 V) |
+| vthr | reference | ramp threshold, 1.196 V |
+| iref | input | 10 uA into the pin, within 9 to 11 uA |
 | clk | input | 10 MHz clock |
 | rst_n | input | active-low reset; calibration starts when it is released |
 | narrow | input | high selects the 500 kHz corner, low the 1 MHz corner; static |
@@ -42,9 +42,9 @@ The calibration sets gm so that G5 integrates (vcm - vcal) over four clock perio
 | Quantity | Effect on f-3dB |
 |---|---|
 | vcm - vcal (50 mV) | inversely proportional: 1 mV of error moves f-3dB by about 2% |
-| vthr - vcm (about 0.36 V of ramp) | proportional: 1 mV moves f-3dB by about 0.28% |
+| vthr - vcm (0.366 V of ramp) | proportional: 1 mV moves f-3dB by about 0.27% |
 | clock frequency | proportional, since the integration lasts four clock periods |
-| iref | none to first order within 9.5 to 10.5 uA; it sets the code range, and the calibration absorbs it |
+| iref | none to first order within 9 to 11 uA; it sets the code range, and the calibration absorbs it |
 
 vcal must therefore be derived from vcm, for example by a resistor divider on the same reference, so that their difference is held to a fraction of a millivolt. The benches drive every reference through 100 ohm.
 
@@ -55,9 +55,9 @@ vcal must therefore be derived from vcm, for example by a resistor divider on th
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
 | Input amplitude | 100 mVpp for at most -40 dBc THD at 200 kHz (100 kHz with narrow high); see the THD curve for more |
-| Input DC level | vcm - 5 mV to vcm + 15 mV |
-| Reference current | 9.5 to 10.5 uA |
-| Load on vout | one hortune_ota input (a w=8 l=8 gate, about 0.22 pF in the model fit), as simulated; a larger load raises Q and was not simulated |
+| Input DC level | vcm - 10 mV to vcm + 20 mV |
+| Reference current | 9 to 11 uA |
+| Load on vout | one hortune_ota input (a w=8 l=8 gate, about 0.22 pF in the model fit) and up to 0.5 pF more; a larger load raises Q (11% at ff_1v98_m40 with 1 pF more) |
 | Clock | 10 MHz during calibration |
 
 ## Calibration sequence
@@ -93,42 +93,47 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Calibrated code | 10 | 9 | 25 | 2 | 9 | | extracted |
-| f-3dB after calibration | 1.000 MHz | 1.017 MHz | 0.998 MHz | 1.013 MHz | 0.991 MHz | 0.95 to 1.05 MHz | extracted |
-| Gain at 100 kHz | -0.14 dB | -0.17 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
+| Calibrated code | 10 | 9 | 26 | 2 | 10 | | extracted |
+| f-3dB after calibration | 0.989 MHz | 1.007 MHz | 1.005 MHz | 1.000 MHz | 1.006 MHz | 0.95 to 1.05 MHz | extracted |
+| Gain at 100 kHz | -0.15 dB | -0.18 dB | -0.22 dB | -0.13 dB | -0.15 dB | 0 +/- 1 dB | extracted |
 | Peaking | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
-| Q rise over 1/sqrt(2) | 2.4% | 2.1% | 1.9% | 4.6% | 3.5% | at most 10% | extracted |
-| THD, 100 mVpp at 200 kHz | -50.3 dBc | -45.4 dBc | -44.7 dBc | -44.3 dBc | -50.6 dBc | at most -40 dBc | extracted |
-| THD, input DC at vcm - 5 mV | -48.8 dBc | -44.1 dBc | -43.8 dBc | -42.4 dBc | -49.9 dBc | at most -40 dBc | extracted |
-| THD, input DC at vcm + 15 mV | -51.5 dBc | -42.8 dBc | -46.4 dBc | -43.0 dBc | -54.0 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 1 MHz | 77.6 uVrms | 62.8 uVrms | 83.8 uVrms | 68.9 uVrms | 91.5 uVrms | at most 250 uVrms | extracted |
-| f-3dB, narrow high | 0.503 MHz | 0.491 MHz | 0.500 MHz | 0.510 MHz | 0.499 MHz | 0.475 to 0.525 MHz | extracted |
-| Gain at 50 kHz, narrow high | -0.15 dB | -0.18 dB | -0.20 dB | -0.13 dB | -0.14 dB | 0 +/- 1 dB | extracted |
+| Q rise over 1/sqrt(2) | 0.5% | 0.3% | 0.0% | 2.3% | 1.5% | at most 10% | extracted |
+| THD, 100 mVpp at 200 kHz | -51.1 dBc | -45.9 dBc | -45.9 dBc | -44.8 dBc | -51.6 dBc | at most -40 dBc | extracted |
+| THD, 200 mVpp at 200 kHz | -40.8 dBc | -33.8 dBc | -38.0 dBc | -31.2 dBc | -44.6 dBc | -40 dBc (stretch, not met at three corners) | extracted |
+| THD, input DC at vcm - 10 mV | -48.0 dBc | -43.5 dBc | -44.1 dBc | -40.8 dBc | -50.0 dBc | at most -40 dBc | extracted |
+| THD, input DC at vcm + 20 mV | -50.9 dBc | -41.5 dBc | -47.8 dBc | -40.9 dBc | -55.8 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 1 MHz | 78.0 uVrms | 63.2 uVrms | 84.2 uVrms | 68.8 uVrms | 90.7 uVrms | at most 250 uVrms | extracted |
+| Supply to vout, 100 kHz | -35.4 dB | -31.5 dB | -31.2 dB | -36.6 dB | -35.9 dB | | extracted |
+| Supply to vout, 1 MHz | -31.5 dB | -28.1 dB | -28.3 dB | -32.2 dB | -31.6 dB | | extracted |
+| f-3dB with 0.5 pF more on vout | 0.990 MHz | 1.008 MHz | 1.006 MHz | 0.999 MHz | 1.006 MHz | 0.95 to 1.05 MHz | extracted |
+| Q rise with 0.5 pF more on vout | 5.1% | 4.3% | 4.0% | 7.4% | 6.6% | at most 10% | extracted |
+| f-3dB, narrow high | 0.500 MHz | 0.504 MHz | 0.501 MHz | 0.507 MHz | 0.510 MHz | 0.475 to 0.525 MHz | extracted |
+| Gain at 50 kHz, narrow high | -0.16 dB | -0.19 dB | -0.22 dB | -0.14 dB | -0.16 dB | 0 +/- 1 dB | extracted |
 | Peaking, narrow high | 0 dB | 0 dB | 0 dB | 0 dB | 0 dB | at most 1 dB | extracted |
-| Q rise over 1/sqrt(2), narrow high | -4.6% | -5.2% | -5.3% | -3.3% | -4.0% | at most 10% | extracted |
-| THD, 100 mVpp at 100 kHz, narrow high | -51.9 dBc | -45.5 dBc | -45.3 dBc | -44.6 dBc | -55.0 dBc | at most -40 dBc | extracted |
-| Output noise, 10 kHz to 500 kHz, narrow high | 54.1 uVrms | 44.5 uVrms | 58.9 uVrms | 47.7 uVrms | 63.6 uVrms | at most 250 uVrms | extracted |
-| f-3dB at iref 9.5 uA | 1.000 MHz | 0.989 MHz | 0.991 MHz | 1.036 MHz | 0.992 MHz | 0.95 to 1.05 MHz | extracted |
-| f-3dB at iref 10.5 uA | 0.997 MHz | 1.013 MHz | 0.994 MHz | 1.043 MHz | 0.986 MHz | 0.95 to 1.05 MHz | extracted |
-| Code at iref 9.5 and 10.5 uA | 11, 9 | 9, 8 | 26, 23 | 3, 2 | 10, 8 | 1 to 30 | extracted |
-| Supply current after calibration | 66.8 uA | 59.9 uA | 113.7 uA | 38.7 uA | 66.0 uA | at most 80 uA at typical | extracted |
+| Q rise over 1/sqrt(2), narrow high | -5.6% | -6.2% | -6.4% | -4.4% | -5.1% | at most 10% | extracted |
+| THD, 100 mVpp at 100 kHz, narrow high | -52.5 dBc | -46.1 dBc | -47.0 dBc | -44.9 dBc | -56.1 dBc | at most -40 dBc | extracted |
+| Output noise, 10 kHz to 500 kHz, narrow high | 54.9 uVrms | 44.6 uVrms | 60.0 uVrms | 48.1 uVrms | 63.7 uVrms | at most 250 uVrms | extracted |
+| f-3dB at iref 9 uA | 0.987 MHz | 1.007 MHz | 0.997 MHz | 1.039 MHz | 1.004 MHz | 0.95 to 1.05 MHz | extracted |
+| f-3dB at iref 11 uA | 0.981 MHz | 0.994 MHz | 0.996 MHz | 0.999 MHz | 0.998 MHz | 0.95 to 1.05 MHz | extracted |
+| Code at iref 9 and 11 uA | 12, 8 | 11, 7 | 29, 22 | 4, 1 | 12, 8 | 1 to 30 | extracted |
+| Supply current after calibration | 66.9 uA | 60.0 uA | 117.6 uA | 38.8 uA | 69.6 uA | at most 80 uA at typical | extracted |
 | Calibration time | 57.53 cycles | 57.53 | 57.53 | 57.53 | 57.53 | at most 64 | extracted |
-| gm span, code 31 over code 0 | 2.17 | 2.19 | 2.03 | 2.28 | 2.11 | at least 1.9 | extracted DAC |
-| Phase margin of G4, worse of codes 0 and 31 | 87.0 deg | 87.0 deg | 87.5 deg | 86.4 deg | 86.7 deg | at least 60 deg | schematic |
-| Mirror pole at code 0 | 11.66 MHz | 10.78 MHz | 10.37 MHz | 13.19 MHz | 11.09 MHz | | schematic |
+| gm span, code 31 over code 0 | 2.18 | 2.21 | 2.05 | 2.28 | 2.11 | at least 1.9 | extracted DAC |
+| Phase margin of G4, worse of codes 0 and 31 | 87.9 deg | 87.7 deg | 88.2 deg | 87.4 deg | 87.6 deg | at least 60 deg | schematic |
+| Mirror pole at code 0 | 15.54 MHz | 14.36 MHz | 13.80 MHz | 17.67 MHz | 14.75 MHz | | schematic |
 
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
-| f-3dB over 20 mismatch samples, tt_1v80_27 | 0.933 to 1.018 MHz, sigma 2.40% | 0.93 to 1.07 MHz | extracted |
-| f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.956 to 1.058 MHz, sigma 3.05% | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
-| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.469 to 0.512 MHz, sigma 2.45% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
-| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9.5 uA | 0.949 to 1.036 MHz, sigma 2.18%, codes 24 to 31 | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9.5u` |
-| Comparator offset sigma, 30 samples, tt_1v80_27 | 1.29 mV | at most 2 mV | extracted comparator |
-| Output offset sigma before calibration, 20 samples | 2.49 mV | | extracted |
+| f-3dB over 20 mismatch samples, tt_1v80_27 | 0.948 to 1.022 MHz, sigma 1.90% | 0.93 to 1.07 MHz | extracted |
+| f-3dB over 20 mismatch samples, ff_1v98_m40 | FFSET | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
+| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | NSET | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
+| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9 uA | SS85SET | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9u` |
+| Comparator offset sigma, 30 samples, tt_1v80_27 | 1.26 mV | at most 2 mV | extracted comparator |
+| Output offset sigma before calibration, 20 samples | 2.77 mV | | extracted |
 | 1 MHz transient gain against .ac at the same code, tt_1v80_27 | -0.003 dB | +/- 0.087 dB | extracted |
-| Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.51 us | | extracted |
+| Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.52 us | | extracted |
 
-The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 3 to 5% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9.5 to 10.5 uA keeps a code to spare at both ends at every corner; at ss_1v62_85 and 9.5 uA one sample of the mismatch set reaches code 31 (still at 1.036 MHz), so the top of the range is used up there.
+The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 4 to 6% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9 to 11 uA keeps a code to spare at both ends at every corner (codes 1 to 29); SS85NOTE. The supply reaches vout through every mirror of the single-ended filter, so ripple on vdd at 100 kHz appears on vout about 31 to 37 dB down. A load on vout beyond the bench's next stage adds to C2 but not to the replica: it raises Q more than it lowers f0, so 0.5 pF more moves f-3dB by under 0.1% and raises Q by up to 5 points (7.4% at ff_1v98_m40).
 
 ![Magnitude response](plots/response.png)
 
@@ -140,7 +145,7 @@ The noise is from .noise at the calibrated code with the logic stopped, since ng
 
 ![Input DC window](plots/input_window.png)
 
-*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two worst corners (extracted analog side, `make input-window`). The stated window, vcm - 5 mV to vcm + 15 mV, leaves at least 2 dB to -40 dBc there.*
+*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two cold corners (extracted analog side, `make input-window`), with the stated window, vcm - 10 mV to vcm + 20 mV, shaded. It leaves 0.8 dB to -40 dBc at ff_1v98_m40.*
 
 ![Mismatch sets](plots/mismatch.png)
 
@@ -152,16 +157,17 @@ The behavioural model, models/hortune_gm.va, is a Verilog-A transconductor for O
 
 | Parameter | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 | Limit | Source |
 |---|---|---|---|---|---|---|---|
-| Model f-3dB against transistors, code 11 | 0.45% | 1.13% | 0.66% | 0.55% | 0.52% | at most 3% | model and schematic |
-| THD at 200 mVpp, 200 kHz | -41.6 dBc | -34.1 dBc | -41.6 dBc | -39.8 dBc | -45.0 dBc | -40 dBc (stretch, not met at two corners) | model |
-| Dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude | 60.1 dB | 58.0 dB | 58.5 dB | 61.5 dB | 60.4 dB | at least 50 dB (stretch) | model |
-| Q rise from the mirror pole alone | 8.4% | 8.6% | 7.5% | 9.9% | 9.1% | at most 10% | model |
+| Model f-3dB against transistors, code 11 | 0.32% | 1.01% | 0.57% | 0.37% | 0.37% | at most 3% | model and schematic |
+| THD at 200 mVpp, 200 kHz | -41.8 dBc | -34.4 dBc | -41.9 dBc | -39.9 dBc | -45.1 dBc | -40 dBc (stretch, not met at two corners) | model |
+| Dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude | 60.1 dB | 58.0 dB | 58.7 dB | 61.5 dB | 60.4 dB | at least 50 dB (stretch) | model |
+| Q rise from the mirror pole alone, code 11 | 6.6% | 6.8% | 5.9% | 7.7% | 7.2% | at most 8% (own row; the specification's 10% for the whole Q rise) | model |
+| Q rise from the mirror pole alone, calibrated code | 6.6% (10) | 6.8% (9) | 6.2% (25) | 7.8% (2) | 7.2% (10) | 6% (target, not met) | model, `make model CORNER=... MODEL_CODE=...` |
 
 ![THD against amplitude on the model](sweep/thd_amplitude.png)
 
-*THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep), run when the model's bias came from the DAC's schematic. With the drawn DAC the model's THD at 200 mVpp (table above) moved by 0.3 to 0.4 dB.*
+*THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep), fitted to revision 5's transconductor with the bias from the extracted DAC.*
 
-At 100 mVpp, the amplitude that the specification holds, THD is at most -44.3 dBc on the extracted analog side at the calibrated code. On the model at code 11 (`make sweep`, DAC schematic), THD reaches -40 dBc at 135 mVpp at ss_1v62_m40, where the input pair sits close to triode, and at 194 to 261 mVpp at the other corners.
+At 100 mVpp, the amplitude that the specification holds, THD is at most -44.8 dBc on the extracted analog side at the calibrated code. On the model at code 11 (model bench of the sign-off run), THD reaches -40 dBc at 140 mVpp at ss_1v62_m40 and at 199 to 267 mVpp at the other corners. The model has no headroom limits, so the transistors read lower at 200 mVpp at the cold corners (-33.8 dBc at ss_1v62_m40 and -31.2 dBc at ff_1v98_m40, table above), where the pair runs at the least current of any corner.
 
 ## Plots
 

@@ -257,8 +257,8 @@ The mirror's own Q rise at ff_1v98_m40's calibrated code 2 read 10.04% in revisi
 | w=20 l=1 | 20 um2 | 20 | 6.43% | 1.59% | not run |
 | w=24 l=1 (attempt 2) | 24 um2 | 24 | 6.80% | 1.54% | 0.950 to 1.109 MHz, sample 9 at code 13 over 1.07 MHz |
 | w=24 l=1.5 | 36 um2 | 16 | 8.31% | 1.21% | not run |
-| w=20 l=1.5 (attempt 3, the design) | 30 um2 | 13 | 7.79% | 1.22% | SETR5 |
+| w=20 l=1.5 (attempt 3, the design) | 30 um2 | 13 | 7.79% | 1.22% | 0.948 to 1.022 MHz, sigma 1.90%, every sample inside; sample 7 under 0.95 MHz |
 
-f-3dB after calibration moves with g2 + g3 - g4 - g5, so its sigma is about twice a transconductor's gm sigma, and the locked row holds every one of the 20 samples within 7%. Attempts 1 and 2 met the 6% target, or came near it, and failed that row. The mirror of attempt 3 keeps the row and 2.2 points of the specification's 10% margin at the lowest-current operating point, against none in revision 4.
+f-3dB after calibration moves with g2 + g3 - g4 - g5, so its sigma is about twice a transconductor's gm sigma, and the locked row holds every one of the 20 samples within 7%. Attempts 1 and 2 met the 6% target, or came near it, and failed that row. The mirror of attempt 3 keeps the row and 2.2 points of the specification's 10% margin at the lowest-current operating point, against none in revision 4. The mismatch sets of attempts 1 to 3 are also the three attempts at the own row that holds the set within 5% (f3db_mismatch_5pct): 7, 1 and 1 samples outside 0.95 to 1.05 MHz. Each set comes from `signoff sim signoff/hortune.toml cal` or the sign-off run on its own layout, so each is a fresh draw.
 
 Not fixed: the own target of 6% is out of reach with a five-transistor pair whose mirror must stay near weak inversion for the upper input limit (a lower W/L at the same area matches better but lowers the mirror node). signoff/pending keeps mirror_margin with these figures.
