@@ -63,7 +63,7 @@ Every transconductor is the same five-transistor pair, sized by the procedure of
 |---|---|---|
 | Tail current from gm and slew | gm sets f0 = gm / (2 pi sqrt(C1 C2)) with C1 of ten and C2 of four 1.0 pF units, so about 45 uS at f0. The slew rate I/C2 must exceed the 200 mVpp tone's 2 pi f A at 1 MHz (0.63 V/us) | 10 uA at tt_1v80_27 (code 10), 4.5 to 21 uA over the codes and corners; I/C2 is at least 1.1 V/us at code 0 |
 | Output resistance from gain | each integrator loses gm/A to the output conductance, so a gain A of 40 dB keeps the loss near 1% of gm | 40.8 to 44.8 dB over codes 0 and 31 at the five corners (ota bench) |
-| Mirror W/L from the upper common-mode limit | at ss_1v62_m40 the mirror-side input device must stay saturated with G3's mirror-side gate at vcm + 100 mV: vcm + 0.1 V at most V(mirror) + Vth | w=24 l=1 (W/L 24), l=1 for the mirror pole |
+| Mirror W/L from the upper common-mode limit | at ss_1v62_m40 the mirror-side input device must stay saturated with G3's mirror-side gate at vcm + 100 mV: vcm + 0.1 V at most V(mirror) + Vth | w=20 l=1.5 (W/L 13); its gate area, 30 um2, is set between the mirror pole and its matching |
 | Tail W/L from the lower common-mode limit | at ss_1v62_85 and code 31 the tail must keep vcm - Vgs above its Vdsat | w=128 l=2 (W/L 64) |
 
 The stack at the two corners that bound it, one transconductor at the calibrated code with its output at vcm (DC operating point, schematic, bias from the DAC's schematic):
@@ -72,16 +72,16 @@ The stack at the two corners that bound it, one transconductor at the calibrated
 |---|---|---|
 | supply | 1.62 V | 1.62 V |
 | tail current | 8.9 uA | 19.6 uA |
-| mirror Vsg | 1.17 V | 1.02 V |
-| mirror node | 0.450 V | 0.599 V |
+| mirror Vsg | 1.21 V | 1.08 V |
+| mirror node | 0.408 V | 0.536 V |
 | pair Vth (with body effect) | 0.534 V | 0.418 V |
-| upper input limit, mirror node + Vth | 0.984 V | 1.017 V |
+| upper input limit, mirror node + Vth | 0.942 V | 0.954 V |
 | highest input, vcm + 100 mV | 0.930 V | 0.930 V |
 | pair Vgs | 0.678 V | 0.741 V |
 | tail node, vcm - Vgs | 0.152 V | 0.089 V |
 | tail Vdsat | 0.042 V | 0.078 V |
 
-The upper limit binds at ss_1v62_m40, where the mirror's Vsg is largest, and the lower one at ss_1v62_85, where the pair needs the most Vgs for the most current. vcm (0.83 V) sits where both hold, with 54 mV above the highest input at ss_1v62_m40 and 11 mV over the tail's Vdsat at ss_1v62_85 and code 31. More overdrive in the pair would buy linearity at the cold corners, but it raises Vgs at ss_1v62_85, where the tail has no room left, and a higher vcm to pay for it runs into the top at ss_1v62_m40 and into the replica's output stage at the top of its ramp. doc/failures.md keeps the attempts that found these limits.
+The upper limit binds at ss_1v62_m40, where the mirror's Vsg is largest, and the lower one at ss_1v62_85, where the pair needs the most Vgs for the most current. vcm (0.83 V) sits where both hold, with 12 mV above the highest input at ss_1v62_m40 and 11 mV over the tail's Vdsat at ss_1v62_85 and code 31. More overdrive in the pair would buy linearity at the cold corners, but it raises Vgs at ss_1v62_85, where the tail has no room left, and a higher vcm to pay for it runs into the top at ss_1v62_m40 and into the replica's output stage at the top of its ramp. doc/failures.md keeps the attempts that found these limits.
 
 ## Results
 
