@@ -262,3 +262,9 @@ The mirror's own Q rise at ff_1v98_m40's calibrated code 2 read 10.04% in revisi
 f-3dB after calibration moves with g2 + g3 - g4 - g5, so its sigma is about twice a transconductor's gm sigma, and the locked row holds every one of the 20 samples within 7%. Attempts 1 and 2 met the 6% target, or came near it, and failed that row. The mirror of attempt 3 keeps the row and 2.2 points of the specification's 10% margin at the lowest-current operating point, against none in revision 4. The mismatch sets of attempts 1 to 3 are also the three attempts at the own row that holds the set within 5% (f3db_mismatch_5pct): 7, 1 and 1 samples outside 0.95 to 1.05 MHz. Each set comes from `signoff sim signoff/hortune.toml cal` or the sign-off run on its own layout, so each is a fresh draw.
 
 Not fixed: the own target of 6% is out of reach with a five-transistor pair whose mirror must stay near weak inversion for the upper input limit (a lower W/L at the same area matches better but lowers the mirror node). signoff/pending keeps mirror_margin with these figures.
+
+## Core ratio rows after the shorter mirror
+
+The first run of signoff/hortune_core.toml on revision 5's core read corner_to_slope 1.018 to 1.070 with the mirror at w=16 l=0.8, and 1.013 at ss_1v62_85 with the pair at W/L 0.8, under the row's 1.018. The mirror pole adds excess phase to each integrator of the biquad, which raises its f-3dB against the replica's ramp, and a higher pole adds less, so the ratio fell by about 1.5% at every corner. The replica and the filter share the change, and the calibration follows it through vthr.
+
+Fix: the limits were derived again by the same rule, the extracted envelope of the drawn mirror (w=20 l=1.5) widened by 2% on each side: corner_to_slope 1.025 to 1.078 gives 1.004 to 1.099, and narrow_to_slope 0.517 to 0.545 gives 0.506 to 0.557 (`signoff run signoff/hortune_core.toml`). The planted fault bank_size is still caught by narrow_to_slope.
