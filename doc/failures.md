@@ -265,6 +265,6 @@ Not fixed: the own target of 6% is out of reach with a five-transistor pair whos
 
 ## Core ratio rows after the shorter mirror
 
-The first run of signoff/hortune_core.toml on revision 5's core read corner_to_slope 1.018 to 1.070 with the mirror at w=16 l=0.8, and 1.013 at ss_1v62_85 with the pair at W/L 0.8, under the row's 1.018. The mirror pole adds excess phase to each integrator of the biquad, which raises its f-3dB against the replica's ramp, and a higher pole adds less, so the ratio fell by about 1.5% at every corner. The replica and the filter share the change, and the calibration follows it through vthr.
+The first run of signoff/hortune_core.toml on revision 5's core read corner_to_slope 1.0177 to 1.070 with the mirror at w=16 l=0.8, and 1.0132 at ss_1v62_85 with the pair at W/L 0.8, under the row's 1.018. The mirror pole adds excess phase to each integrator of the biquad, which raises its f-3dB against the replica's ramp, and a higher pole adds less, so the ratio fell by about 1.5% at every corner. The replica and the filter share the change, and the calibration follows it through vthr.
 
 Fix: the limits were derived again by the same rule, the extracted envelope of the drawn mirror (w=20 l=1.5) widened by 2% on each side: corner_to_slope 1.025 to 1.078 gives 1.004 to 1.099, and narrow_to_slope 0.517 to 0.545 gives 0.506 to 0.557 (`signoff run signoff/hortune_core.toml`). The planted fault bank_size is still caught by narrow_to_slope.
