@@ -35,8 +35,9 @@ USAGE = """usage: run_filter.py cal|thd|noise|tone|narrow|mode|includes
 
 signoff runs this script with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR,
 SIGNOFF_VDD and SIGNOFF_CORNER set, and SIGNOFF_IREF, SIGNOFF_VIN_OFFSET,
-SIGNOFF_THD_VPP or SIGNOFF_VOUT_LOAD where a row's `at` sets them. The script writes signoff.inc, levels.inc, bench.inc and
-found_code.inc into $SIGNOFF_DIR and runs the decks of benches/ there.
+SIGNOFF_THD_VPP or SIGNOFF_VOUT_LOAD where a row's `at` sets them. The script
+writes signoff.inc, levels.inc, bench.inc and found_code.inc into $SIGNOFF_DIR
+and runs the decks of benches/ there.
 
 To run the calibration by hand, set the first three variables, then:
     python3 benches/run_filter.py includes
@@ -88,7 +89,7 @@ CODE_BITS = ["code0", "code1", "code2", "code3", "code4"]
 ANALYSIS_DECKS = {"cal": ["tied_ac"], "thd": ["tied_thd"], "noise": ["tied_noise"], "tone": ["tied_tone"],
                   "narrow": ["tied_ac", "tied_noise", "tied_thd"], "mode": ["tied_ac"]}
 FIGURES = {"cal": ["code", "f3db_mhz", "cycles", "gain_100k_db", "peaking_db", "q_rise_pct", "idd_ua", "offset_mv",
-                   "psrr_100k_db", "psrr_1m_db"],
+                   "supply_gain_100k_db", "supply_gain_1m_db"],
            "thd": ["code", "thd_dbc"], "noise": ["code", "noise_uvrms"],
            "tone": ["code", "ac_gain_db", "tone_gain_db", "error_db"],
            "narrow": ["code", "f3db_mhz", "gain_50k_db", "peaking_db", "q_rise_pct", "noise_uvrms", "thd_dbc"],
@@ -293,8 +294,8 @@ def main():
             figures["cycles"] = found["cycles"]
             figures["idd_ua"] = found["idd_ua"]
             figures["offset_mv"] = 1e3 * operating_point(output, "reset_offset")
-            figures["psrr_100k_db"] = operating_point(output, "supply_gain_100k_db")
-            figures["psrr_1m_db"] = operating_point(output, "supply_gain_1m_db")
+            figures["supply_gain_100k_db"] = operating_point(output, "supply_gain_100k_db")
+            figures["supply_gain_1m_db"] = operating_point(output, "supply_gain_1m_db")
             check_same_sample(found, 1e3 * operating_point(output, "found_offset"))
         elif deck == "tied_thd":
             figures["thd_dbc"] = thd_dbc(vectors["time"], vectors["v(vout)"], settings["thd_hz"], periods=THD_PERIODS)

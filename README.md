@@ -334,8 +334,8 @@ The project needs the sign-off command `signoff` and does not contain it. `make 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| cal | benches/run_filter.py: calibration transient, then .ac with the drivers' inputs tied to the found code; a row's `at` sets iref and the input DC (vin_offset) | code, f3db_mhz, cycles, gain_100k_db, peaking_db, q_rise_pct, idd_ua, offset_mv |
-| thd | calibration, then a 200 kHz, 100 mVpp transient at the found code | thd_dbc |
+| cal | benches/run_filter.py: calibration transient, then .ac with the drivers' inputs tied to the found code, and a second .ac from the supply with the input quiet; a row's `at` sets iref, the input DC (vin_offset) and a capacitance added on vout (vout_load) | code, f3db_mhz, cycles, gain_100k_db, peaking_db, q_rise_pct, idd_ua, offset_mv, supply_gain_100k_db, supply_gain_1m_db |
+| thd | calibration, then a 200 kHz transient at the found code, 100 mVpp unless a row's `at` sets thd_vpp | thd_dbc |
 | noise | calibration, then .noise at the found code | noise_uvrms |
 | tone | calibration, then a 1 MHz sine against .ac at the found code | error_db |
 | narrow | calibration with narrow high from power-up, then .ac, .noise to 500 kHz and a 100 kHz, 100 mVpp transient at the found code | code, f3db_mhz, gain_50k_db, peaking_db, q_rise_pct, noise_uvrms, thd_dbc |
