@@ -350,6 +350,7 @@ The project needs the sign-off command `signoff` and does not contain it. `make 
 | replica | one bit of the sequence at a fixed code | ramp_height_mv, ramp_ratio, start_level_mv, az_residue_mv |
 | core | benches/core.sp in signoff/hortune_core.toml: the core alone at a fixed bench bias, .ac of the biquad with narrow low and high, and one replica integration | f3db_per_slope, f0_per_slope, narrow_f3db_per_slope, narrow_ratio |
 | model | benches/run_model.py: hortune_ota block runs at code 11, the Verilog-A fit, and the model biquad against the transistor biquad | f3db_error_pct, mirror_q_rise_pct, thd_200mvpp_dbc, dynamic_range_db, and every fitted parameter |
+| antenna | benches/run_antenna.py CELL in each drawn block's configuration: Magic reads the block's GDS, extracts it and runs antennacheck; the bench fails if Magic does not finish the check or prints a line about antennas that it cannot read | violations |
 | logic | benches/run_logic.py: the self-checking testbench and the reset test in Icarus | failures, reset_unknowns |
 | flow | flow/run_flow.py: the stock ORFS flow on sky130hd and OpenSTA at two corners | violations, slack_slow_ns, slack_fast_ns |
 
