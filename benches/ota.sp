@@ -47,10 +47,20 @@ let mirror_pole = vector(32)
 let gain = vector(32)
 let loop_gain = vector(32)
 let unity = vector(32)
+let tail = vector(32)
+let mirror = vector(32)
 foreach c 0 31
   echo "Running the loop at code $c"
   alterparam code=$c
   reset
+
+  * take the stack of the held copy, both inputs at vcm
+  op
+  let tail_now = v(xgm.tail)
+  let mirror_now = v(xgm.mirror)
+  set tail_value = "$&tail_now"
+  set mirror_value = "$&mirror_now"
+
   ac dec 40 10 1g
   let loop = -v(out)/v(inn)
   let loop_db = db(loop)
@@ -80,6 +90,8 @@ foreach c 0 31
   let gain[$c] = $gain_value
   let loop_gain[$c] = $loop_value
   let unity[$c] = $unity_value
+  let tail[$c] = $tail_value
+  let mirror[$c] = $mirror_value
 end
 
 * report each code, then the worse of the two
@@ -94,6 +106,10 @@ let loop_gain_code0_db = loop_gain[0]
 let loop_gain_code31_db = loop_gain[31]
 let unity_code0_mhz = unity[0]
 let unity_code31_mhz = unity[31]
+let tail_code0_v = tail[0]
+let tail_code31_v = tail[31]
+let mirror_code0_v = mirror[0]
+let mirror_code31_v = mirror[31]
 let pm_deg = pm_code0_deg
 let mirror_pole_mhz = mirror_pole_code0_mhz
 let gain_db = gain_code0_db
@@ -108,6 +124,7 @@ if gain_code31_db < gain_db
 end
 print pm_code0_deg pm_code31_deg mirror_pole_code0_mhz mirror_pole_code31_mhz
 print gain_code0_db gain_code31_db loop_gain_code0_db loop_gain_code31_db unity_code0_mhz unity_code31_mhz
+print tail_code0_v tail_code31_v mirror_code0_v mirror_code31_v
 print pm_deg mirror_pole_mhz gain_db
 .endc
 .end

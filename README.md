@@ -66,7 +66,7 @@ Every transconductor is the same five-transistor pair, sized by the procedure of
 | Mirror W/L from the upper common-mode limit | at ss_1v62_m40 the mirror-side input device must stay saturated with G3's mirror-side gate at vcm + 100 mV: vcm + 0.1 V at most V(mirror) + Vth | w=20 l=1.5 (W/L 13); its gate area, 30 um2, is set between the mirror pole and its matching |
 | Tail W/L from the lower common-mode limit | at ss_1v62_85 and code 31 the tail must keep vcm - Vgs above its Vdsat | w=128 l=2 (W/L 64) |
 
-The stack at the two corners that bound it, one transconductor at the calibrated code with its output at vcm (DC operating point, schematic, bias from the DAC's schematic):
+The stack at the two corners that bound it, one transconductor at the calibrated code with both inputs and its output at vcm. The table comes from a DC operating point outside the project's benches (schematic transconductor, bias from the DAC's schematic, four more tails on nbias), run to read Vth and Vdsat; the ota bench of the sign-off run prints the tail and mirror nodes of the same copy at codes 0 and 31 with the bias from the extracted DAC (tail_code31_v 0.086 V at ss_1v62_85, mirror_code0_v 0.442 V and mirror_code31_v 0.358 V at ss_1v62_m40).
 
 | Quantity | ss_1v62_m40, code 9 | ss_1v62_85, code 31 |
 |---|---|---|
@@ -340,7 +340,7 @@ The project needs the sign-off command `signoff` and does not contain it. `make 
 | tone | calibration, then a 1 MHz sine against .ac at the found code | error_db |
 | narrow | calibration with narrow high from power-up, then .ac, .noise to 500 kHz and a 100 kHz, 100 mVpp transient at the found code | code, f3db_mhz, gain_50k_db, peaking_db, q_rise_pct, noise_uvrms, thd_dbc |
 | mode | calibration with narrow low, narrow raised 9 us after power-up, a 20 mVpp tone at 500 kHz from 20 us, then the narrow .ac at the found code | code_change, settle_us, tone_error_db, ac_f3db_mhz, settled_f3db_mhz (the .ac corner scaled by the tone's gain against the .ac gain) |
-| ota | G4 loaded as in the biquad, loop broken for AC, at codes 0 and 31 | pm_deg and mirror_pole_mhz (the worse code), gain_db, and each figure per code |
+| ota | G4 loaded as in the biquad, loop broken for AC, at codes 0 and 31, and the operating point of a copy with its output held at vcm | pm_deg and mirror_pole_mhz (the worse code), gain_db, the tail and mirror nodes (tail_code0_v, tail_code31_v, mirror_code0_v, mirror_code31_v), and each figure per code |
 | dac | gm of one transconductor at codes 0, 1, 10, 11, 12, 30 and 31 | gm_span, step_low_pct, step_mid_pct, step_high_pct |
 | dac_current | benches/dac_current.sp in signoff/hortune_dac.toml: the DAC alone, nbias mirrored into one tail at a 0.4 V drain, codes 0, 15, 16 and 31 with done high | tail_span, carry_step, tail0_ua, tail15_ua, tail16_ua, tail31_ua |
 | comparator | slow ramp on the real ramp capacitor, thr floating on its own | offset_mv, kick_mv, kick_shift_mv, idd_ua |
