@@ -66,7 +66,7 @@ Every transconductor is the same five-transistor pair, sized by the procedure of
 | Mirror W/L from the upper common-mode limit | at ss_1v62_m40 the mirror-side input device must stay saturated with G3's mirror-side gate at vcm + 100 mV: vcm + 0.1 V at most V(mirror) + Vth | w=20 l=1.5 (W/L 13); its gate area, 30 um2, is set between the mirror pole and its matching |
 | Tail W/L from the lower common-mode limit | at ss_1v62_85 and code 31 the tail must keep vcm - Vgs above its Vdsat | w=128 l=2 (W/L 64) |
 
-The stack at the two corners that bound it, one transconductor at the calibrated code with both inputs and its output at vcm. The table comes from a DC operating point outside the project's benches (schematic transconductor, bias from the DAC's schematic, four more tails on nbias), run to read Vth and Vdsat; the ota bench of the sign-off run prints the tail and mirror nodes of the same copy at codes 0 and 31 with the bias from the extracted DAC (tail_code31_v 0.086 V at ss_1v62_85, mirror_code0_v 0.442 V and mirror_code31_v 0.358 V at ss_1v62_m40).
+The stack at the two corners that bound it, one transconductor at the calibrated code with both inputs and its output at vcm. The table comes from a DC operating point outside the project's benches (schematic transconductor, bias from the DAC's schematic, four more tails on nbias), run to read Vth and Vdsat. The ota bench prints the tail and mirror nodes of the same copy at codes 0 and 31 with the bias from the extracted DAC, and `signoff sim signoff/hortune.toml ota --samples 0` reads (tail_code31_v 0.086 V at ss_1v62_85, mirror_code0_v 0.442 V and mirror_code31_v 0.358 V at ss_1v62_m40).
 
 | Quantity | ss_1v62_m40, code 9 | ss_1v62_85, code 31 |
 |---|---|---|
