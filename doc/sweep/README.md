@@ -17,26 +17,26 @@ Each THD point has 3 periods to settle and a coherent FFT over the next 5 period
 
 ## Results
 
-The five cards, from `make sweep` (code 11 at every corner, 35-unit DAC reference):
+The five cards, from `make sweep` on revision 5 (code 11 at every corner, mirror w=20 l=1.5, vcm 0.83 V, bias from the extracted DAC):
 
 | Corner | gm | Isat | ro | p | Cinp | Cinn | Cout | White noise | Flicker corner |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 47.9 uS | 14.11 uA | 3.43 Mohm | 13.63 MHz | 223 fF | 220 fF | 17.9 fF | 2.21 pA/rtHz | 11.0 kHz |
-| ss_1v62_m40 | 55.4 uS | 11.11 uA | 3.02 Mohm | 13.81 MHz | 252 fF | 222 fF | 18.8 fF | 2.06 pA/rtHz | 12.5 kHz |
-| ss_1v62_85 | 41.8 uS | 13.87 uA | 3.60 Mohm | 12.06 MHz | 226 fF | 218 fF | 19.8 fF | 2.28 pA/rtHz | 9.6 kHz |
-| ff_1v98_m40 | 58.3 uS | 13.24 uA | 3.03 Mohm | 15.85 MHz | 224 fF | 222 fF | 16.1 fF | 2.13 pA/rtHz | 13.0 kHz |
-| ff_1v98_85 | 43.4 uS | 15.42 uA | 3.69 Mohm | 12.89 MHz | 218 fF | 217 fF | 16.9 fF | 2.34 pA/rtHz | 10.0 kHz |
+| tt_1v80_27 | 48.7 uS | 14.62 uA | 3.08 Mohm | 17.67 MHz | 222 fF | 220 fF | 16.1 fF | 2.24 pA/rtHz | 15.9 kHz |
+| ss_1v62_m40 | 56.7 uS | 11.69 uA | 2.70 Mohm | 17.83 MHz | 250 fF | 222 fF | 16.8 fF | 2.09 pA/rtHz | 18.3 kHz |
+| ss_1v62_85 | 42.4 uS | 14.48 uA | 3.16 Mohm | 15.50 MHz | 225 fF | 218 fF | 17.7 fF | 2.31 pA/rtHz | 13.8 kHz |
+| ff_1v98_m40 | 59.2 uS | 13.68 uA | 2.77 Mohm | 20.75 MHz | 224 fF | 222 fF | 14.5 fF | 2.16 pA/rtHz | 19.1 kHz |
+| ff_1v98_85 | 43.9 uS | 15.84 uA | 3.33 Mohm | 16.57 MHz | 217 fF | 217 fF | 15.2 fF | 2.36 pA/rtHz | 14.3 kHz |
 
 The model biquad against the transistor biquad at the same code:
 
 | Corner | f-3dB, transistors | f-3dB, model | Error | Mirror Q rise | THD at 200 mVpp | -40 dBc at | Dynamic range |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 1.109 MHz | 1.104 MHz | 0.44% | 8.4% | -41.2 dBc | 214 mVpp | 59.8 dB |
-| ss_1v62_m40 | 1.149 MHz | 1.136 MHz | 1.13% | 8.6% | -33.8 dBc | 135 mVpp | 57.7 dB |
-| ss_1v62_85 | 0.856 MHz | 0.851 MHz | 0.65% | 7.4% | -41.3 dBc | 215 mVpp | 58.4 dB |
-| ff_1v98_m40 | 1.540 MHz | 1.531 MHz | 0.54% | 9.9% | -39.4 dBc | 194 mVpp | 61.3 dB |
-| ff_1v98_85 | 1.141 MHz | 1.135 MHz | 0.52% | 9.1% | -44.7 dBc | 261 mVpp | 60.2 dB |
+| tt_1v80_27 | 1.111 MHz | 1.107 MHz | 0.32% | 6.6% | -41.8 dBc | 221 mVpp | 60.1 dB |
+| ss_1v62_m40 | 1.160 MHz | 1.148 MHz | 1.01% | 6.8% | -34.4 dBc | 140 mVpp | 58.0 dB |
+| ss_1v62_85 | 0.860 MHz | 0.855 MHz | 0.57% | 5.9% | -41.9 dBc | 223 mVpp | 58.7 dB |
+| ff_1v98_m40 | 1.539 MHz | 1.533 MHz | 0.37% | 7.7% | -39.9 dBc | 199 mVpp | 61.5 dB |
+| ff_1v98_85 | 1.138 MHz | 1.133 MHz | 0.37% | 7.2% | -45.1 dBc | 267 mVpp | 60.4 dB |
 
 Code 11 is not the calibrated code at any corner, so f-3dB sits away from 1 MHz. The dynamic range is the input amplitude (rms) at -40 dBc over the output noise from 10 kHz to 1 MHz divided by the model's gain at 10 kHz. The mirror Q rise compares the model biquad with the fitted p against the same biquad with p moved out by a factor of 1000.
 
-THD at 200 mVpp misses -40 dBc at ss_1v62_m40 and ff_1v98_m40, and the CSV records 27 misses out of 60 points, every one at 150 mVpp or more. At ss_1v62_m40 the mirror node of each transconductor sits near 0.40 V, so the input pair is close to triode. Its card has the lowest Isat, and the model's offset (vref of 0.32 V against vcm of 0.82 V) adds a second harmonic. The transistor biquad at 200 mVpp was compared on revision 2 only (-40.3 dBc at tt_1v80_27, -33.2 dBc at ss_1v62_m40 and -38.9 dBc at ff_1v98_m40 at that code 11), and not rerun.
+THD at 200 mVpp misses -40 dBc at ss_1v62_m40 and ff_1v98_m40, and the CSV records 27 misses out of 60 points, every one at 150 mVpp or more. At ss_1v62_m40 the card has the lowest Isat, since the calibration asks for the least current for a given gm at the cold corners, and the model's offset (vref against vcm) adds a second harmonic. The model has no headroom limits: the transistor thd bench at 200 mVpp and the calibrated code (`signoff run signoff/hortune.toml`, row thd_200mvpp) reads -33.8 dBc at ss_1v62_m40 and -31.2 dBc at ff_1v98_m40, lower than the model there.
