@@ -274,7 +274,7 @@ Revision 4 as landed was read as a designer would read it: the netlists of every
    * - R14
      - The datasheet allowed one transconductor gate on vout and said that a larger load was not simulated.
      - low
-     - The cal bench takes an added capacitance on vout (vout_load), and the datasheet states a window of up to 0.5 pF beside the bench's next stage. At 1 pF the Q rise reached 11.0% at ff_1v98_m40 in a first run (mirror w=24 l=1), over the locked 10%.
+     - The cal bench takes an added capacitance on vout (vout_load), and the datasheet states a window of up to 0.5 pF beside the bench's next stage. At 1 pF more the Q rise reaches 12.2% at ff_1v98_m40, over the locked 10% (`signoff sim signoff/hortune.toml cal --corner ff_1v98_m40 --at vout_load=1p`).
      - Own rows f3db_load, q_rise_load and peaking_load at 0.5 pF: f-3dB 0.990 to 1.008 MHz, Q rise 4.0 to 7.4%, peaking at most 0.008 dB at the five corners.
    * - R15
      - The datasheet said the mode change at the four other corners was not rerun on the drawn analog side.

@@ -175,7 +175,7 @@ The filter is DC coupled, so an input DC of vcm + d puts every transconductor at
 
 The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.8 to -55.8 dBc). It leaves 0.8 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides. `make input-window` sweeps d from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window): INPUTWINDOW. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
 
-The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.990 to 1.008 MHz with a Q rise of 4.0 to 7.4% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads LOAD1P. The stated window is one hortune_ota input and up to 0.5 pF more.
+The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.990 to 1.008 MHz with a Q rise of 4.0 to 7.4% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads 0.993 MHz with a Q rise of 12.2%, over the specification's 10% (`signoff sim signoff/hortune.toml cal --corner ff_1v98_m40 --at vout_load=1p`, outside CI). The stated window is one hortune_ota input and up to 0.5 pF more.
 
 ### Mismatch
 

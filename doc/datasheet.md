@@ -57,7 +57,7 @@ vcal must therefore be derived from vcm, for example by a resistor divider on th
 | Input amplitude | 100 mVpp for at most -40 dBc THD at 200 kHz (100 kHz with narrow high); see the THD curve for more |
 | Input DC level | vcm - 10 mV to vcm + 20 mV |
 | Reference current | 9 to 11 uA |
-| Load on vout | one hortune_ota input (a w=8 l=8 gate, about 0.22 pF in the model fit) and up to 0.5 pF more; a larger load raises Q (11% at ff_1v98_m40 with 1 pF more) |
+| Load on vout | one hortune_ota input (a w=8 l=8 gate, about 0.22 pF in the model fit) and up to 0.5 pF more; a larger load raises Q (12.2% at ff_1v98_m40 with 1 pF more) |
 | Clock | 10 MHz during calibration |
 
 ## Calibration sequence
