@@ -280,7 +280,7 @@ Revision 4 as landed was read as a designer would read it: the netlists of every
      - The datasheet said the mode change at the four other corners was not rerun on the drawn analog side.
      - low
      - The mode bench was run at the five corners on the drawn analog side.
-     - MODERUN.
+     - Mode bench on the drawn analog side: 2.52 us at tt_1v80_27 (sign-off run) and 2.75, 2.43, 2.94 and 2.38 us at ss_1v62_m40, ss_1v62_85, ff_1v98_m40 and ff_1v98_85 (`signoff sim signoff/hortune.toml mode`, outside CI), code unchanged, 0.500 to 0.510 MHz after the change.
    * - R16
      - Magic's antennacheck after an extraction of hortune_analog reported three violations on metal3 (done at the DAC's rounding switch, 409; az at a gate in the core, 1458; a driver's output into the core, 1378).
      - medium

@@ -81,7 +81,15 @@ done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code th
 
 narrow is a static pin. Its inverter drives the gates of two switches that tie the bottom plates of C1b (ten units, equal to C1) and C2b (four units, equal to C2) to vss, so C1 and C2 double and the corner halves. The calibration does not depend on narrow: the replica, vthr and the integration time are shared, so the code found in either mode serves both, and narrow may change after done without a new calibration. With narrow low each bank floats and loads its node only through its bottom plate's parasitic, which the calibrated 1 MHz figures below include.
 
-After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. At tt_1v80_27, vout is back within 1 mV of its final level 2.51 us after narrow rises (mode bench of the sign-off run, extracted analog side), the code does not move, and a 500 kHz tone afterwards reads 0.503 MHz for the corner. At the other four corners the same bench settled in 2.48 to 2.99 us in revision 3 (`signoff sim signoff/hortune.toml cal narrow mode` at the five corners with vthr at 1.183 V, extracted core with the DAC, comparator and drivers from their schematics, outside the sign-off); it was not rerun on the drawn analog side. Allow 3 us after a change of narrow before you use vout.
+After power-up with narrow low the floating bottom plates follow their top plates, so raising narrow pulls v1 and vout down by a few hundred millivolts. vout is back within 1 mV of its final level 2.38 to 2.94 us after narrow rises over the five corners, the code does not move, and a 500 kHz tone afterwards reads 0.500 to 0.510 MHz for the corner (mode bench, extracted analog side: tt_1v80_27 from the sign-off run, the other four from `signoff sim signoff/hortune.toml mode --samples 0 --corner ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85`, outside CI).
+
+| Corner | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 |
+|---|---|---|---|---|---|
+| Code | 10 | 9 | 26 | 2 | 10 |
+| Settling within 1 mV after narrow rises | 2.52 us | 2.75 us | 2.43 us | 2.94 us | 2.38 us |
+| Corner from the 500 kHz tone | 0.500 MHz | 0.504 MHz | 0.506 MHz | 0.506 MHz | 0.510 MHz |
+
+Allow 3 us after a change of narrow before you use vout.
 
 ![Mode change at tt_1v80_27](plots/mode_change.png)
 
