@@ -357,7 +357,7 @@ The operating point was then changed twice, and each changed plan was given to o
      - At ss_1v62_85 and 9.5 uA, the four codes above the calibrated one add only about 4% of gm, since the tail leaves saturation.
      - low
      - Accepted: code_spare_iref holds a code to spare, and the ss_1v62_85 set at 9.5 uA (outside CI) shows how many samples reach the top code.
-     - code_spare_iref: codes 1 to 29 at 9 and 11 uA. SS85SET.
+     - code_spare_iref: codes 1 to 29 at 9 and 11 uA. The ss_1v62_85 set at 9 uA (`make mc CORNER=ss_1v62_85 IREF=9u`, outside CI): 0.943 to 1.021 MHz, seven of 20 samples at code 31.
    * - P17
      - The plan's probe figures were taken at vcm 0.84 V, not 0.83 V; the tail at ss_1v62_85 code 25 reads 0.106 V at 0.83 V.
      - low

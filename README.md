@@ -155,11 +155,11 @@ The supply current is bounded at typical only; at ss_1v62_85 the calibration ask
 
 ### Windows of iref, the input DC and the output load
 
-The calibration absorbs iref only within the DAC's range. At 9 and 11 uA every corner calibrates within 0.981 to 1.039 MHz at codes 1 to 29 (rows f3db_iref and code_spare_iref above), so the stated window is 9 to 11 uA, wider than revision 4's 9.5 to 10.5 uA: the shorter mirror narrows the spread of gm over the corners at the ends of the range. ff_1v98_m40 ends at code 1 at 11 uA and ss_1v62_85 at code 29 at 9 uA, each with one code to spare. The mismatch spread at ss_1v62_85 uses the room at the top:
+The calibration absorbs iref only within the DAC's range. At 9 and 11 uA every corner calibrates within 0.981 to 1.039 MHz at codes 1 to 29 (rows f3db_iref and code_spare_iref above), so the stated window is 9 to 11 uA, wider than revision 4's 9.5 to 10.5 uA: the shorter mirror narrows the spread of gm over the corners at the ends of the range. ff_1v98_m40 ends at code 1 at 11 uA and ss_1v62_85 at code 29 at 9 uA, each with one code to spare. The mismatch spread at ss_1v62_85 uses up the room at the top at 9 uA, where seven samples of twenty end at code 31 and still read 1.017 to 1.021 MHz, since the search rounds to the nearest code:
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Codes | Outside 0.93 to 1.07 MHz |
 |---|---|---|---|---|---|---|
-| ss_1v62_85 at 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | SS85RANGE | SS85SIGMA | SS85MEAN | SS85CODES | SS85OUT |
+| ss_1v62_85 at 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.943 to 1.021 MHz | 1.78% | 0.997 MHz | 25 to 31 | none: met; seven samples end at code 31, with no code to spare |
 
 The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. The thd bench at the five corners with d from -25 to +25 mV (`signoff sim signoff/hortune.toml thd --samples 0 --at vin_offset=-0.025,-0.02,-0.015,-0.01,0.015,0.02,0.025`, extracted analog side, outside CI) reads:
 
@@ -182,9 +182,9 @@ The load on vout adds to C2 but not to the replica, so the calibration does not 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Outside the window |
 |---|---|---|---|---|---|
 | tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.948 to 1.022 MHz | 1.90% | 0.995 MHz | none of 0.93 to 1.07 MHz: met; sample 7 at 0.948 MHz (code 9) is under the 0.95 MHz of the own 5% row |
-| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | FFRANGE | FFSIGMA | FFMEAN | FFOUT |
+| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.929 to 1.068 MHz | 3.56% | 1.014 MHz | sample 7 at 0.929 MHz (code 1), 0.1% under 0.93 MHz: not met, listed |
 | tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | NRANGE | NSIGMA | NMEAN | NOUT |
-| ss_1v62_85 at iref 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | SS85RANGE | SS85SIGMA | SS85MEAN | SS85OUT |
+| ss_1v62_85 at iref 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.943 to 1.021 MHz | 1.78% | 0.997 MHz | none of 0.93 to 1.07 MHz: met |
 
 Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 2.5% of gm at tt_1v80_27 and about 6.8% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. The budget of the spread, term by term, is in doc/design_review.rst (Mismatch budget): the transconductors' gm mismatch is the largest term, and the mirror is most of it, so the mirror's size was chosen between its pole and its matching (doc/failures.md). The sigma of 1.90% compares with 2.40% in revision 4, on another draw. The own row that holds the set within 5% misses by one sample and is listed in signoff/pending after three attempts.
 

@@ -133,15 +133,15 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 | Parameter | Value | Limit | Source |
 |---|---|---|---|
 | f-3dB over 20 mismatch samples, tt_1v80_27 | 0.948 to 1.022 MHz, sigma 1.90% | 0.93 to 1.07 MHz | extracted |
-| f-3dB over 20 mismatch samples, ff_1v98_m40 | FFSET | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
+| f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.929 to 1.068 MHz, sigma 3.56%, sample 7 under 0.93 MHz (not met, listed) | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
 | f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | NSET | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
-| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9 uA | SS85SET | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9u` |
+| f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9 uA | 0.943 to 1.021 MHz, sigma 1.78%, codes 25 to 31 (seven at 31) | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9u` |
 | Comparator offset sigma, 30 samples, tt_1v80_27 | 1.26 mV | at most 2 mV | extracted comparator |
 | Output offset sigma before calibration, 20 samples | 2.77 mV | | extracted |
 | 1 MHz transient gain against .ac at the same code, tt_1v80_27 | -0.003 dB | +/- 0.087 dB | extracted |
 | Settling of vout within 1 mV after narrow rises, tt_1v80_27 | 2.52 us | | extracted |
 
-The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 4 to 6% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9 to 11 uA keeps a code to spare at both ends at every corner (codes 1 to 29); SS85NOTE. The supply reaches vout through every mirror of the single-ended filter, so ripple on vdd at 100 kHz appears on vout about 31 to 37 dB down. A load on vout beyond the bench's next stage adds to C2 but not to the replica: it raises Q more than it lowers f0, so 0.5 pF more moves f-3dB by under 0.1% and raises Q by up to 5 points (7.4% at ff_1v98_m40).
+The noise is from .noise at the calibrated code with the logic stopped, since ngspice has no periodic noise analysis. The supply current is bounded at typical only. At ss_1v62_85 the calibration asks for about twice the typical tail current. With narrow high the Q sits 4 to 6% under 1/sqrt(2), because the gate loads on vout do not double with the banks, so the response rolls off a little early but does not peak. The iref window of 9 to 11 uA keeps a code to spare at both ends at every corner (codes 1 to 29); at ss_1v62_85 and 9 uA seven samples of the mismatch set reach code 31 and still read at most 1.021 MHz, so the top of the range is used up there. The supply reaches vout through every mirror of the single-ended filter, so ripple on vdd at 100 kHz appears on vout about 31 to 37 dB down. A load on vout beyond the bench's next stage adds to C2 but not to the replica: it raises Q more than it lowers f0, so 0.5 pF more moves f-3dB by under 0.1% and raises Q by up to 5 points (7.4% at ff_1v98_m40).
 
 ![Magnitude response](plots/response.png)
 

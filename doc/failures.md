@@ -268,3 +268,9 @@ Not fixed: the own target of 6% is out of reach with a five-transistor pair whos
 The first run of signoff/hortune_core.toml on revision 5's core read corner_to_slope 1.0177 to 1.070 with the mirror at w=16 l=0.8, and 1.0132 at ss_1v62_85 with the pair at W/L 0.8, under the row's 1.018. The mirror pole adds excess phase to each integrator of the biquad, which raises its f-3dB against the replica's ramp, and a higher pole adds less, so the ratio fell by about 1.5% at every corner. The replica and the filter share the change, and the calibration follows it through vthr.
 
 Fix: the limits were derived again by the same rule, the extracted envelope of the drawn mirror (w=20 l=1.5) widened by 2% on each side: corner_to_slope 1.025 to 1.078 gives 1.004 to 1.099, and narrow_to_slope 0.517 to 0.545 gives 0.506 to 0.557 (`signoff run signoff/hortune_core.toml`). The planted fault bank_size is still caught by narrow_to_slope.
+
+## ff_1v98_m40 mismatch set with the shorter mirror
+
+The set at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) read 0.929 to 1.068 MHz, sigma 3.56% and mean 1.014 MHz, with sample 7 at code 1 and 0.929 MHz, 0.1% under the 0.93 MHz of the f3db_mismatch window; revision 4 read 0.956 to 1.058 MHz (sigma 3.05%). A code step at that corner is 6.8% of gm, so the search's rounding alone spreads a sample by up to 3.4%, and the mirror of 30 um2 against revision 4's 48 um2 raises the gm mismatch from 1.04 to 1.22% a transconductor. The set at tt_1v80_27, which the locked row holds, reads 0.948 to 1.022 MHz.
+
+Not fixed. One attempt was run; signoff/pending lists it as mismatch_ff.
