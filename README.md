@@ -183,7 +183,7 @@ The load on vout adds to C2 but not to the replica, so the calibration does not 
 |---|---|---|---|---|---|
 | tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.948 to 1.022 MHz | 1.90% | 0.995 MHz | none of 0.93 to 1.07 MHz: met; sample 7 at 0.948 MHz (code 9) is under the 0.95 MHz of the own 5% row |
 | ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.929 to 1.068 MHz | 3.56% | 1.014 MHz | sample 7 at 0.929 MHz (code 1), 0.1% under 0.93 MHz: not met, listed |
-| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | NRANGE | NSIGMA | NMEAN | NOUT |
+| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | 0.479 to 0.517 MHz | 1.92% | 0.503 MHz | none of 0.465 to 0.535 MHz: met |
 | ss_1v62_85 at iref 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.943 to 1.021 MHz | 1.78% | 0.997 MHz | none of 0.93 to 1.07 MHz: met |
 
 Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 2.5% of gm at tt_1v80_27 and about 6.8% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. The budget of the spread, term by term, is in doc/design_review.rst (Mismatch budget): the transconductors' gm mismatch is the largest term, and the mirror is most of it, so the mirror's size was chosen between its pole and its matching (doc/failures.md). The sigma of 1.90% compares with 2.40% in revision 4, on another draw. The own row that holds the set within 5% misses by one sample and is listed in signoff/pending after three attempts.

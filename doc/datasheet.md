@@ -134,7 +134,7 @@ Each figure comes from `signoff run signoff/hortune.toml`, with the extracted ho
 |---|---|---|---|
 | f-3dB over 20 mismatch samples, tt_1v80_27 | 0.948 to 1.022 MHz, sigma 1.90% | 0.93 to 1.07 MHz | extracted |
 | f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.929 to 1.068 MHz, sigma 3.56%, sample 7 under 0.93 MHz (not met, listed) | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
-| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | NSET | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
+| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.479 to 0.517 MHz, sigma 1.92% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
 | f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9 uA | 0.943 to 1.021 MHz, sigma 1.78%, codes 25 to 31 (seven at 31) | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9u` |
 | Comparator offset sigma, 30 samples, tt_1v80_27 | 1.26 mV | at most 2 mV | extracted comparator |
 | Output offset sigma before calibration, 20 samples | 2.77 mV | | extracted |
