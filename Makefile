@@ -48,10 +48,13 @@ else
 endif
 
 # Sweep THD and gain against the input's DC level at the two corners that bound its window
+# The copy of the configuration leaves out the rows that sweep another parameter, which
+# --at would otherwise combine with every offset.
 # Points outside the window miss the THD row by design, so the run exits 1; the misses are listed.
 input-window: build
 	mkdir -p build
-	signoff sim $(CONFIG) cal thd --corner ff_1v98_m40,ss_1v62_m40 --samples 0 \
+	$(PYTHON) scripts/typical_config.py $(CONFIG) build/input_window_config/hortune.toml
+	signoff sim build/input_window_config/hortune.toml cal thd --corner ff_1v98_m40,ss_1v62_m40 --samples 0 \
 	  --at vin_offset=-0.025,-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025 \
 	  --out build/input_window -j $(JOBS) > build/input_window.log 2>&1; \
 	  status=$$?; cat build/input_window.log; \
