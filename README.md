@@ -151,7 +151,7 @@ The same run gives, at each corner (extracted analog side):
 | ff_1v98_m40 | 2 | 1.000 MHz | -44.8 dBc | -31.2 dBc | 68.8 uVrms | 38.8 uA | 2.3% | -36.6, -32.2 dB | 0.507 MHz | -44.9 dBc | 48.1 uVrms | -4.4% |
 | ff_1v98_85 | 10 | 1.006 MHz | -51.6 dBc | -44.6 dBc | 90.7 uVrms | 69.6 uA | 1.5% | -35.9, -31.6 dB | 0.510 MHz | -56.1 dBc | 63.7 uVrms | -5.1% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. Revision 5 shortened the mirror (w=24 l=2 to w=20 l=1.5) and raised vcm from 0.82 to 0.83 V and vthr from 1.181 to 1.196 V, with the same DAC, capacitors and pair. Against revision 4 the codes are the same or one higher, the corners read 0.989 to 1.007 MHz against 0.986 to 1.013 MHz, and the worst THD at 100 mVpp moved from -44.3 to -44.8 dBc (ff_1v98_m40). The higher mirror pole adds less excess phase to each integrator, so Q sits about 2 points lower than in revision 4, both wide (0.0 to 2.3%) and narrow (-6.4 to -4.4%), as the mirror's own Q rise at code 11 fell from 7.5 to 9.9% to 5.9 to 7.7%; the response stays flat to the corner (no peaking). The supply reaches vout through every mirror, at -31 to -37 dB at 100 kHz and -28 to -32 dB at 1 MHz. The spec step of that run took 1164 s on 8 cores, with the model, logic and flow benches; it holds about 70 calibrations, each of 100 to 290 s on one core.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. Revision 5 shortened the mirror (w=24 l=2 to w=20 l=1.5) and raised vcm from 0.82 to 0.83 V and vthr from 1.181 to 1.196 V, with the same DAC, capacitors and pair. Against revision 4 the codes are the same or one higher, the corners read 0.989 to 1.007 MHz against 0.986 to 1.013 MHz, and the worst THD at 100 mVpp moved from -44.3 to -44.8 dBc (ff_1v98_m40). The higher mirror pole adds less excess phase to each integrator, so Q sits about 2 points lower than in revision 4, both wide (0.0 to 2.3%) and narrow (-6.4 to -4.4%), as the mirror's own Q rise at code 11 fell from 7.5 to 9.9% to 5.9 to 7.7%; the response stays flat to the corner (no peaking). The supply reaches vout through every mirror, at -31 to -37 dB at 100 kHz and -28 to -32 dB at 1 MHz. The spec step of that run took 1164 s on 8 cores, with the model, logic and flow benches, and the whole run 20.1 minutes; it holds about 70 calibrations, each of 100 to 290 s on one core. The whole of `.ci/run` on a clean clone with an empty HOME passed in 40.9 minutes while other runs of 4 to 8 cores shared the machine (spec step 2158 s); it was not timed on an otherwise idle machine, where the sign-off of hortune.toml alone took 20.1 minutes.
 
 ### Windows of iref, the input DC and the output load
 
@@ -173,7 +173,7 @@ The filter is DC coupled, so an input DC of vcm + d puts every transconductor at
 | +20 mV | -50.9 dBc | -41.5 dBc | -48.3 dBc | -40.9 dBc | -55.8 dBc |
 | +25 mV | -50.5 dBc | -40.0 dBc | -48.0 dBc | -39.3 dBc | -54.4 dBc |
 
-The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.8 to -55.8 dBc). It leaves 0.8 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides. `make input-window` sweeps d from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window): INPUTWINDOW. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
+The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.8 to -55.8 dBc). It leaves 0.8 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides. `make input-window` sweeps d from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window, from a copy of the configuration without the rows that sweep another parameter): THD at 100 mVpp and 200 kHz stays under -40 dBc from -10 to +20 mV at ff_1v98_m40 (-40.8 and -40.9 dBc at the edges) and from -20 to +25 mV at ss_1v62_m40, the gain at 100 kHz stays within -0.24 to -0.13 dB and f-3dB within 0.982 to 1.007 MHz over the whole sweep. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
 
 The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.990 to 1.008 MHz with a Q rise of 4.0 to 7.4% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads 0.993 MHz with a Q rise of 12.2%, over the specification's 10% (`signoff sim signoff/hortune.toml cal --corner ff_1v98_m40 --at vout_load=1p`, outside CI). The stated window is one hortune_ota input and up to 0.5 pF more.
 
