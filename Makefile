@@ -19,7 +19,7 @@ build: $(COSIM_LIB)
 # The copy leaves out the rows that sweep iref, the input DC, the load or the amplitude,
 # so that only the typical point runs.
 typ: build
-	$(PYTHON) scripts/typical_config.py $(CONFIG) build/typ/hortune.toml
+	$(PYTHON) scripts/config_without_sweeps.py $(CONFIG) build/typ/hortune.toml
 	signoff sim build/typ/hortune.toml cal thd --corner tt_1v80_27 --samples 0 --out build/typ/runs -j $(JOBS)
 
 # Run one corner, e.g. make corners CORNER=ss_1v62_m40
@@ -53,7 +53,7 @@ endif
 # Points outside the window miss the THD row by design, so the run exits 1; the misses are listed.
 input-window: build
 	mkdir -p build
-	$(PYTHON) scripts/typical_config.py $(CONFIG) build/input_window_config/hortune.toml
+	$(PYTHON) scripts/config_without_sweeps.py $(CONFIG) build/input_window_config/hortune.toml
 	signoff sim build/input_window_config/hortune.toml cal thd --corner ff_1v98_m40,ss_1v62_m40 --samples 0 \
 	  --at vin_offset=-0.025,-0.02,-0.015,-0.01,-0.005,0,0.005,0.01,0.015,0.02,0.025 \
 	  --out build/input_window -j $(JOBS) > build/input_window.log 2>&1; \

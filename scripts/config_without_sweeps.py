@@ -8,7 +8,7 @@ from pathlib import Path
 
 def main():
     if len(sys.argv) != 3:
-        sys.exit("usage: typical_config.py CONFIG OUT")
+        sys.exit("usage: config_without_sweeps.py CONFIG OUT")
     source, target = Path(sys.argv[1]), Path(sys.argv[2])
     text = source.read_text()
 
@@ -17,11 +17,11 @@ def main():
     kept = [part for part in parts if not (part.startswith("[[spec]]") and re.search(r"(?m)^at\s*=", part))]
     dropped = len(parts) - len(kept)
     if dropped == 0:
-        sys.exit(f"typical_config: {source} has no row with `at`, so nothing was left out")
+        sys.exit(f"config_without_sweeps: {source} has no row with `at`, so nothing was left out")
 
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text("".join(kept))
-    print(f"typical_config: wrote {target} without the {dropped} rows that sweep a parameter")
+    print(f"config_without_sweeps: wrote {target} without the {dropped} rows that sweep a parameter")
 
 
 if __name__ == "__main__":
