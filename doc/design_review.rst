@@ -369,6 +369,33 @@ The operating point was then changed twice, and each changed plan was given to o
      - Confirmed by the model bench: ff_1v98_m40 at code 2 is the worst corner (R10).
      - 7.80% at ff_1v98_m40 code 2, 7.18% at ff_1v98_85 code 10, 6.79% at ss_1v62_m40 code 9, 6.63% at tt_1v80_27 code 10 and 6.15% at ss_1v62_85 code 25 (schematic biquad at 1.08 to 1.11 MHz).
 
+P8 to P10 belong to revision 6 (hortune_macro and power-down), which is not built yet, so no run covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - P8
+     - If power-down stops only the comparator clock, the logic's flops and clock buffers go on switching at 10 MHz (about 4.6 uA for 20 flops behind one clkbuf_16 at tt_1v80_27), over a 1 uA power-down row.
+     - high
+     - Revision 6: the logic's clock is gated at its root while neither pd nor done is high, with no flop on the ungated clock.
+     - Not built: the power-down rows on the extracted macro.
+   * - P9
+     - The flow's 6_final.v has no power pins, so netgen would see every cell's supply open in the macro's schematic.
+     - medium
+     - Revision 6: the flow script also writes a netlist with power pins from the final database.
+     - Not built: LVS of hortune_macro.
+   * - P10
+     - Pulling the reference diode's gate to vss in power-down shorts the external iref source, which keeps flowing.
+     - medium
+     - Revision 6: a series switch opens the pin and the diode's gate is held at vss; the bench feeds iref from a pfet mirror on vdd.
+     - Not built: the power-down current row with the iref source on vdd.
+
 Mismatch budget
 ---------------
 

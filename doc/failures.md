@@ -241,7 +241,7 @@ Pair w=6.4 l=8, the MIM unit at 21.4 um (0.929 of the area), the rest as attempt
 
 ### Attempt 3: W/L 1, the shorter mirror and vcm 0.83 V
 
-Back to the pair w=8 l=8 and the 22.2 um unit, with vcm 0.83 V, so that the ramp ends near 1.20 V. This holds the trim range (codes 2 to 29 at the iref window's edges) and gm_span (2.06 to 2.30), and it is the design. The linearity at the cold corners is then what the stack allows: at ss_1v62_m40 the upper input limit (mirror node plus Vth) sits 54 mV over vcm + 100 mV with the mirror at w=24 l=1 and 12 mV with the mirror as drawn (w=20 l=1.5, next entry), and at ss_1v62_85 the tail keeps 11 mV over its Vdsat at code 31. More overdrive needs more Vgs at ss_1v62_85, where the tail has no room, or a higher vcm, which the top of the input range at ss_1v62_m40 and the replica's ramp at ss_1v62_85 do not allow. The README's design section gives the stack.
+Back to the pair w=8 l=8 and the 22.2 um unit, with vcm 0.83 V, so that the ramp ends near 1.20 V. This holds the trim range and gm_span, and it is the design: with the mirror as drawn (next entry) the sign-off run reads codes 1 to 29 at 9 and 11 uA and gm_span 2.05 to 2.28. The linearity at the cold corners is then what the stack allows: at ss_1v62_m40 the upper input limit (mirror node plus Vth) sits 54 mV over vcm + 100 mV with the mirror at w=24 l=1 and 12 mV with the mirror as drawn (w=20 l=1.5, next entry), and at ss_1v62_85 the tail keeps 11 mV over its Vdsat at code 31. More overdrive needs more Vgs at ss_1v62_85, where the tail has no room, or a higher vcm, which the top of the input range at ss_1v62_m40 and the replica's ramp at ss_1v62_85 do not allow. The README's design section gives the stack.
 
 Not fixed. THD at 200 mVpp on the transistors (own stretch row thd_200mvpp) and on the model (thd_200mvpp_model) stays over -40 dBc at the cold corners, and the input DC window and the -46 dBc target at 100 mVpp are what this stack gives (figures in the README). signoff/pending lists the shortfalls.
 
