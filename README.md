@@ -151,7 +151,7 @@ The same run gives, at each corner (extracted analog side):
 | ff_1v98_m40 | 2 | 1.000 MHz | -44.8 dBc | -31.2 dBc | 68.8 uVrms | 38.8 uA | 2.3% | -36.6, -32.2 dB | 0.507 MHz | -44.9 dBc | 48.1 uVrms | -4.4% |
 | ff_1v98_85 | 10 | 1.006 MHz | -51.6 dBc | -44.6 dBc | 90.7 uVrms | 69.6 uA | 1.5% | -35.9, -31.6 dB | 0.510 MHz | -56.1 dBc | 63.7 uVrms | -5.1% |
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. Revision 5 shortened the mirror (w=24 l=2 to w=20 l=1.5) and raised vcm from 0.82 to 0.83 V and vthr from 1.181 to 1.196 V, with the same DAC, capacitors and pair. Against revision 4 the codes are the same or one higher, the corners read 0.989 to 1.007 MHz against 0.986 to 1.013 MHz, and the worst THD at 100 mVpp moved from -44.3 to -44.8 dBc (ff_1v98_m40). The higher mirror pole adds less excess phase to each integrator, so Q sits about 2 points lower than in revision 4, both wide (0.0 to 2.3%) and narrow (-6.4 to -4.4%), as the mirror's own Q rise at code 11 fell from 7.5 to 9.9% to 5.9 to 7.7%; the response stays flat to the corner (no peaking). The supply reaches vout through every mirror, at -31 to -37 dB at 100 kHz and -28 to -32 dB at 1 MHz. The spec step of that run took 1164 s on 8 cores, with the model, logic and flow benches, and the whole run 20.1 minutes; it holds about 70 calibrations, each of 100 to 290 s on one core. The whole of `.ci/run` on a clean clone with an empty HOME passed in 40.9 minutes while other runs of 4 to 8 cores shared the machine (spec step 2158 s); it was not timed on an otherwise idle machine, where the sign-off of hortune.toml alone took 20.1 minutes.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. Revision 5 shortened the mirror (w=24 l=2 to w=20 l=1.5) and raised vcm from 0.82 to 0.83 V and vthr from 1.181 to 1.196 V, with the same DAC, capacitors and pair. Against revision 4 the codes are the same or one higher, the corners read 0.989 to 1.007 MHz against 0.986 to 1.013 MHz, and the worst THD at 100 mVpp moved from -44.3 to -44.8 dBc (ff_1v98_m40). The higher mirror pole adds less excess phase to each integrator, so Q sits about 2 points lower than in revision 4, both wide (0.0 to 2.3%) and narrow (-6.4 to -4.4%), as the mirror's own Q rise at code 11 fell from 7.5 to 9.9% to 5.9 to 7.7%; the response stays flat to the corner (no peaking). The supply reaches vout through every mirror, at -31 to -37 dB at 100 kHz and -28 to -32 dB at 1 MHz. The spec step of that run took 1164 s on 8 cores, with the model, logic and flow benches, and the whole run 20.1 minutes; it holds about 70 calibrations, each of 100 to 290 s on one core. The whole of `.ci/run` on a clean clone with an empty HOME passed in 40.9 minutes while other runs of 4 to 8 cores shared the machine (spec step 2158 s); on an otherwise idle machine a second clean-clone run passed in 23.8 minutes (spec step 1222 s).
 
 ### Windows of iref, the input DC and the output load
 
