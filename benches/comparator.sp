@@ -22,8 +22,8 @@ Xendrv enin en vdd 0 hortune_driver
 Vstart startsrc 0 {vthr-vspan}
 Rstart startsrc startin 1k
 Xrampreset startin inp en vdd 0 hortune_tgate
-Xcramp0 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-Xcramp1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcramp0 inp 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+Xcramp1 inp 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 Cwramp inp 0 5f
 Iramp 0 inp pwl(0 0 {tfirst+tper} 0 {tfirst+tper+1n} {iramp})
 
@@ -32,8 +32,8 @@ Iramp 0 inp pwl(0 0 {tfirst+tper} 0 {tfirst+tper+1n} {iramp})
 Vthr thrsrc 0 {vthr}
 Rthr thrsrc thrin 1k
 Xthrgate thrin thr en vdd 0 hortune_tgate
-Xcthr0 thr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-Xcthr1 thr 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+Xcthr0 thr 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+Xcthr1 thr 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 Cwthr thr 0 5f
 Rstiff thrsrc thr {stiff > 0.5 ? 50 : 1e12}
 

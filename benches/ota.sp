@@ -17,10 +17,10 @@ Cinject inn ac_in 1e3
 Vac ac_in 0 dc 0 ac 1
 
 * loads of vout in the biquad: C2, G3 output, G2 input, next stage
-XC2_0 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC2_1 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC2_2 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XC2_3 out 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XC2_0 out 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XC2_1 out 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XC2_2 out 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XC2_3 out 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 XG3 vcm vcm out nbias vdd 0 hortune_ota
 XG2 vcm out g2out nbias vdd 0 hortune_ota
 Rg2 g2out vcm 10meg
@@ -37,7 +37,7 @@ Vheld held 0 {vcm}
 XGa vcm inna outa nbias vdd 0 hortune_ota
 Lbreaka outa inna 1e9
 Cinjecta inna ac_in 1e3
-XCa outa 0 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCa outa 0 sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 
 .control
 * run both ends of the trim range

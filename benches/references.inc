@@ -1,3 +1,3 @@
 * hortune bench references
 
-.param vcm=0.83 vcal=0.78 vthr=1.196
+.param vcm=0.83 vcal=0.78 vthr=1.176

@@ -5,14 +5,14 @@
 XG5 vcm inn ramp nbias vdd vss hortune_ota $ fifth copy, same layout as G1 to G4
 
 * capacitors, bottom plate on vss or on the driven node x
-XCrep_0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Crep = C2/2 = 2 units
-XCrep_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCaz_0 inn x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ Caz = 4 units, top plate on the gate side
-XCaz_1 inn x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCaz_2 inn x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCaz_3 inn x sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCthr_0 thr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ holds vthr during the decision; equal to Crep so kickback is common mode
-XCthr_1 thr vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+XCrep_0 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ Crep = C2/2 = 2 units
+XCrep_1 ramp vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XCaz_0 inn x sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ Caz = 4 units, top plate on the gate side
+XCaz_1 inn x sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XCaz_2 inn x sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XCaz_3 inn x sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
+XCthr_0 thr vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1 $ holds vthr during the decision; equal to Crep so kickback is common mode
+XCthr_1 thr vss sky130_fd_pr__cap_mim_m3_1 w=23.1 l=23.1
 
 * reset and auto-zero
 Xrstramp ramp vcm rst vdd vss hortune_tgate

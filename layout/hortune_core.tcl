@@ -9,9 +9,9 @@ file mkdir $out_dir
 # A column may hold the top plates of two nets at most, and the bottom plates of
 # one net besides vss, which has one m5 track at the column's right.
 set cap_rows {
-    {C1b   C1    C2    C1    spare Caz   Cthr  C1b   C1b   C2b}
+    {spare C1    C2    C1    spare Caz   Cthr  C1b   C1b   C2b}
     {C1    C1    C2    C1    Crep  Caz   Cthr  C1b   C1b   C2b}
-    {C1    C1    C2    C1    Crep  Caz   spare C1b   C1b   C2b}
+    {spare C1    C2    C1    Crep  Caz   spare C1b   C1b   C2b}
     {C1b   C1    C2    C1    spare Caz   spare C1b   C1b   C2b}
 }
 set plates {
@@ -33,8 +33,8 @@ set ports {vin vout vcm vcal vthr ramp thr rst az step nbias narrow vdd vss}
 
 # Transconductor device sizes, in um: tail length, pair and mirror finger width and length
 set tail_l 2
-set pair_w 4
-set pair_l 8
+set pair_w 2.5
+set pair_l 5
 set load_w 10
 set load_l 1.5
 
@@ -45,7 +45,7 @@ set ota_pitch 40.0
 set switch_x 290.0
 set switch_pitch 4.5
 set switch_y 28.0
-set unit_side 22.2
+set unit_side 23.1
 set unit_pitch_x 33.0
 set unit_pitch_y 25.0
 set array_x 70.0
@@ -96,7 +96,7 @@ proc route_column {x0 slots straps} {
 }
 
 # Transconductor column
-# tail: w=128 as 8 fingers; pair: ABBA fingers of 4 um; mirror: ABBA fingers of 10 um
+# tail: w=128 as 8 fingers; pair: ABBA fingers of 2.5 um; mirror: ABBA fingers of 10 um
 # Contacts sit one finger pitch (l + 0.29) apart, and gate straps clear the
 # diffusion by 0.275 (nfet) or 0.32 (pfet).
 proc ota {x0 inp inn out {dummy 0}} {
