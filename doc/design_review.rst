@@ -254,8 +254,8 @@ Revision 4 as landed was read as a designer would read it: the netlists of every
    * - R10
      - The mirror's own Q rise read 10.04% at ff_1v98_m40's calibrated code 2 (model bench), so the margin that the specification asks to be shown was under one point. The pole was set by the mirror's 48 um2 of gate (w=24 l=2).
      - high
-     - The mirror is w=20 l=1.5 (30 um2). A shorter mirror was tried down to 12.8 um2, which meets the 6% target, but its mismatch then fails the locked f3db_mismatch row (doc/failures.md, Mirror size: pole against matching). The 6% target stays open in signoff/pending as mirror_margin.
-     - `make model CORNER=... MODEL_CODE=...` at each corner's calibrated code: 7.80% at ff_1v98_m40 code 2, 7.18% at ff_1v98_85 code 10, 6.79% at ss_1v62_m40 code 9, 6.63% at tt_1v80_27 code 10 and 6.15% at ss_1v62_85 code 25 (schematic biquad at 1.08 to 1.11 MHz). Own row mirror_q_rise at code 11, tightened from 10 to 8%: 5.9 to 7.7%, met.
+     - The mirror is w=20 l=1.5 (30 um2). A shorter mirror was tried down to 12.8 um2, which meets the 6% target, but its mismatch then fails the locked f3db_mismatch row (doc/failures.md, Mirror size: pole against matching). About half of the fitted lag was then found to come from the input pair's long channel, and the pair went from w=8 l=8 to w=5 l=5 with C1 and C1b at nine units (P19, P20), which meets the 6% target with this mirror.
+     - `make model CORNER=... MODEL_CODE=...` at each corner's calibrated code: 5.61% at ff_1v98_m40 code 2, 4.95% at ff_1v98_85 code 8, 4.57% at ss_1v62_m40 code 9, 4.59% at tt_1v80_27 code 9 and 4.25% at ss_1v62_85 code 25 (schematic biquad at 1.07 to 1.14 MHz); with the pair at w=8 l=8 they read 6.15 to 7.80%. Own row mirror_q_rise at code 11, tightened from 10 to 8% and then to 6%: 3.98 to 5.43%, met. The planted fault pair_long_channel (the pair written and drawn at w=8 l=8) fails it.
    * - R11
      - THD at 200 mVpp on the model read -34.1 dBc at ss_1v62_m40 and -39.8 dBc at ff_1v98_m40; at ss_1v62_m40 the pair's upper input limit already binds.
      - medium
@@ -369,6 +369,30 @@ The operating point was then changed twice, and each changed plan was given to o
      - Confirmed by the model bench: ff_1v98_m40 at code 2 is the worst corner (R10).
      - 7.80% at ff_1v98_m40 code 2, 7.18% at ff_1v98_85 code 10, 6.79% at ss_1v62_m40 code 9, 6.63% at tt_1v80_27 code 10 and 6.15% at ss_1v62_85 code 25 (schematic biquad at 1.08 to 1.11 MHz).
 
+After revision 6 a plan took the input pair to w=5 l=5, C1 and C1b to nine units, every MIM unit to 22.8 um and vthr to 1.176 V (doc/failures.md, Lag of the pair's channel in the fitted doublet). That plan, with its first calibrated figures on the drawn analog side, went to one fresh reviewer with only the specification and the plan. The reviewer ran four transconductors with a next-stage input and 0.5 pF on vout, the kit's MIM model and an ideal bias into a tail-sized diode, on the schematic, and scaled the plan's extracted figures by the ratio of its own runs. It drew P19 and P20, both from one case: the plan named the corners by process, supply and temperature but did not say that the project's slow corners take the kit's high MIM and resistor corner and its fast corners the low one, so the reviewer applied the MIM corner on top of figures that already carry it. The unit went to 23.1 um after the review, to centre ff_1v98_m40 between its codes (doc/failures.md, Q and the replica after the shorter pair); that change was checked by the runs named here, not by a second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - P19
+     - At ss_1v62_85 with the MIM at its high corner (+12.3% on a 22.8 um unit) and iref 9 uA, the search stops at code 31 and f-3dB reads about 0.934 MHz; the 500 kHz mode reads 0.464 MHz.
+     - high, as reported
+     - None needed. The project's ss_1v62_85 corner already carries the kit's high MIM and resistor corner (hortune.limits.toml), so the plan's figures at that corner include it. The reviewer's THD case at the same corner, with the input 10 mV low at code 31, read -41.9 dBc, and the row that holds it runs on the extracted analog side.
+     - cal at ss_1v62_85: code 25 at 10 uA, 28 at 9 uA and 22 at 11 uA, 0.994 to 1.001 MHz (code_spare_iref, f3db_iref). thd_input_dc at ss_1v62_85 is met.
+   * - P20
+     - At ff_1v98_m40 with the MIM at its low corner (-12.0%) and iref 11 uA, the filter needs about 7.4 DAC units, under the base of 8.5, so the search stops at code 0 at 1.093 MHz.
+     - high, as reported
+     - None needed, for the same reason: ff_1v98_m40 carries the kit's low MIM and resistor corner.
+     - cal at ff_1v98_m40: code 2 at 10 uA, 3 at 9 uA and 1 at 11 uA, 0.997 to 1.007 MHz.
+
+The reviewer also found the plan's reason for the lower vthr stated the wrong way round: the smaller gate raises the replica's share of the step, which alone calls for about 13 mV more, and vthr falls because the nine-unit C1 raises the filter's corner per unit of gm by more. Its own estimate, 1.166 to 1.19 V, brackets 1.176 V, and doc/failures.md gives the reason as corrected. The cases that showed no fault: noise of 68 to 92 uVrms, gain at 100 kHz of -0.12 to -0.26 dB, peaking under 0.01 dB, the 500 kHz mode at 0.496 of the wide corner, the tail's room at the other corners, a gm span of about 2.1 at ss_1v62_85, the replica's step current against the filter's gm (a 3% spread) and the supply current.
+
 P8 to P10 belong to revision 6 (hortune_macro and power-down). They are covered by `signoff run signoff/hortune_macro.toml` (the extracted macro with the logic as transistors) and `signoff run signoff/hortune_analog.toml`.
 
 .. list-table::
@@ -384,7 +408,7 @@ P8 to P10 belong to revision 6 (hortune_macro and power-down). They are covered 
      - If power-down stops only the comparator clock, the logic's flops and clock buffers go on switching at 10 MHz (about 4.6 uA for 20 flops behind one clkbuf_16 at tt_1v80_27), over a 1 uA power-down row.
      - high
      - Confirmed and fixed. The logic's clock passes a latch and an AND gate at its root, and all 23 flops sit behind them. The gate closes on done, and on the third clock edge after pd rises (pd passes two flops, and the sequencer parks on that edge before the clock stops); a reset with pd high stops it too. The flow builds its clock tree on the gated clock alone, after a first run put four clkbuf_16 on the ungated clock (doc/failures.md).
-     - pd_current_typ and pd_current on the extracted macro with the clock running, 0.5 to 1.5 us after pd rises: 0.41 uA at tt_1v80_27 and 0.39 to 1.58 uA at the five corners. supply_macro: 67.0 uA at tt_1v80_27, 0.1 uA over the analog side alone. Logic bench: no clock edge at a flop in power-down or after done.
+     - pd_current_typ and pd_current on the extracted macro with the clock running, 0.5 to 1.5 us after pd rises: 0.36 uA at tt_1v80_27 and 0.35 to 1.53 uA at the five corners. supply_macro: 66.9 uA at tt_1v80_27 (code 10); in revision 6's run, where the macro and the cal bench found the same code, it was 0.1 uA over the analog side alone. Logic bench: no clock edge at a flop in power-down or after done.
    * - P9
      - The flow's 6_final.v has no power pins, so netgen would see every cell's supply open in the macro's schematic.
      - medium
@@ -394,7 +418,7 @@ P8 to P10 belong to revision 6 (hortune_macro and power-down). They are covered 
      - Pulling the reference diode's gate to vss in power-down shorts the external iref source, which keeps flowing.
      - medium
      - Confirmed and fixed. An nfet_01v8 w=10 l=0.15 switch, its gate on pdb, opens the pin from the diode (14.5 mV at 11 uA at ss_1v62_m40 when closed), and a w=1 pull-down holds the diode's gate at vss. The benches feed iref from a pfet mirror on vdd with its own source.
-     - pd_current in hortune_analog.toml: 0.036 to 0.155 uA; on the macro 0.39 to 1.58 uA. The planted fault reference_switch_gate (the switch's gate on vdd, so the pull-down shorts the pin) reads 10.08 uA at tt_1v80_27 and fails pd_current.
+     - pd_current in hortune_analog.toml: 0.030 to 0.148 uA; on the macro 0.35 to 1.53 uA. The planted fault reference_switch_gate (the switch's gate on vdd, so the pull-down shorts the pin) reads 10.04 to 10.21 uA and fails pd_current.
 
 Mismatch budget
 ---------------
@@ -427,9 +451,9 @@ After calibration, f-3dB follows g2 + g3 - g4 - g5: the -3 dB point of a second-
      - 2.6%
      - Root of the sum of squares.
    * - Measured
-     - 1.90% (revision 5), 2.41% (revision 6)
-     - f3db_mismatch over the 20 samples; revision 6's power-down devices changed the extracted netlist, so its set is a fresh draw.
+     - 1.90% (revision 5), 2.41% (revision 6), 2.34% (pair w=5 l=5)
+     - f3db_mismatch over the 20 samples; each change of the extracted netlist draws the set afresh.
 
-The terms add to 2.6%, against 1.90% and 2.41% for the two draws of the set. A sigma from 20 samples is known to about 16%, and the gm term comes from one transconductor on the DAC's schematic, so the budget is read for the weight of each term rather than for the total.
+The terms were worked on revision 5's transconductor (pair w=8 l=8, a ramp of 0.366 V), and were not run again for the pair of w=5 l=5 and the ramp of 0.346 V. The terms add to 2.6%, against 1.90%, 2.41% and 2.34% for the three draws of the set. A sigma from 20 samples is known to about 16%, and the gm term comes from one transconductor on the DAC's schematic, so the budget is read for the weight of each term rather than for the total.
 
-The gm mismatch is the largest term, and the mirror is most of it. The mirror's size sets both that term and the mirror pole, so it was chosen between the two (R10): at 12.8 um2 the gm sigma is 1.91% and the set fails the locked row, and at 48 um2 it is 1.04% with no margin left to the Q rise. A larger step would halve only the charge-injection term and the sensitivity to vcm - vcal, and needs more overdrive in G5 than the stack gives, so the step stays at 50 mV and the datasheet's sensitivity table stands.
+The gm mismatch is the largest term, and the mirror is most of it. The mirror's size sets both that term and the mirror pole, so it was chosen between the two (R10): at 12.8 um2 the gm sigma is 1.91% and the set fails the locked row, and at 48 um2 it is 1.04% with no margin left to the Q rise. The shorter pair then took the lag of its channel out of the Q rise and left the mirror at 30 um2, so the largest term did not move. A larger step would halve only the charge-injection term and the sensitivity to vcm - vcal, and needs more overdrive in G5 than the stack gives, so the step stays at 50 mV and the datasheet's sensitivity table stands.

@@ -29,8 +29,8 @@ hortune_macro holds hortune_analog and the routed hortune_sar side by side, with
 
 | Cell | Contents |
 |---|---|
-| hortune_ota | five-transistor pair: nfet_01v8_lvt input pair w=8 l=8, pfet_01v8 mirror w=20 l=1.5, nfet_01v8 tail w=128 l=2 |
-| hortune_biquad | G1 to G4, C1 (ten cap_mim_m3_1 units of 22.2 x 22.2 um, about 1.0 pF each), C2 (four units), and the narrow banks C1b (ten units) and C2b (four units), each with its bottom plate switched to vss by one nfet_01v8 (w=10 and w=4, l=0.15) |
+| hortune_ota | five-transistor pair: nfet_01v8_lvt input pair w=5 l=5, pfet_01v8 mirror w=20 l=1.5, nfet_01v8 tail w=128 l=2 |
+| hortune_biquad | G1 to G4, C1 (nine cap_mim_m3_1 units of 23.1 x 23.1 um, about 1.1 pF each), C2 (four units), and the narrow banks C1b (nine units) and C2b (four units), each with its bottom plate switched to vss by one nfet_01v8 (w=10 and w=4, l=0.15) |
 | hortune_replica | G5, Crep (two units), Caz (four), the thr capacitor (two) and their switches |
 | hortune_core | biquad and replica, drawn in layout/hortune_core.tcl |
 | hortune_dac | reference diode of 35 units, base of 8.5 units, a half unit switched on by done, binary segments of 1 to 16 units, every one built from the same w=1 l=4 unit, 2:1 pfet copy into a tail-bias diode the size of a tail; drawn in layout/hortune_dac.tcl (scripts/write_dac.py writes the netlist and the array's unit plan) |
@@ -48,10 +48,10 @@ hortune_macro holds hortune_analog and the routed hortune_sar side by side, with
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | vin | input | DC from vcm - 10 mV to vcm + 20 mV, 100 mVpp |
-| vout | output | DC at vcm; load of one hortune_ota input (a w=8 l=8 gate, as in the benches) and up to 0.5 pF more |
+| vout | output | DC at vcm; load of one hortune_ota input (a w=5 l=5 gate, as in the benches) and up to 0.5 pF more |
 | vcm | reference | 0.830 V |
 | vcal | reference | vcm - 50 mV; 1 mV of error moves f-3dB by about 2% |
-| vthr | reference | 1.196 V, a design constant |
+| vthr | reference | 1.176 V, a design constant |
 | iref | input | 10 uA into the pin, within 9 to 11 uA |
 | clk | input | 10 MHz |
 | rst_n | input | low resets; calibration starts on release |
@@ -69,27 +69,29 @@ Every transconductor is the same five-transistor pair, sized by the procedure of
 
 | Step | Rule | Result |
 |---|---|---|
-| Tail current from gm and slew | gm sets f0 = gm / (2 pi sqrt(C1 C2)) with C1 of ten and C2 of four 1.0 pF units, so about 45 uS at f0. The slew rate I/C2 must exceed the 200 mVpp tone's 2 pi f A at 1 MHz (0.63 V/us) | 10 uA at tt_1v80_27 (code 10), 4.5 to 21 uA over the codes and corners; I/C2 is at least 1.1 V/us at code 0 |
-| Output resistance from gain | each integrator loses gm/A to the output conductance, so a gain A of 40 dB keeps the loss near 1% of gm | 40.8 to 44.8 dB over codes 0 and 31 at the five corners (ota bench) |
+| Tail current from gm and slew | gm sets f0 = gm / (2 pi sqrt(C1 C2)) with C1 of nine and C2 of four 1.1 pF units and the gate loads, so about 44 uS at f0. The slew rate I/C2 must exceed the 200 mVpp tone's 2 pi f A at 1 MHz (0.63 V/us) | 9.7 uA at tt_1v80_27 (code 9), 4.5 to 21 uA over the codes and corners; I/C2 is at least 1.0 V/us at code 0 |
+| Output resistance from gain | each integrator loses gm/A to the output conductance, so a gain A of 40 dB keeps the loss near 1% of gm | 39.6 to 42.8 dB over codes 0 and 31 at the five corners (ota bench); the shorter pair's 39.6 dB at ss_1v62_85 code 31 loses 1.05% |
 | Mirror W/L from the upper common-mode limit | at ss_1v62_m40 the mirror-side input device must stay saturated with G3's mirror-side gate at vcm + 100 mV: vcm + 0.1 V at most V(mirror) + Vth | w=20 l=1.5 (W/L 13); its gate area, 30 um2, is set between the mirror pole and its matching |
 | Tail W/L from the lower common-mode limit | at ss_1v62_85 and code 31 the tail must keep vcm - Vgs above its Vdsat | w=128 l=2 (W/L 64) |
 
-The stack at the two corners that bound it, one transconductor at the calibrated code with both inputs and its output at vcm. The table comes from a DC operating point outside the project's benches (schematic transconductor, bias from the DAC's schematic, four more tails on nbias), run to read Vth and Vdsat. The ota bench prints the tail and mirror nodes of the same copy at codes 0 and 31 with the bias from the extracted DAC, and `signoff sim signoff/hortune.toml ota --samples 0` reads (tail_code31_v 0.086 V at ss_1v62_85, mirror_code0_v 0.442 V and mirror_code31_v 0.358 V at ss_1v62_m40).
+The stack at the two corners that bound it, one transconductor at the calibrated code with both inputs and its output at vcm. The table comes from a DC operating point outside the project's benches (schematic transconductor, bias from the extracted DAC, four more tails on nbias), run to read Vth and Vdsat. The ota bench prints the tail and mirror nodes of the same copy at codes 0 and 31 with the bias from the extracted DAC, and `signoff sim signoff/hortune.toml ota --samples 0` reads (tail_code31_v 0.079 V at ss_1v62_85, mirror_code0_v 0.442 V and mirror_code31_v 0.358 V at ss_1v62_m40).
 
 | Quantity | ss_1v62_m40, code 9 | ss_1v62_85, code 31 |
 |---|---|---|
 | supply | 1.62 V | 1.62 V |
-| tail current | 8.9 uA | 19.6 uA |
+| tail current | 9.2 uA | 19.5 uA |
 | mirror Vsg | 1.21 V | 1.08 V |
-| mirror node | 0.408 V | 0.536 V |
-| pair Vth (with body effect) | 0.534 V | 0.418 V |
-| upper input limit, mirror node + Vth | 0.942 V | 0.954 V |
+| mirror node | 0.406 V | 0.536 V |
+| pair Vth (with body effect) | 0.544 V | 0.428 V |
+| upper input limit, mirror node + Vth | 0.950 V | 0.965 V |
 | highest input, vcm + 100 mV | 0.930 V | 0.930 V |
-| pair Vgs | 0.678 V | 0.741 V |
-| tail node, vcm - Vgs | 0.152 V | 0.089 V |
-| tail Vdsat | 0.042 V | 0.078 V |
+| pair Vgs | 0.687 V | 0.751 V |
+| tail node, vcm - Vgs | 0.143 V | 0.079 V |
+| tail Vdsat | 0.042 V | 0.079 V |
 
-The upper limit binds at ss_1v62_m40, where the mirror's Vsg is largest, and the lower one at ss_1v62_85, where the pair needs the most Vgs for the most current. vcm (0.83 V) sits where both hold, with 12 mV above the highest input at ss_1v62_m40 and 11 mV over the tail's Vdsat at ss_1v62_85 and code 31. More overdrive in the pair would buy linearity at the cold corners, but it raises Vgs at ss_1v62_85, where the tail has no room left, and a higher vcm to pay for it runs into the top at ss_1v62_m40 and into the replica's output stage at the top of its ramp. doc/failures.md keeps the attempts that found these limits.
+The upper limit binds at ss_1v62_m40, where the mirror's Vsg is largest, and the lower one at ss_1v62_85, where the pair needs the most Vgs for the most current. vcm (0.83 V) sits where both hold, with 20 mV above the highest input at ss_1v62_m40 and none over the tail's Vdsat at ss_1v62_85 and code 31, where the top codes add little current (gm_span still reads 2.04 there). The shorter pair of w=5 l=5 needs about 10 mV more Vgs than revision 5's w=8 l=8 at both corners, which its higher Vth gives back at the top but not at the tail. More overdrive in the pair would buy linearity at the cold corners, but it raises Vgs at ss_1v62_85, where the tail has no room left, and a higher vcm to pay for it runs into the top at ss_1v62_m40 and into the replica's output stage at the top of its ramp. doc/failures.md keeps the attempts that found these limits.
+
+The pair's W/L of 1 keeps the trim range and the linearity at the least current, and its area is set by its channel's lag. The doublet that the model fits to each transconductor takes in the drain-side charge of the pair's channel as well as the mirror pole, and at revision 5's w=8 l=8 that charge gave about half the lag at 1 MHz (doc/failures.md, Lag of the pair's channel in the fitted doublet). At w=5 l=5 the doublet's share of the Q rise is 4.2 to 5.6% at the calibrated codes. The smaller gates load vout less, so C1 and C1b carry nine units where they carried ten, and Q stays at 1/sqrt(2).
 
 ## Results
 
@@ -97,50 +99,50 @@ Unless a row says otherwise, every figure below comes from one run, `signoff run
 
 | Row | Limit | Result | Corner | Bench | Netlist |
 |---|---|---|---|---|---|
-| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 0.989 MHz | tt_1v80_27 | cal | extracted analog side |
-| f-3dB after calibration | 0.95 to 1.05 MHz | 0.979 to 1.007 MHz | all five | cal | extracted analog side |
-| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.942 to 1.030 MHz (sigma 2.41%), all inside | tt_1v80_27 | cal | extracted analog side |
+| f-3dB after calibration, typical corner (function_typ) | 0.95 to 1.05 MHz | 0.976 MHz | tt_1v80_27 | cal | extracted analog side |
+| f-3dB after calibration | 0.95 to 1.05 MHz | 0.976 to 1.007 MHz | all five | cal | extracted analog side |
+| f-3dB, 20 mismatch samples | 0.93 to 1.07 MHz | 0.941 to 1.024 MHz (sigma 2.34%), all inside | tt_1v80_27 | cal | extracted analog side |
 | calibration time | at most 64 cycles | 57.53 | all five | cal | extracted analog side |
 | THD, 100 mVpp at 200 kHz | at most -40 dBc | -44.8 dBc | ff_1v98_m40 | thd | extracted analog side |
-| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 91.7 uVrms | ff_1v98_85 | noise | extracted analog side |
-| gain at 100 kHz | 0 +/- 1 dB | -0.22 to -0.13 dB | all five | cal | extracted analog side |
+| output noise, 10 kHz to 1 MHz | at most 250 uVrms | 92.4 uVrms | ff_1v98_85 | noise | extracted analog side |
+| gain at 100 kHz | 0 +/- 1 dB | -0.23 to -0.14 dB | all five | cal | extracted analog side |
 | peaking | at most 1 dB | 0 dB | all five | cal | extracted analog side |
-| supply current | at most 80 uA at typical | 66.9 uA | tt_1v80_27 | cal | extracted analog side |
-| Q rise over 1/sqrt(2) | at most 10% | 0.0 to 2.3% | all five | cal | extracted analog side |
-| gm span, code 31 over code 0 | at least 1.9 | 2.05 to 2.28 | all five | dac | extracted DAC |
-| comparator offset sigma, 30 samples | at most 2 mV | 1.26 mV | tt_1v80_27 | comparator | extracted comparator |
-| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 87.4 to 88.2 deg | all five | ota | schematic, bias from the extracted DAC |
-| mirror pole at code 0 (reported) | | 13.80 to 17.67 MHz | all five | ota | schematic, bias from the extracted DAC |
-| output offset sigma before calibration (reported) | | 3.09 mV | tt_1v80_27 | cal | extracted analog side |
+| supply current | at most 80 uA at typical | 63.4 uA | tt_1v80_27 | cal | extracted analog side |
+| Q rise over 1/sqrt(2) | at most 10% | -0.9 to 1.0% | all five | cal | extracted analog side |
+| gm span, code 31 over code 0 | at least 1.9 | 2.04 to 2.29 | all five | dac | extracted DAC |
+| comparator offset sigma, 30 samples | at most 2 mV | 1.27 mV | tt_1v80_27 | comparator | extracted comparator |
+| phase margin of G4, worse of codes 0 and 31 | at least 60 deg | 88.6 to 89.3 deg | all five | ota | schematic, bias from the extracted DAC |
+| mirror pole at code 0 (reported) | | 21.45 to 26.69 MHz | all five | ota | schematic, bias from the extracted DAC |
+| output offset sigma before calibration (reported) | | 2.77 mV | tt_1v80_27 | cal | extracted analog side |
 | code for a forced comparator pattern, minus the expected code | 0 | 0 | all five | cosim | schematic |
 | 1 MHz transient gain minus .ac gain | +/- 0.087 dB | -0.003 dB | tt_1v80_27 | tone | extracted analog side |
-| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.019 to +0.007 mV | all five | replica | schematic |
-| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.500 to 0.510 MHz | all five | narrow | extracted analog side |
-| narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.22 to -0.14 dB | all five | narrow | extracted analog side |
+| replica start level, move over the last half cycle of auto-zero | +/- 0.1 mV | -0.027 to +0.010 mV | all five | replica | schematic |
+| narrow f-3dB after calibration (f3db_narrow) | 0.475 to 0.525 MHz | 0.496 to 0.512 MHz | all five | narrow | extracted analog side |
+| narrow gain at 50 kHz (gain_50k_narrow) | 0 +/- 1 dB | -0.23 to -0.14 dB | all five | narrow | extracted analog side |
 | narrow peaking above the 50 kHz gain (peaking_narrow) | at most 1 dB | 0 dB | all five | narrow | extracted analog side |
-| narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -6.3 to -4.4% | all five | narrow | extracted analog side |
+| narrow Q rise over 1/sqrt(2) (q_rise_narrow) | at most 10% | -4.6 to -3.0% | all five | narrow | extracted analog side |
 | narrow THD, 100 mVpp at 100 kHz (thd_narrow) | at most -40 dBc | -44.9 dBc | ff_1v98_m40 | narrow | extracted analog side |
-| narrow output noise, 10 kHz to 500 kHz (noise_narrow) | at most 250 uVrms | 63.7 uVrms | ff_1v98_85 | narrow | extracted analog side |
-| f-3dB after narrow rises after done, from a 500 kHz tone (mode_change_corner) | 0.475 to 0.525 MHz | 0.500 MHz | tt_1v80_27 | mode | extracted analog side |
+| narrow output noise, 10 kHz to 500 kHz (noise_narrow) | at most 250 uVrms | 65.5 uVrms | ff_1v98_85 | narrow | extracted analog side |
+| f-3dB after narrow rises after done, from a 500 kHz tone (mode_change_corner) | 0.475 to 0.525 MHz | 0.496 MHz | tt_1v80_27 | mode | extracted analog side |
 | code after narrow rises, minus the code before (mode_change_code) | 0 | 0 | tt_1v80_27 | mode | extracted analog side |
-| vout within 1 mV after narrow rises (mode_change_settling, reported) | | 2.52 us | tt_1v80_27 | mode | extracted analog side |
-| f-3dB at iref 9 and 11 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.981 to 1.039 MHz | all five | cal | extracted analog side |
-| code at iref 9 and 11 uA (code_spare_iref) | 1 to 30 | 1 to 29 | all five | cal | extracted analog side |
-| THD with the input DC at vcm - 10 mV and vcm + 20 mV (thd_input_dc) | at most -40 dBc | -40.8 dBc | ff_1v98_m40, -10 mV | thd | extracted analog side |
-| f-3dB with 0.5 pF more on vout (f3db_load) | 0.95 to 1.05 MHz | 0.990 to 1.008 MHz | all five | cal | extracted analog side |
-| Q rise with 0.5 pF more on vout (q_rise_load) | at most 10% | 4.0 to 7.4% | all five | cal | extracted analog side |
-| peaking with 0.5 pF more on vout (peaking_load) | at most 1 dB | at most 0.008 dB | all five | cal | extracted analog side |
-| THD at 200 mVpp, 200 kHz, on the transistors (thd_200mvpp, stretch) | at most -40 dBc | -44.0 to -31.2 dBc, three corners not met | all five | thd | extracted analog side |
-| THD at 100 mVpp against the design's -46 dBc target (thd_target, stretch) | at most -46 dBc | -51.3 to -44.8 dBc, three corners not met | all five | thd | extracted analog side |
-| f-3dB, 20 mismatch samples, within 5% (f3db_mismatch_5pct, stretch until met) | 0.95 to 1.05 MHz | 0.942 to 1.030 MHz, two samples under | tt_1v80_27 | cal | extracted analog side |
-| gain from vdd to vout at 100 kHz (supply_gain_100k, reported) | | -36.6 to -31.2 dB | all five | cal | extracted analog side |
-| gain from vdd to vout at 1 MHz (supply_gain_1m, reported) | | -32.2 to -28.0 dB | all five | cal | extracted analog side |
-| core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.004 to 1.099 MHz/(V/us) | 1.025 to 1.078 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
-| core f-3dB over replica ramp slope, narrow high (narrow_to_slope) | 0.506 to 0.557 MHz/(V/us) | 0.517 to 0.545 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
-| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.32 to 1.01% | all five | model | model and schematic, bias from the extracted DAC |
-| Q rise from the mirror pole alone, code 11 (own row) | at most 8% | 5.9 to 7.7% | all five | model | model |
-| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -45.1 to -34.4 dBc, two corners not met | all five | model | model |
-| dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude (stretch) | at least 50 dB | 58.0 to 61.5 dB | all five | model | model |
+| vout within 1 mV after narrow rises (mode_change_settling, reported) | | 2.59 us | tt_1v80_27 | mode | extracted analog side |
+| f-3dB at iref 9 and 11 uA (f3db_iref) | 0.95 to 1.05 MHz | 0.977 to 1.006 MHz | all five | cal | extracted analog side |
+| code at iref 9 and 11 uA (code_spare_iref) | 1 to 30 | 1 to 28 | all five | cal | extracted analog side |
+| THD with the input DC at vcm - 10 mV and vcm + 20 mV (thd_input_dc) | at most -40 dBc | -40.9 dBc | ff_1v98_m40, -10 mV | thd | extracted analog side |
+| f-3dB with 0.5 pF more on vout (f3db_load) | 0.95 to 1.05 MHz | 0.976 to 1.006 MHz | all five | cal | extracted analog side |
+| Q rise with 0.5 pF more on vout (q_rise_load) | at most 10% | 3.2 to 6.2% | all five | cal | extracted analog side |
+| peaking with 0.5 pF more on vout (peaking_load) | at most 1 dB | at most 0.009 dB | all five | cal | extracted analog side |
+| THD at 200 mVpp, 200 kHz, on the transistors (thd_200mvpp, stretch) | at most -40 dBc | -42.8 to -31.5 dBc, three corners not met | all five | thd | extracted analog side |
+| THD at 100 mVpp against the design's -46 dBc target (thd_target, stretch) | at most -46 dBc | -54.0 to -44.8 dBc, three corners not met | all five | thd | extracted analog side |
+| f-3dB, 20 mismatch samples, within 5% (f3db_mismatch_5pct, stretch until met) | 0.95 to 1.05 MHz | 0.941 to 1.024 MHz, two samples under | tt_1v80_27 | cal | extracted analog side |
+| gain from vdd to vout at 100 kHz (supply_gain_100k, reported) | | -36.2 to -30.7 dB | all five | cal | extracted analog side |
+| gain from vdd to vout at 1 MHz (supply_gain_1m, reported) | | -32.5 to -28.4 dB | all five | cal | extracted analog side |
+| core f-3dB over replica ramp slope, narrow low (corner_to_slope) | 1.072 to 1.158 MHz/(V/us) | 1.094 to 1.136 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
+| core f-3dB over replica ramp slope, narrow high (narrow_to_slope) | 0.543 to 0.589 MHz/(V/us) | 0.554 to 0.577 | all five | core, in `signoff run signoff/hortune_core.toml` | extracted core |
+| model f-3dB against the transistor biquad, code 11 | at most 3% | 0.09 to 0.33% | all five | model | model and schematic, bias from the extracted DAC |
+| Q rise from the fitted mirror pole, code 11 (own row) | at most 6% | 3.98 to 5.43% | all five | model | model |
+| THD at 200 mVpp, 200 kHz (stretch) | at most -40 dBc | -45.3 to -34.1 dBc, two corners not met | all five | model | model |
+| dynamic range, 10 kHz to 1 MHz noise to the -40 dBc amplitude (stretch) | at least 50 dB | 57.8 to 61.6 dB | all five | model | model |
 | self-checking logic testbench, failures | 0 | 0 (32 target codes, 1216 searches, 960 of them around power-down) | none | logic | RTL, Icarus |
 | unknown or high-impedance outputs from the first clock edge in reset | 0 | 0 (2408 checks) | none | logic | RTL, Icarus |
 | routing and antenna violations | 0 | 0 | none | flow | routed, ORFS sky130hd |
@@ -153,11 +155,11 @@ The same run gives, at each corner (extracted analog side):
 
 | Corner | Code | f-3dB | THD | THD at 200 mVpp | Noise | Supply current | Q rise | Supply to vout at 100 kHz, 1 MHz | Narrow f-3dB | Narrow THD at 100 kHz | Narrow noise to 500 kHz | Narrow Q rise |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 10 | 0.989 MHz | -51.1 dBc | -40.8 dBc | 78.0 uVrms | 66.9 uA | 0.5% | -35.4, -31.5 dB | 0.500 MHz | -52.5 dBc | 54.9 uVrms | -5.6% |
-| ss_1v62_m40 | 9 | 1.007 MHz | -45.9 dBc | -33.8 dBc | 63.2 uVrms | 60.0 uA | 0.3% | -31.5, -28.0 dB | 0.504 MHz | -46.1 dBc | 44.6 uVrms | -6.2% |
-| ss_1v62_85 | 26 | 1.005 MHz | -45.9 dBc | -38.0 dBc | 84.2 uVrms | 117.6 uA | 0.0% | -31.2, -28.3 dB | 0.506 MHz | -46.4 dBc | 59.8 uVrms | -6.3% |
-| ff_1v98_m40 | 2 | 1.000 MHz | -44.8 dBc | -31.2 dBc | 68.8 uVrms | 38.8 uA | 2.3% | -36.6, -32.2 dB | 0.507 MHz | -44.9 dBc | 48.1 uVrms | -4.4% |
-| ff_1v98_85 | 9 | 0.979 MHz | -51.3 dBc | -44.0 dBc | 91.7 uVrms | 66.1 uA | 1.5% | -36.0, -31.6 dB | 0.510 MHz | -56.0 dBc | 63.7 uVrms | -5.1% |
+| tt_1v80_27 | 9 | 0.976 MHz | -51.8 dBc | -40.1 dBc | 79.5 uVrms | 63.4 uA | -0.3% | -35.0, -31.8 dB | 0.496 MHz | -52.0 dBc | 56.6 uVrms | -3.8% |
+| ss_1v62_m40 | 9 | 0.998 MHz | -46.0 dBc | -34.3 dBc | 64.7 uVrms | 59.8 uA | -0.7% | -31.2, -28.6 dB | 0.504 MHz | -46.2 dBc | 46.3 uVrms | -4.2% |
+| ss_1v62_85 | 25 | 1.001 MHz | -45.2 dBc | -37.4 dBc | 85.8 uVrms | 113.7 uA | -0.9% | -30.7, -28.4 dB | 0.507 MHz | -45.7 dBc | 61.8 uVrms | -4.6% |
+| ff_1v98_m40 | 2 | 1.007 MHz | -44.8 dBc | -31.5 dBc | 69.6 uVrms | 38.7 uA | 1.0% | -36.2, -32.5 dB | 0.512 MHz | -44.9 dBc | 49.2 uVrms | -3.0% |
+| ff_1v98_85 | 8 | 0.981 MHz | -54.0 dBc | -42.8 dBc | 92.4 uVrms | 62.4 uA | 0.3% | -35.8, -32.0 dB | 0.499 MHz | -55.2 dBc | 65.5 uVrms | -3.5% |
 
 ### hortune_macro on its transistors
 
@@ -165,26 +167,26 @@ The same run gives, at each corner (extracted analog side):
 
 | Row | Limit | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 |
 |---|---|---|---|---|---|---|
-| code | | 10 | 9 | 26 | 2 | 10 |
-| f-3dB after calibration (f3db_macro) | 0.95 to 1.05 MHz | 0.986 MHz | 0.994 MHz | 0.997 MHz | 0.998 MHz | 1.005 MHz |
+| code | | 10 | 9 | 25 | 2 | 8 |
+| f-3dB after calibration (f3db_macro) | 0.95 to 1.05 MHz | 1.003 MHz | 0.993 MHz | 0.997 MHz | 1.006 MHz | 0.980 MHz |
 | reset release to done (done_cycles_macro) | at most 64 cycles | 57.52 | 57.53 | 57.53 | 57.51 | 57.51 |
-| supply after calibration, logic included (supply_macro) | at most 80 uA at typical | 67.0 uA | 60.0 uA | 118.7 uA | 39.0 uA | 69.9 uA |
-| current with pd high (pd_current_typ, pd_current) | at most 1 uA at typical, 5 uA | 0.41 uA | 0.41 uA | 1.58 uA | 0.39 uA | 0.58 uA |
-| vout within 1 mV after pd falls (wake) | at most 10 us | 0.78 us | 0.79 us | 0.65 us | 0.97 us | 0.77 us |
+| supply after calibration, logic included (supply_macro) | at most 80 uA at typical | 66.9 uA | 59.8 uA | 114.8 uA | 38.9 uA | 62.7 uA |
+| current with pd high (pd_current_typ, pd_current) | at most 1 uA at typical, 5 uA | 0.36 uA | 0.37 uA | 1.53 uA | 0.35 uA | 0.53 uA |
+| vout within 1 mV after pd falls (wake) | at most 10 us | 0.74 us | 0.75 us | 0.62 us | 0.94 us | 0.79 us |
 | code after wake-up minus before (wake_code) | 0 | 0 | 0 | 0 | 0 | 0 |
 | antenna violations (antenna_violations) | 0 | 0 | | | | |
 
-The codes equal those of the filter's cal bench at four corners. At ff_1v98_85 the macro finds code 10 (1.005 MHz) and the cal bench code 9 (0.979 MHz): the replica's ramp ends there within a fraction of a code step of the rounding boundary, so the two benches' transients fall on different sides of it (the cal bench itself found code 10 with a 1 ns step limit). The supply after calibration at typical is 0.1 uA over the analog side's alone, the logic's leakage and its clock input with the clock gate closed. In power-down the analog side draws 0.04 to 0.15 uA once settled (benches/analog_pd.sp on the extracted analog side in `signoff run signoff/hortune_analog.toml`, 3.5 us after pd) and the logic about 0.07 uA at typical (a transistor transient of its gate-level netlist with the kit's cell SPICE, run once outside the project's benches); the rest is the clock's edges at the logic's input and the nodes still settling in the macro's window, which starts 0.5 us after pd rises (0.31 uA at typical and 1.08 uA at ss_1v62_85 when it started 1 us after, in the run before the windows were cut). In that run, with little else on the machine, a corner's two decks took 5.9 minutes on one core at tt_1v80_27 and 10.2 minutes at ff_1v98_m40, whose faster edges need the most time steps.
+The codes equal those of the filter's cal bench at four corners. At tt_1v80_27 the macro finds code 10 (1.003 MHz) and the cal bench code 9 (0.976 MHz): the replica's ramp ends there within a fraction of a code step of the rounding boundary, so the two benches' transients fall on different sides of it. In revision 6's run, where both benches found code 10 at typical, the macro's supply after calibration was 0.1 uA over the analog side's alone, the logic's leakage and its clock input with the clock gate closed. In power-down the analog side draws 0.03 to 0.15 uA once settled (benches/analog_pd.sp on the extracted analog side in `signoff run signoff/hortune_analog.toml`, 3.5 us after pd) and the logic about 0.07 uA at typical (a transistor transient of its gate-level netlist with the kit's cell SPICE, run once outside the project's benches); the rest is the clock's edges at the logic's input and the nodes still settling in the macro's window, which starts 0.5 us after pd rises (0.31 uA at typical and 1.08 uA at ss_1v62_85 when it started 1 us after, in a revision 6 run before the windows were cut). In revision 6's run, with little else on the machine, a corner's two decks took 5.9 minutes on one core at tt_1v80_27 and 10.2 minutes at ff_1v98_m40, whose faster edges need the most time steps. The figures of the table come from the run on the pair of w=5 l=5, which shared the machine with other runs.
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. Revision 5 shortened the mirror (w=24 l=2 to w=20 l=1.5) and raised vcm from 0.82 to 0.83 V and vthr from 1.181 to 1.196 V, with the same DAC, capacitors and pair. Against revision 4 the codes are the same or one higher, the corners read 0.989 to 1.007 MHz against 0.986 to 1.013 MHz, and the worst THD at 100 mVpp moved from -44.3 to -44.8 dBc (ff_1v98_m40). The higher mirror pole adds less excess phase to each integrator, so Q sits about 2 points lower than in revision 4, both wide (0.0 to 2.3%) and narrow (-6.4 to -4.4%), as the mirror's own Q rise at code 11 fell from 7.5 to 9.9% to 5.9 to 7.7%; the response stays flat to the corner (no peaking). The supply reaches vout through every mirror, at -31 to -37 dB at 100 kHz and -28 to -32 dB at 1 MHz. The spec step of that run took 1164 s on 8 cores, with the model, logic and flow benches, and the whole run 20.1 minutes; it holds about 70 calibrations, each of 100 to 290 s on one core. The whole of `.ci/run` on a clean clone with an empty HOME passed in 40.9 minutes while other runs of 4 to 8 cores shared the machine (spec step 2158 s); on an otherwise idle machine a second clean-clone run passed in 23.8 minutes (spec step 1222 s). In revision 6 the whole of `.ci/run`, with hortune_macro.toml and the four small configurations beside the filter's, passed on a clean clone of 9cdfce0 with an empty HOME in 23.2 minutes on an otherwise idle machine (spec step of hortune.toml 1216 s, of hortune_macro.toml 1152 s); the figures of the tables above come from that run, and doc/failures.md gives the two slower runs before it.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. After revision 6 the input pair went from w=8 l=8 to w=5 l=5, C1 and C1b from ten to nine units, every MIM unit from 22.2 to 23.1 um, and vthr from 1.196 to 1.176 V, with the same mirror, tail, DAC and vcm (doc/failures.md, Lag of the pair's channel in the fitted doublet). Against revision 6 the codes are the same or one lower, the corners read 0.976 to 1.007 MHz against 0.979 to 1.007 MHz, the worst THD at 100 mVpp stays at -44.8 dBc (ff_1v98_m40), the worst noise moves from 91.7 to 92.4 uVrms and the typical supply from 66.9 to 63.4 uA. Q sits at -0.9 to 1.0% over 1/sqrt(2) against 0.0 to 2.3%, and with narrow high at -4.6 to -3.0% against -6.3 to -4.4%. The supply reaches vout through every mirror, at -31 to -36 dB at 100 kHz and -28 to -33 dB at 1 MHz. The tables above come from `signoff run signoff/hortune.toml` on this design, whose spec step took 1062 s on five cores beside other runs. In revision 6 the whole of `.ci/run`, with hortune_macro.toml and the four small configurations beside the filter's, passed on a clean clone of 9cdfce0 with an empty HOME in 23.2 minutes on an otherwise idle machine (spec step of hortune.toml 1216 s, of hortune_macro.toml 1152 s), and doc/failures.md gives the two slower runs before it.
 
 ### Windows of iref, the input DC and the output load
 
-The calibration absorbs iref only within the DAC's range. At 9 and 11 uA every corner calibrates within 0.981 to 1.039 MHz at codes 1 to 29 (rows f3db_iref and code_spare_iref above), so the stated window is 9 to 11 uA, wider than revision 4's 9.5 to 10.5 uA: the shorter mirror narrows the spread of gm over the corners at the ends of the range. ff_1v98_m40 ends at code 1 at 11 uA and ss_1v62_85 at code 29 at 9 uA, each with one code to spare. The mismatch spread at ss_1v62_85 uses up the room at the top at 9 uA, where seven samples of twenty end at code 31 and still read 1.017 to 1.021 MHz, since the search rounds to the nearest code:
+The calibration absorbs iref only within the DAC's range. At 9 and 11 uA every corner calibrates within 0.977 to 1.006 MHz at codes 1 to 28 (rows f3db_iref and code_spare_iref above), so the stated window is 9 to 11 uA. ff_1v98_m40 ends at code 1 at 11 uA, with one code to spare, and ss_1v62_85 at code 28 at 9 uA, with three. The mismatch spread at ss_1v62_85 uses up the room at the top at 9 uA, where six samples of twenty end at code 31 and still read at most 1.033 MHz, since the search rounds to the nearest code:
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Codes | Outside 0.93 to 1.07 MHz |
 |---|---|---|---|---|---|---|
-| ss_1v62_85 at 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.943 to 1.021 MHz | 1.78% | 0.997 MHz | 25 to 31 | none: met; seven samples end at code 31, with no code to spare |
+| ss_1v62_85 at 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.941 to 1.033 MHz | 2.32% | 0.995 MHz | 24 to 31 | none: met; six samples end at code 31, with no code to spare |
 
 The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. The thd bench at the five corners with d from -25 to +25 mV (`signoff sim signoff/hortune.toml thd --samples 0 --at vin_offset=-0.025,-0.02,-0.015,-0.01,0.015,0.02,0.025`, extracted analog side, outside CI) reads:
 
@@ -200,32 +202,32 @@ The filter is DC coupled, so an input DC of vcm + d puts every transconductor at
 
 The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.8 to -55.8 dBc). It leaves 0.8 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides. `make input-window` sweeps d from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window, from a copy of the configuration without the rows that sweep another parameter): THD at 100 mVpp and 200 kHz stays under -40 dBc from -10 to +20 mV at ff_1v98_m40 (-40.8 and -40.9 dBc at the edges) and from -20 to +25 mV at ss_1v62_m40, the gain at 100 kHz stays within -0.24 to -0.13 dB and f-3dB within 0.982 to 1.007 MHz over the whole sweep. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
 
-The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.990 to 1.008 MHz with a Q rise of 4.0 to 7.4% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads 0.993 MHz with a Q rise of 12.2%, over the specification's 10% (`signoff sim signoff/hortune.toml cal --corner ff_1v98_m40 --at vout_load=1p`, outside CI). The stated window is one hortune_ota input and up to 0.5 pF more.
+The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.976 to 1.006 MHz with a Q rise of 3.2 to 6.2% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads 1.000 MHz with a Q rise of 11.1%, over the specification's 10% (`signoff sim signoff/hortune.toml cal --corner ff_1v98_m40 --at vout_load=1p`, outside CI). The stated window is one hortune_ota input and up to 0.5 pF more.
 
 ### Mismatch
 
 | Set | Run | f-3dB over 20 samples | Sigma | Mean | Outside the window |
 |---|---|---|---|---|---|
-| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.942 to 1.030 MHz | 2.41% | 0.986 MHz | none of 0.93 to 1.07 MHz: met; samples 13 at 0.942 MHz (code 8) and 3 at 0.945 MHz (code 9) are under the 0.95 MHz of the own 5% row |
-| ff_1v98_m40, outside CI, revision 5's analog side | `make mc CORNER=ff_1v98_m40` | 0.929 to 1.068 MHz | 3.56% | 1.014 MHz | sample 7 at 0.929 MHz (code 1), 0.1% under 0.93 MHz: not met, listed |
+| tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.941 to 1.024 MHz | 2.34% | 0.990 MHz | none of 0.93 to 1.07 MHz: met; samples 8 at 0.941 MHz and 12 at 0.949 MHz (both code 9) are under the 0.95 MHz of the own 5% row |
+| ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.910 to 1.090 MHz | 4.60% | 1.003 MHz | samples 8 and 14 at code 1 (0.910 and 0.926 MHz) under 0.93 MHz and sample 5 at code 3 (1.090 MHz) over 1.07 MHz: not met, listed |
 | tt_1v80_27, narrow high, outside CI, revision 5's analog side | `make mc NARROW=1` (narrow bench) | 0.479 to 0.517 MHz | 1.92% | 0.503 MHz | none of 0.465 to 0.535 MHz: met |
-| ss_1v62_85 at iref 9 uA, outside CI, revision 5's analog side | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.943 to 1.021 MHz | 1.78% | 0.997 MHz | none of 0.93 to 1.07 MHz: met |
+| ss_1v62_85 at iref 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.941 to 1.033 MHz | 2.32% | 0.995 MHz | none of 0.93 to 1.07 MHz: met |
 
-Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 2.5% of gm at tt_1v80_27 and about 6.8% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. The budget of the spread, term by term, is in doc/design_review.rst (Mismatch budget): the transconductors' gm mismatch is the largest term, and the mirror is most of it, so the mirror's size was chosen between its pole and its matching (doc/failures.md). The power-down devices of revision 6 added devices to the extracted analog side, so the set at tt_1v80_27 is a fresh draw: 0.942 to 1.030 MHz with sigma 2.41%, against 0.948 to 1.022 MHz and 1.90% on revision 5's analog side and 2.40% in revision 4. A sigma from 20 samples is known to about 16%, so the three draws agree within about two of those steps. The three sets outside CI were run on revision 5's analog side and were not run again. The own row that holds the set within 5% misses by two samples and is listed in signoff/pending after three attempts.
+Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 2.5% of gm at tt_1v80_27 and about 6.8% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. The budget of the spread, term by term, is in doc/design_review.rst (Mismatch budget): the transconductors' gm mismatch is the largest term, and the mirror is most of it, so the mirror's size was chosen between its pole and its matching (doc/failures.md). The shorter pair redrew the core, so the set at tt_1v80_27 is a fresh draw: 0.941 to 1.024 MHz with sigma 2.34%, against 0.942 to 1.030 MHz and 2.41% on revision 6's analog side, 1.90% on revision 5's and 2.40% in revision 4. A sigma from 20 samples is known to about 16%, so the draws agree within about two of those steps. The sets outside CI were run again on this design, and the ff_1v98_m40 set spreads further than before (3.56% on revision 5's analog side, doc/failures.md). The own row that holds the set within 5% misses by two samples and is listed in signoff/pending after four attempts.
 
 ### Mirror pole margin
 
-The doublet of each transconductor's mirror (pole p, zero 2p) adds excess phase to each integrator and raises Q. The model bench measures that share alone: the model biquad's Q with the fitted p against the same biquad with p 1000 times higher. At code 11 the sign-off run reads, and at each corner's calibrated code `make model CORNER=... MODEL_CODE=...` reads (outside CI, schematic biquad without the core's wiring, biased by the extracted DAC):
+The doublet of each transconductor (pole p, zero 2p) adds excess phase to each integrator and raises Q. The model fits it to the transconductor's transadmittance, so it holds the mirror pole together with the lag of the input pair's channel, which the kit's models carry as the channel's drain-side charge. The model bench measures that share alone: the model biquad's Q with the fitted p against the same biquad with p 1000 times higher. At code 11 the sign-off run reads, and at each corner's calibrated code `make model CORNER=... MODEL_CODE=...` reads (outside CI, schematic biquad without the core's wiring, biased by the extracted DAC):
 
-| Corner | Code 11: pole, Q rise | Calibrated code | Biquad f-3dB there | Pole there | Q rise from the pole alone | Margin to 10% |
+| Corner | Code 11: pole, Q rise | Calibrated code | Biquad f-3dB there | Pole there | Q rise from the doublet | Margin to 10% |
 |---|---|---|---|---|---|---|
-| tt_1v80_27 | 17.67 MHz, 6.6% | 10 | 1.082 MHz | 17.20 MHz | 6.63% | 3.4 points |
-| ss_1v62_m40 | 17.83 MHz, 6.8% | 9 | 1.096 MHz | 16.93 MHz | 6.79% | 3.2 points |
-| ss_1v62_85 | 15.50 MHz, 5.9% | 25 | 1.089 MHz | 18.73 MHz | 6.15% | 3.9 points |
-| ff_1v98_m40 | 20.75 MHz, 7.7% | 2 | 1.094 MHz | 14.55 MHz | 7.80% | 2.2 points |
-| ff_1v98_85 | 16.57 MHz, 7.2% | 10 | 1.109 MHz | 16.14 MHz | 7.18% | 2.8 points |
+| tt_1v80_27 | 26.59 MHz, 4.6% | 9 | 1.078 MHz | 25.05 MHz | 4.59% | 5.4 points |
+| ss_1v62_m40 | 27.85 MHz, 4.6% | 9 | 1.131 MHz | 26.31 MHz | 4.57% | 5.4 points |
+| ss_1v62_85 | 23.46 MHz, 4.0% | 25 | 1.098 MHz | 27.70 MHz | 4.25% | 5.8 points |
+| ff_1v98_m40 | 31.09 MHz, 5.4% | 2 | 1.136 MHz | 21.35 MHz | 5.61% | 4.4 points |
+| ff_1v98_85 | 25.05 MHz, 4.9% | 8 | 1.066 MHz | 22.84 MHz | 4.95% | 5.0 points |
 
-The calibrated-code runs took ss_1v62_85 at code 25, where an earlier calibration of the same circuit had ended, and the sign-off run ends a code higher there. The share follows f0/p, at about 1.03 f0/p. The model's biquad has no layout wiring, so it sits 8 to 11% above the extracted analog side's corner at the calibrated code, and the figures above are that much high. The lowest-current corner, ff_1v98_m40 at code 2, keeps 2.2 points to the specification's 10%, against none in revision 4 (10.04%). The target of at most 6% is not met at any corner but ss_1v62_85: the mirrors that meet it (12 to 13 um2 of gate) fail the locked mismatch row, and signoff/pending keeps mirror_margin. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads 0.0 to 2.3% on the extracted analog side.
+The share follows f0/p. The model's biquad has no layout wiring, so it sits 7 to 14% above the extracted analog side's corner at the calibrated code, and the figures above are that much high. The lowest-current corner, ff_1v98_m40 at code 2, keeps 4.4 points to the specification's 10% and meets the design's target of at most 6% at every corner. With revision 5's pair of w=8 l=8 the same runs read 6.15 to 7.80%, and revision 4's mirror read 10.04% at ff_1v98_m40. The whole biquad's Q rise over 1/sqrt(2), which also holds the finite gain that lowers Q, reads -0.9 to 1.0% on the extracted analog side.
 
 ### Range crossings, outside CI
 
@@ -248,16 +250,16 @@ The analog side is four drawn blocks. Each is drawn by a short Magic Tcl script 
 
 | Block | Script | Size | Area | Configuration | Own rows, extracted, five corners |
 |---|---|---|---|---|---|
-| hortune_core | layout/hortune_core.tcl | 443 x 272 um | 120,703 um2 | signoff/hortune_core.toml | corner_to_slope 1.038 to 1.095, narrow_to_slope 0.521 to 0.550 (below); antenna_violations 0 (at most 0) |
+| hortune_core | layout/hortune_core.tcl | 438 x 273 um | 119,389 um2 | signoff/hortune_core.toml | corner_to_slope 1.094 to 1.136, narrow_to_slope 0.554 to 0.577 (below); antenna_violations 0 (at most 0) |
 | hortune_dac | layout/hortune_dac.tcl | 111.5 x 63.6 um | 7,101 um2 | signoff/hortune_dac.toml | dac_tail_span 4.389 to 4.419 (4.22 to 4.67), dac_carry_step 0.990 to 0.996 units (0.5 to 1.5); antenna_violations 0 (at most 0) |
 | hortune_comparator | layout/hortune_comparator.tcl | 18.1 x 29.6 um | 534 um2 | signoff/hortune_comparator.toml | comparator_decision: no wrong decision of 16 at +/-1 mV (at most 0); systematic offset 0.09 to 0.14 mV; antenna_violations 0 (at most 0) |
-| hortune_analog | layout/hortune_analog.tcl | 619.1 x 291.0 um | 180,130 um2 | signoff/hortune_analog.toml | trim_low 0.516 to 0.892 MHz (at most 1.00), trim_high 1.037 to 2.035 MHz (at least 1.00); antenna_violations 0 (at most 0); LEF check |
+| hortune_analog | layout/hortune_analog.tcl | 613.5 x 291.4 um | 178,792 um2 | signoff/hortune_analog.toml | trim_low 0.525 to 0.888 MHz (at most 1.00), trim_high 1.045 to 2.007 MHz (at least 1.00); antenna_violations 0 (at most 0); LEF check |
 
 ![hortune_analog](doc/plots/analog_layout.png)
 
 *hortune_analog as drawn: the core on the right, and on the left the drivers, the DAC and the comparator below the tracks that join them to the core's bus channel (scripts/plot_gds.py of build/layout/hortune_analog.gds).*
 
-The areas are the sign-off's figures from `signoff run` of each block's configuration, on the extracted layout. DRC reports no violation in any block (density rules are not run), and LVS matches 89 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 267 devices and 26 ports in hortune_analog. The sign-off's DRC runs no antenna rules, so each block has its own row, antenna_violations, which benches/run_antenna.py takes from Magic's antennacheck after an extraction of the block's GDS (`python3 benches/run_antenna.py CELL` runs it alone after `make build`). It reads 0 in every block.
+The areas are the sign-off's figures from `signoff run` of each block's configuration, on the extracted layout. DRC reports no violation in any block (density rules are not run), and LVS matches 87 devices and 14 ports in the core, 88 devices and 10 ports in the DAC, 24 devices and 6 ports in the comparator, and 280 devices and 27 ports in hortune_analog. The sign-off's DRC runs no antenna rules, so each block has its own row, antenna_violations, which benches/run_antenna.py takes from Magic's antennacheck after an extraction of the block's GDS (`python3 benches/run_antenna.py CELL` runs it alone after `make build`). It reads 0 in every block.
 
 #### The DAC
 
@@ -271,13 +273,13 @@ Each input device is four fingers of w=4, drawn AABBBBAA between two dummy finge
 
 The core sits at its own origin. To its left, hanging below the level of the core's bus channel, stand the comparator, the DAC and a column of the eleven drivers, each driver a kit tap, inv_1 and inv_2 in one row, with the rows flipped in pairs to share rails. Every pin of a block rises on metal3 from the block's top edge to a metal4 track at one of the channel's levels. done is also joined on metal2 from its driver to the DAC's pin just above the blocks, because its riser alone, which meets only the rounding switch's gate, is over the metal3 antenna ratio. A net into the core (nbias, ramp, thr, rst, az, step, narrow_on, vdd and vss) runs along its own bus level into the core's bus. The nets between the other blocks (code[4:0], done, cmp_clk, cmp, iref) take the levels of core buses that never leave the core on that side. scripts/read_pins.py reads the blocks' pin places and sizes from their GDS for the script. The pins that face the logic are on the left edge: the drivers' inputs on metal2 at their rows, and code[4:0], done, cmp, iref, vdd and vss on metal4. vin, vout, vcm, vcal and vthr leave on the right edge, on metal4 along their core buses. The corner above the left-hand blocks (about 170 by 150 um) holds nothing.
 
-Magic writes the LEF (`lef write -hide`) into build/layout/hortune_analog.lef: a block of 619.075 by 290.965 um with its 27 pins and one obstruction over the rest of each layer. The sign-off's lef check finds every pin on its own net's metal and no metal outside a pin or an obstruction. The power-down devices sit above the DAC, and the pd driver and the gated rst and cmp_clk rows join the driver column; pd enters on metal4 at y = 40 um on the left edge, and every other pin kept its place. `signoff run signoff/hortune_analog.toml` adds one row for them, on the extracted block: the current with pd high, from vdd and into iref from a pfet mirror on vdd, over the last microsecond of a 5 us transient at code 10 with lcmp_clk held high (benches/analog_pd.sp), 0.036 to 0.155 uA at the five corners against at most 5 uA. With pd low the series switch drops 14.5 mV at 11 uA at ss_1v62_m40.
+Magic writes the LEF (`lef write -hide`) into build/layout/hortune_analog.lef: a block of 613.54 by 291.415 um with its 27 pins and one obstruction over the rest of each layer. The sign-off's lef check finds every pin on its own net's metal and no metal outside a pin or an obstruction. The power-down devices sit above the DAC, and the pd driver and the gated rst and cmp_clk rows join the driver column; pd enters on metal4 at y = 40 um on the left edge, and every other pin kept its place. `signoff run signoff/hortune_analog.toml` adds one row for them, on the extracted block: the current with pd high, from vdd and into iref from a pfet mirror on vdd, over the last microsecond of a 5 us transient at code 10 with lcmp_clk held high (benches/analog_pd.sp), 0.036 to 0.155 uA at the five corners against at most 5 uA. With pd low the series switch drops 14.5 mV at 11 uA at ss_1v62_m40.
 
 #### hortune_macro
 
 layout/hortune_macro.tcl reads hortune_analog's GDS and the routed logic, places the analog side at its own origin and the logic 14 um to its left, its top edge 5 um below the lowest of the analog side's logic pins, and joins them. The flow places the logic's twelve pins toward the analog side on its top edge, 4.6 um apart on metal2 (flow/io_pins.tcl), so each net is one metal2 riser from the logic's top edge and one metal3 track from the analog side's pin (metal4 for cmp and pd), and no two nets share a layer where they cross. clk and rst_n stay on the logic's left edge, which is the macro's. iref, narrow, pd, code[4:0], done, vdd and vss run on metal4 from the analog side's left edge to the macro's, above the logic. Two metal5 risers in the gap join the logic's supply stripes to the vdd and vss tracks. A kit diode (0.45 x 0.45 um) guards narrow's driver, since the 79 um track to the macro's edge ends on one inv_1 gate (doc/failures.md). scripts/copy_logic_gds.py flattens the routed logic into one cell, with metal under its pins and labels named as the gate-level SPICE, and the script reads it read-only, so the logic goes out exactly as the flow wrote it.
 
-The macro's schematic (build/layout/hortune_macro.spice) is circuits/hortune_macro.spice, the analog side's schematic and the logic's gate-level netlist with supply pins, which flow/run_flow.py writes from the final database with OpenROAD's `write_verilog -include_pwr_gnd` and scripts/write_logic_spice.py types out as SPICE, VPWR and VPB on vdd, VGND and VNB on vss. Fill and tap cells hold no devices and are left out. `signoff run signoff/hortune_macro.toml` (kind analog) signs off the macro alone: the kit's KLayout DRC deck and Magic's rules pass on the whole macro, so on the logic's GDS too, LVS matches every transistor of the logic and the analog side (1847 devices once parallel ones are merged, and 18 ports), and the lef check passes on build/layout/hortune_macro.lef (698.14 by 326.225 um, 18 pins).
+The macro's schematic (build/layout/hortune_macro.spice) is circuits/hortune_macro.spice, the analog side's schematic and the logic's gate-level netlist with supply pins, which flow/run_flow.py writes from the final database with OpenROAD's `write_verilog -include_pwr_gnd` and scripts/write_logic_spice.py types out as SPICE, VPWR and VPB on vdd, VGND and VNB on vss. Fill and tap cells hold no devices and are left out. `signoff run signoff/hortune_macro.toml` (kind analog) signs off the macro alone: the kit's KLayout DRC deck and Magic's rules pass on the whole macro, so on the logic's GDS too, LVS matches every transistor of the logic and the analog side (1845 devices once parallel ones are merged, and 18 ports), and the lef check passes on build/layout/hortune_macro.lef (692.59 by 326.675 um, 18 pins).
 
 #### The core
 
@@ -287,15 +289,15 @@ The macro's schematic (build/layout/hortune_macro.spice) is circuits/hortune_mac
 |---|---|
 | DRC (Magic, the kit's rules) | 0 errors; density rules are not run |
 | Antenna (Magic's antennacheck, own row) | 0 violations |
-| LVS (netgen) | match, 89 devices and 14 ports |
-| Area | 120,703 um2 (443 x 272 um) |
-| corner_to_slope (core bench, narrow low, extracted) | 1.046 tt_1v80_27, 1.043 ss_1v62_m40, 1.025 ss_1v62_85, 1.077 ff_1v98_m40, 1.050 ff_1v98_85 |
-| narrow_to_slope (core bench, narrow high, extracted) | 0.528, 0.526, 0.517, 0.545, 0.532; narrow over wide f-3dB 0.504 to 0.507 |
-| the same two on the schematic (`signoff sim --schematic`, outside the sign-off) | 1.011 to 1.054 and 0.498 to 0.518 |
+| LVS (netgen) | match, 87 devices and 14 ports |
+| Area | 119,389 um2 (438 x 273 um) |
+| corner_to_slope (core bench, narrow low, extracted) | 1.111 tt_1v80_27, 1.111 ss_1v62_m40, 1.094 ss_1v62_85, 1.136 ff_1v98_m40, 1.110 ff_1v98_85 |
+| narrow_to_slope (core bench, narrow high, extracted) | 0.564, 0.563, 0.554, 0.577, 0.565; narrow over wide f-3dB 0.506 to 0.509 |
+| the same two on the schematic (`signoff sim --schematic`, outside the sign-off) | 1.084 to 1.123 and 0.536 to 0.553 |
 
-Each row's limits are the extracted envelope widened by 2% on each side; they guard the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio. The banks moved corner_to_slope down from the 1.062 to 1.126 of the core without them, so its limits were derived again (doc/failures.md). Revision 5's shorter mirror moved both rows down by about 1.5% (1.039 to 1.096 and 0.521 to 0.550 in revision 4), and their limits were derived again by the same rule from the new envelope: 1.004 to 1.099 and 0.506 to 0.557.
+Each row's limits are the extracted envelope widened by 2% on each side; they guard the ratio that the layout's parasitics disturb, since the calibration sets the replica's slope and the filter follows through that ratio. The banks moved corner_to_slope down from the 1.062 to 1.126 of the core without them, so its limits were derived again (doc/failures.md). Revision 5's shorter mirror moved both rows down by about 1.5% (1.039 to 1.096 and 0.521 to 0.550 in revision 4), and their limits were derived again by the same rule from the new envelope: 1.004 to 1.099 and 0.506 to 0.557. The shorter pair and the nine-unit C1 then moved both rows up by about 5%, and their limits were derived again: 1.072 to 1.158 and 0.543 to 0.589.
 
-Extracted wiring, summed from the coupling capacitors of the extracted netlist that `signoff run signoff/hortune_core.toml` writes (build/signoff/hortune_core/netlists/hortune_core.spice), total to every other net, as read on revision 4. The schematic's former estimates were removed from the drawn blocks; revision 2 is the core before the banks. Revision 5 changed the inside of the transconductor columns and the switch gates' verticals, and the tables were not summed again.
+Extracted wiring, summed from the coupling capacitors of the extracted netlist that `signoff run signoff/hortune_core.toml` writes (build/signoff/hortune_core/netlists/hortune_core.spice), total to every other net, as read on revision 4. The schematic's former estimates were removed from the drawn blocks; revision 2 is the core before the banks. Revision 5 changed the inside of the transconductor columns and the switch gates' verticals, the shorter pair changed them again and grew every MIM unit, and the tables were not summed again.
 
 | Net | Schematic estimate | Revision 2 | Extracted now | Of which to vss | Other large parts |
 |---|---|---|---|---|---|
@@ -335,11 +337,12 @@ The ramp and thr lanes to the comparator add 37 and 47 fF, about 2% of their two
 | dac_segment_weight: the 16-unit DAC segment written as 6 units in scripts/write_dac.py | tests/faults/dac_segment_weight.patch | spec:gm_span in `signoff run signoff/hortune.toml`, once the build writes the netlist and the array's plan again and redraws the DAC (LVS still matches) |
 | c1_unit_open: one C1 unit's top plate left unconnected in the layout | tests/faults/c1_unit_open.patch | lvs:hortune_core in `signoff run signoff/hortune_core.toml` |
 | comparator_clock_riser: the comparator's precharge clock dropped straight down beside the xr riser, in place of down the block's edge; DRC and LVS pass, and the extraction couples 1.68 fF from clk onto xr against 0.40 fF onto xl | tests/faults/comparator_clock_riser.patch | spec:comparator_decision in `signoff run signoff/hortune_comparator.toml` (8 wrong decisions of 16 at every corner) |
-| bank_size: C1b drawn and written as eight units in place of ten, in schematic and layout alike, so LVS passes | tests/faults/bank_size.patch | spec:narrow_to_slope in `signoff run signoff/hortune_core.toml` (0.583 to 0.615, every corner above 0.561) |
-| ota_mirror_length: the transconductor's mirror written l=4 for l=1.5 | tests/faults/ota_mirror_length.patch | spec:mirror_q_rise (the model bench fits a lower mirror pole, and its own Q rise reads 12.8 to 17.4%) |
-| mirror_revision4: every transconductor's mirror written and drawn at w=24 l=2, its size before revision 5, so LVS passes | tests/faults/mirror_revision4.patch | spec:mirror_q_rise, after the build redraws the core (7.5 to 9.9% at code 11, four corners over 8%) |
+| bank_size: C1b left at ten units when C1 went to nine, drawn and written alike, so LVS passes | tests/faults/bank_size.patch | spec:narrow_to_slope in `signoff run signoff/hortune_core.toml` (0.523 to 0.545, four corners under 0.543) |
+| ota_mirror_length: the transconductor's mirror written l=4 for l=1.5 | tests/faults/ota_mirror_length.patch | spec:mirror_q_rise (the model bench fits a lower pole, and its Q rise reads 10.9 to 15.7%) |
+| mirror_revision4: every transconductor's mirror written and drawn at w=24 l=2, its size before revision 5, so LVS passes | tests/faults/mirror_revision4.patch | spec:mirror_q_rise, after the build redraws the core (5.6 to 7.8% at code 11, four corners over 6%) |
+| pair_long_channel: every transconductor's input pair written and drawn at w=8 l=8, its size before it was shortened, so LVS passes | tests/faults/pair_long_channel.patch | spec:mirror_q_rise, after the build redraws the core (5.9 to 7.7% at code 11, four corners over 6%) |
 | sar_bit_decision: hortune_sar stores cmp in place of ~cmp | tests/faults/sar_bit_decision.patch | spec:logic_bench (1216 failures) |
-| reference_switch_gate: the series switch of the iref pin has its gate on vdd in place of pdb, in schematic and layout alike, so LVS passes; in power-down the diode's pull-down then shorts the pin | tests/faults/reference_switch_gate.patch | spec:pd_current in `signoff run signoff/hortune_analog.toml` (10.08 uA at tt_1v80_27, the whole of the mirror's current) |
+| reference_switch_gate: the series switch of the iref pin has its gate on vdd in place of pdb, in schematic and layout alike, so LVS passes; in power-down the diode's pull-down then shorts the pin | tests/faults/reference_switch_gate.patch | spec:pd_current in `signoff run signoff/hortune_analog.toml` (10.04 to 10.21 uA, the whole of the mirror's current) |
 | macro_pin_map: the macro script's pin map joins the logic's az and step to each other's analog pins, the schematic right | tests/faults/macro_pin_map.patch | lvs:hortune_macro in `signoff run signoff/hortune_macro.toml` |
 | macro_az_step: the logic's az and step joined to each other's analog pins in the macro, in schematic and layout alike, so LVS passes | tests/faults/macro_az_step.patch | spec:supply_macro in `signoff run --release signoff/hortune_macro.toml` only: the search keeps every bit and ends at code 31, which draws 135.3 uA at tt_1v80_27 and reads 1.409 MHz (`signoff sim signoff/hortune_macro.toml macro --corner tt_1v80_27` on a patched copy). It was caught in the macro's sign-off runs while revision 6 was built, by f3db_macro at the five corners and then by supply_macro at typical, but its transient lengthens CI by its own time, so it runs at release |
 
@@ -402,9 +405,9 @@ The sizing of the transconductor follows *Analysis and Design of MOS Differentia
 
 These stay open, and signoff/pending lists each with its figure:
 
-- thd_200mvpp_model and thd_200mvpp: THD at 200 mVpp misses -40 dBc at the cold corners on the model (worst -34.4 dBc at ss_1v62_m40, code 11) and on the transistors (worst -31.2 dBc at ff_1v98_m40); the stack leaves no room for more overdrive (design section above, doc/failures.md).
+- thd_200mvpp_model and thd_200mvpp: THD at 200 mVpp misses -40 dBc at the cold corners on the model (worst -34.1 dBc at ss_1v62_m40, code 11) and on the transistors (worst -31.5 dBc at ff_1v98_m40); the stack leaves no room for more overdrive (design section above, doc/failures.md).
 - thd_target: THD at 100 mVpp misses the design's -46 dBc target at three corners (worst -44.8 dBc at ff_1v98_m40); the specification's -40 dBc is met everywhere.
 - input_window: the input DC window is vcm - 10 mV to vcm + 20 mV, short of the -/+25 mV aimed for.
-- mirror_margin: the mirror pole's own Q rise at the calibrated code is at most 7.80% (ff_1v98_m40), short of the 6% aimed for; the specification's 10% keeps a margin of 2.2 points.
-- f3db_mismatch_5pct: two of the 20 mismatch samples read 0.942 and 0.945 MHz, under the 0.95 MHz of the own 5% row.
+- f3db_mismatch_5pct: two of the 20 mismatch samples read 0.941 and 0.949 MHz, under the 0.95 MHz of the own 5% row.
+- mismatch_ff: the mismatch set at ff_1v98_m40, outside CI, reads 0.910 to 1.090 MHz, with three samples outside the 0.93 to 1.07 MHz of the locked row's window.
 - rawfile_variable_index: one test of the rawfile reader is a listed expected failure (see Benches).

@@ -261,7 +261,7 @@ The mirror's own Q rise at ff_1v98_m40's calibrated code 2 read 10.04% in revisi
 
 f-3dB after calibration moves with g2 + g3 - g4 - g5, so its sigma is about twice a transconductor's gm sigma, and the locked row holds every one of the 20 samples within 7%. Attempts 1 and 2 met the 6% target, or came near it, and failed that row. The mirror of attempt 3 keeps the row and 2.2 points of the specification's 10% margin at the lowest-current operating point, against none in revision 4. The mismatch sets of attempts 1 to 3 are also the three attempts at the own row that holds the set within 5% (f3db_mismatch_5pct): 7, 1 and 1 samples outside 0.95 to 1.05 MHz. Each set comes from `signoff sim signoff/hortune.toml cal` or the sign-off run on its own layout, so each is a fresh draw.
 
-Not fixed: the own target of 6% is out of reach with a five-transistor pair whose mirror must stay near weak inversion for the upper input limit (a lower W/L at the same area matches better but lowers the mirror node). signoff/pending keeps mirror_margin with these figures.
+These three attempts left the own target of 6% out of reach with the mirror alone, since it must stay near weak inversion for the upper input limit (a lower W/L at the same area matches better but lowers the mirror node). The fourth attempt kept this mirror and shortened the input pair, whose channel gave about half of the fitted lag, and met the target (entry Lag of the pair's channel in the fitted doublet).
 
 ## Core ratio rows after the shorter mirror
 
@@ -274,6 +274,12 @@ Fix: the limits were derived again by the same rule, the extracted envelope of t
 The set at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) read 0.929 to 1.068 MHz, sigma 3.56% and mean 1.014 MHz, with sample 7 at code 1 and 0.929 MHz, 0.1% under the 0.93 MHz of the f3db_mismatch window; revision 4 read 0.956 to 1.058 MHz (sigma 3.05%). A code step at that corner is 6.8% of gm, so the search's rounding alone spreads a sample by up to 3.4%, and the mirror of 30 um2 against revision 4's 48 um2 raises the gm mismatch from 1.04 to 1.22% a transconductor. The set at tt_1v80_27, which the locked row holds, reads 0.948 to 1.022 MHz.
 
 Not fixed. One attempt was run; signoff/pending lists it as mismatch_ff.
+
+### Attempt 2: the shorter pair and the nine-unit C1
+
+With the pair at w=5 l=5, C1 at nine units of 23.1 um and vthr at 1.176 V, the nominal ff_1v98_m40 corner moved from code 2 at 1.033 MHz (unit 22.8 um) to code 2 at 1.007 MHz, half a step from either boundary. The set (`make mc CORNER=ff_1v98_m40`, outside CI, a fresh draw on the redrawn layout) read 0.910 to 1.090 MHz, sigma 4.60% and mean 1.003 MHz: samples 8 and 14 at code 1 read 0.910 and 0.926 MHz, under 0.93 MHz, and sample 5 at code 3 reads 1.090 MHz, over 1.07 MHz. The samples at one code spread by about 9% among themselves, against 4 to 6% at tt_1v80_27, so the gm mismatch at the coldest, least-current corner, where the mirror runs deepest in weak inversion, adds to the 6.8% code step. The centring helped only the nominal corner.
+
+Not fixed. The set stays listed as mismatch_ff. A finer step near the bottom of the range needs a different DAC (a larger base with more bits, or a non-binary segment), which this revision does not change.
 
 ## Clock buffers on the ungated clock
 
@@ -314,3 +320,36 @@ The first macro bench at tt_1v80_27 took 19.4 minutes for 16.3 us with the logic
 ## Time of CI with the macro
 
 The first `.ci/run` of revision 6 on a clean clone passed but took 38.7 minutes: the macro's sign-off ran beside the filter's, and its chain (DRC, LVS, the five transients with ff_1v98_m40 the longest, then the planted fault's transient after a rerun of the flow in the fault's copy) ended 29 minutes into the checks, with the filter's spec step at 1938 s against 1164 s alone and the four small configurations after it. Three changes followed, and the second clean-clone run passed in 29.6 minutes. The calibration transient's step limit went from 1 to 10 ns (the same code and done time at tt_1v80_27, about 30% faster) and the THD transient's from 5 to 20 ns (0.01 dB at tt_1v80_27, 40% faster). The four small configurations now run beside the filter's on two cores. The fault's build keeps the flow's outputs (`make -o`). The 10 ns limit moved one marginal decision: the cal bench at ff_1v98_85 now ends at code 9 (0.979 MHz) where it found 10 (1.006 MHz) at 1 ns, and the THD row at ss_1v62_85 with the input 10 mV low at code 25 where it found 26; every row stays met. That run still ended on the macro's chain, so the macro's planted fault that only the calibration catches (macro_az_step, 6 minutes of transient) now runs with --release, and CI plants macro_pin_map, which LVS catches. The third clean-clone run, of 9cdfce0, passed in 23.2 minutes.
+
+## Lag of the pair's channel in the fitted doublet
+
+After revision 6 the mirror's own Q rise was taken up again (mirror_margin, 7.80% at ff_1v98_m40 code 2 against the 6% target). A probe on one transconductor at that corner and code (inp driven, output held at vcm, the extracted DAC's bias, four more tails on nbias) read the lag of the transadmittance at 1 MHz while only the input pair changed, at W/L 1 and the same mirror:
+
+| Pair | Lag at 1 MHz | Equivalent pole | Tail node, ss_1v62_85 code 31 | Gain, ss_1v62_85 code 31 |
+|---|---|---|---|---|
+| w=8 l=8 (revision 5) | 1.98 degrees | 14.5 MHz | 0.086 V | 41.1 dB |
+| w=6 l=6 | 1.52 degrees | 18.8 MHz | 0.083 V | 40.4 dB |
+| w=5 l=5 | 1.34 degrees | 21.3 MHz | 0.079 V | 39.8 dB |
+| w=4 l=4 | 1.20 degrees | 23.8 MHz | 0.077 V | 39.6 dB |
+
+About half of the lag that the model bench fits as the mirror pole is the drain-side charge of the pair's long channel, which the kit's models carry as a transcapacitance and which grows with the pair's gate area. The earlier attempts (entry above) had put all of it on the mirror.
+
+### Attempt 4: the pair at w=5 l=5
+
+The pair went to w=5 l=5, drawn as ABBA fingers of 2.5 um. A pair at W/L above 1 would have kept the tail's room, but at a fixed gm it costs linearity that the input window's row does not have, and w=6 l=6 left the share at 6.3% at ff_1v98_m40 code 2. With the mirror as it was, the model bench reads 5.66% there on the schematic. Two effects of the smaller gates followed, each in its own entry below: Q fell, and the replica's ramp rose against the filter.
+
+Fix: the pair is w=5 l=5. `make model CORNER=... MODEL_CODE=...` at each corner's calibrated code reads 4.25 to 5.61%, so mirror_margin is off signoff/pending, and the own row mirror_q_rise now holds 6% at code 11. The pair's offset sigma grows by about 1.6 times with its area. The offset is reported before calibration only and its row is a stretch row.
+
+## Q and the replica after the shorter pair
+
+With the pair at w=5 l=5 and nothing else changed, the cal bench at the five corners (`signoff sim build/typ/hortune.toml cal`, the configuration without the sweeps) read Q 4.9% under 1/sqrt(2) at tt_1v80_27 and f-3dB 0.947 to 0.982 MHz. Two units of C1 had balanced about 0.7 pF of gate load on vout (G2's and G4's inputs and the next stage), and the gates now carry 0.084 pF each against 0.219 pF. The replica's - input sees the 50 mV step through Caz, divided against the same gate, so its ramp rose by about 3% at a given gm. vthr at 1.214 V centred f-3dB (0.976 to 1.033 MHz) but put ss_1v62_85 at code 30 at 10 uA and 31 at 9 uA: the higher ramp runs into the replica's output knee there, and the calibration asked for the lower Q's higher f0 on top.
+
+Fix: C1 and C1b went to nine units each, which brings Q back to 1/sqrt(2) (Q rise -0.9 to +1.0% on the extracted analog side), and vthr to 1.176 V, since the filter's corner per unit of gm rose by about 11% against the replica's 3%. The codes then fell by about one, and the ff_1v98_m40 corner sat at code 2 at 1.033 MHz with its narrow corner at 0.5258 MHz, over the 0.525 MHz row, with the MIM unit at 22.8 um. Every MIM unit is now 23.1 um on a side (+8.3% of area against 22.2 um), which moves every code up by about half a step near code 2 and keeps the top clear: the sign-off run (`signoff run signoff/hortune.toml --only spec` on the drawn analog side) reads codes 1 to 28 at 9 and 11 uA, f-3dB 0.976 to 1.007 MHz and the narrow corner 0.496 to 0.512 MHz. At ss_1v62_85 code 31 the tail now sits at its Vdsat (0.079 V, 11 mV over it before), and gm_span reads 2.04.
+
+## Core ratio rows after the shorter pair
+
+The smaller gates and the nine-unit C1 raise the filter's corner against the replica's slope by about 5%, so signoff/hortune_core.toml read corner_to_slope at 1.094 to 1.136 and narrow_to_slope at 0.554 to 0.577, over their limits. The limits were derived again by the same rule, the extracted envelope widened by 2% on each side: corner_to_slope 1.072 to 1.158 and narrow_to_slope 0.543 to 0.589 (`signoff run signoff/hortune_core.toml`). The schematic reads 1.084 to 1.123 and 0.536 to 0.553 (`signoff sim signoff/hortune_core.toml core --schematic`). The planted fault bank_size now leaves C1b at ten units when C1 went to nine.
+
+## Mode change at ff_1v98_m40 after the shorter pair
+
+The mode bench at the four corners outside the sign-off (`signoff sim signoff/hortune.toml mode --samples 0 --corner ss_1v62_m40,ss_1v62_85,ff_1v98_m40,ff_1v98_85`) read vout within 1 mV 3.54 us after narrow rises at ff_1v98_m40, over the 3 us that the datasheet had stated from revision 5's 2.38 to 2.94 us. Raising narrow pulls vout about 380 mV down there, the tails at code 2 slew it back for about 1 us, and the response's last lobe reaches 1.06 mV at 3.5 us; the other corners read 2.47 to 2.77 us. No row holds the settling, which the sign-off reports at tt_1v80_27 only. Fix: none in the circuit. The datasheet gives the five figures and now asks for 4 us after a change of narrow.
