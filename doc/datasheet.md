@@ -209,7 +209,7 @@ The behavioural model, models/hortune_gm.va, is a Verilog-A transconductor for O
 
 ![THD against amplitude on the model](sweep/thd_amplitude.png)
 
-*THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep), fitted to revision 5's transconductor with the bias from the extracted DAC.*
+*THD of the model biquad at 200 kHz against input amplitude, code 11, from `make sweep` (doc/sweep), fitted to the transconductor with the pair of w=5 l=5 and the bias from the extracted DAC.*
 
 At 100 mVpp, the amplitude that the specification holds, THD is at most -44.8 dBc on the extracted analog side at the calibrated code. On the model at code 11 (model bench of the sign-off run), THD reaches -40 dBc at 135 mVpp at ss_1v62_m40 and at 199 to 271 mVpp at the other corners. The model has no headroom limits, so the transistors read lower at 200 mVpp at the cold corners (-34.3 dBc at ss_1v62_m40 and -31.5 dBc at ff_1v98_m40, table above), where the pair runs at the least current of any corner.
 

@@ -338,7 +338,7 @@ About half of the lag that the model bench fits as the mirror pole is the drain-
 
 The pair went to w=5 l=5, drawn as ABBA fingers of 2.5 um. A pair at W/L above 1 would have kept the tail's room, but at a fixed gm it costs linearity that the input window's row does not have, and w=6 l=6 left the share at 6.3% at ff_1v98_m40 code 2. With the mirror as it was, the model bench reads 5.66% there on the schematic. Two effects of the smaller gates followed, each in its own entry below: Q fell, and the replica's ramp rose against the filter.
 
-Fix: the pair is w=5 l=5. `make model CORNER=... MODEL_CODE=...` at each corner's calibrated code reads 4.25 to 5.61%, so mirror_margin is off signoff/pending, and the own row mirror_q_rise now holds 6% at code 11. The pair's offset sigma grows by about 1.6 times with its area. The offset is reported before calibration only and its row is a stretch row.
+Fix: the pair is w=5 l=5. `make model CORNER=... MODEL_CODE=...` at each corner's calibrated code reads 4.25 to 5.61%, so mirror_margin is off signoff/pending, and the own row mirror_q_rise now holds 6% at code 11. The pair's Vth mismatch grows by about 1.6 times with its smaller area, and the output offset before calibration, which is reported only, reads 2.77 mV sigma at tt_1v80_27 against 3.09 mV on revision 6's draw. The mismatch set at tt_1v80_27 on this design, the fourth attempt at f3db_mismatch_5pct, reads 0.941 to 1.024 MHz (sigma 2.34%) with two samples under 0.95 MHz, so that row stays listed.
 
 ## Q and the replica after the shorter pair
 

@@ -17,26 +17,26 @@ Each THD point has 3 periods to settle and a coherent FFT over the next 5 period
 
 ## Results
 
-The five cards, from `make sweep` on revision 5 (code 11 at every corner, mirror w=20 l=1.5, vcm 0.83 V, bias from the extracted DAC):
+The five cards, from `make sweep` on the pair of w=5 l=5 (code 11 at every corner, mirror w=20 l=1.5, vcm 0.83 V, bias from the extracted DAC):
 
 | Corner | gm | Isat | ro | p | Cinp | Cinn | Cout | White noise | Flicker corner |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 48.7 uS | 14.62 uA | 3.08 Mohm | 17.67 MHz | 222 fF | 220 fF | 16.1 fF | 2.24 pA/rtHz | 15.9 kHz |
-| ss_1v62_m40 | 56.7 uS | 11.69 uA | 2.70 Mohm | 17.83 MHz | 250 fF | 222 fF | 16.8 fF | 2.09 pA/rtHz | 18.3 kHz |
-| ss_1v62_85 | 42.4 uS | 14.48 uA | 3.16 Mohm | 15.50 MHz | 225 fF | 218 fF | 17.7 fF | 2.31 pA/rtHz | 13.8 kHz |
-| ff_1v98_m40 | 59.2 uS | 13.68 uA | 2.77 Mohm | 20.75 MHz | 224 fF | 222 fF | 14.5 fF | 2.16 pA/rtHz | 19.1 kHz |
-| ff_1v98_85 | 43.9 uS | 15.84 uA | 3.33 Mohm | 16.57 MHz | 217 fF | 217 fF | 15.2 fF | 2.36 pA/rtHz | 14.3 kHz |
+| tt_1v80_27 | 48.7 uS | 14.47 uA | 2.53 Mohm | 26.59 MHz | 85 fF | 84 fF | 13.6 fF | 2.24 pA/rtHz | 19.4 kHz |
+| ss_1v62_m40 | 57.4 uS | 11.71 uA | 2.17 Mohm | 27.85 MHz | 95 fF | 85 fF | 14.3 fF | 2.10 pA/rtHz | 22.0 kHz |
+| ss_1v62_85 | 42.0 uS | 14.30 uA | 2.68 Mohm | 23.46 MHz | 86 fF | 83 fF | 15.0 fF | 2.30 pA/rtHz | 17.1 kHz |
+| ff_1v98_m40 | 60.1 uS | 13.53 uA | 2.22 Mohm | 31.09 MHz | 86 fF | 85 fF | 12.2 fF | 2.17 pA/rtHz | 22.7 kHz |
+| ff_1v98_85 | 43.6 uS | 15.71 uA | 2.80 Mohm | 25.05 MHz | 83 fF | 83 fF | 12.7 fF | 2.36 pA/rtHz | 17.6 kHz |
 
 The model biquad against the transistor biquad at the same code:
 
-| Corner | f-3dB, transistors | f-3dB, model | Error | Mirror Q rise | THD at 200 mVpp | -40 dBc at | Dynamic range |
+| Corner | f-3dB, transistors | f-3dB, model | Error | Doublet's Q rise | THD at 200 mVpp | -40 dBc at | Dynamic range |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27 | 1.111 MHz | 1.107 MHz | 0.32% | 6.6% | -41.8 dBc | 221 mVpp | 60.1 dB |
-| ss_1v62_m40 | 1.160 MHz | 1.148 MHz | 1.01% | 6.8% | -34.4 dBc | 140 mVpp | 58.0 dB |
-| ss_1v62_85 | 0.860 MHz | 0.855 MHz | 0.57% | 5.9% | -41.9 dBc | 223 mVpp | 58.7 dB |
-| ff_1v98_m40 | 1.539 MHz | 1.533 MHz | 0.37% | 7.7% | -39.9 dBc | 199 mVpp | 61.5 dB |
-| ff_1v98_85 | 1.138 MHz | 1.133 MHz | 0.37% | 7.2% | -45.1 dBc | 267 mVpp | 60.4 dB |
+| tt_1v80_27 | 1.139 MHz | 1.138 MHz | 0.09% | 4.6% | -41.8 dBc | 222 mVpp | 60.2 dB |
+| ss_1v62_m40 | 1.197 MHz | 1.193 MHz | 0.33% | 4.6% | -34.1 dBc | 135 mVpp | 57.8 dB |
+| ss_1v62_85 | 0.870 MHz | 0.868 MHz | 0.20% | 4.0% | -41.9 dBc | 224 mVpp | 58.6 dB |
+| ff_1v98_m40 | 1.601 MHz | 1.599 MHz | 0.12% | 5.4% | -39.9 dBc | 199 mVpp | 61.6 dB |
+| ff_1v98_85 | 1.157 MHz | 1.156 MHz | 0.11% | 4.9% | -45.3 dBc | 271 mVpp | 60.5 dB |
 
-Code 11 is not the calibrated code at any corner, so f-3dB sits away from 1 MHz. The dynamic range is the input amplitude (rms) at -40 dBc over the output noise from 10 kHz to 1 MHz divided by the model's gain at 10 kHz. The mirror Q rise compares the model biquad with the fitted p against the same biquad with p moved out by a factor of 1000.
+Code 11 is not the calibrated code at any corner, so f-3dB sits away from 1 MHz. The dynamic range is the input amplitude (rms) at -40 dBc over the output noise from 10 kHz to 1 MHz divided by the model's gain at 10 kHz. The doublet's Q rise compares the model biquad with the fitted p against the same biquad with p moved out by a factor of 1000; p holds the mirror pole and the lag of the input pair's channel.
 
-THD at 200 mVpp misses -40 dBc at ss_1v62_m40 and ff_1v98_m40, and the CSV records 27 misses out of 60 points, every one at 150 mVpp or more. At ss_1v62_m40 the card has the lowest Isat, since the calibration asks for the least current for a given gm at the cold corners, and the model's offset (vref against vcm) adds a second harmonic. The model has no headroom limits: the transistor thd bench at 200 mVpp and the calibrated code (`signoff run signoff/hortune.toml`, row thd_200mvpp) reads -33.8 dBc at ss_1v62_m40 and -31.2 dBc at ff_1v98_m40, lower than the model there.
+THD at 200 mVpp misses -40 dBc at ss_1v62_m40 and ff_1v98_m40, and the CSV records 27 misses out of 60 points, every one at 150 mVpp or more. At ss_1v62_m40 the card has the lowest Isat, since the calibration asks for the least current for a given gm at the cold corners, and the model's offset (vref against vcm) adds a second harmonic. The model has no headroom limits: the transistor thd bench at 200 mVpp and the calibrated code (`signoff run signoff/hortune.toml`, row thd_200mvpp) reads -34.3 dBc at ss_1v62_m40 and -31.5 dBc at ff_1v98_m40, lower than the model there.
