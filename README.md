@@ -188,19 +188,19 @@ The calibration absorbs iref only within the DAC's range. At 9 and 11 uA every c
 |---|---|---|---|---|---|---|
 | ss_1v62_85 at 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.941 to 1.033 MHz | 2.32% | 0.995 MHz | 24 to 31 | none: met; six samples end at code 31, with no code to spare |
 
-The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. The thd bench at the five corners with d from -25 to +25 mV (`signoff sim signoff/hortune.toml thd --samples 0 --at vin_offset=-0.025,-0.02,-0.015,-0.01,0.015,0.02,0.025`, extracted analog side, outside CI) reads:
+The filter is DC coupled, so an input DC of vcm + d puts every transconductor at a differential input near d. The thd bench with d from -25 to +25 mV (extracted analog side, outside CI) reads as below: at tt_1v80_27, ss_1v62_85 and ff_1v98_85 from `signoff sim build/sweep_config/hortune.toml thd --samples 0 --at vin_offset=-0.025,-0.02,-0.015,-0.01,0.015,0.02,0.025` on the copy of the configuration without the rows that sweep another parameter, and at the two cold corners from `make input-window`:
 
 | d | tt_1v80_27 | ss_1v62_m40 | ss_1v62_85 | ff_1v98_m40 | ff_1v98_85 |
 |---|---|---|---|---|---|
-| -25 mV | -43.2 dBc | -38.9 dBc | -41.2 dBc | -35.2 dBc | -46.4 dBc |
-| -20 mV | -44.7 dBc | -40.3 dBc | -42.5 dBc | -37.0 dBc | -47.8 dBc |
-| -15 mV | -46.3 dBc | -41.9 dBc | -43.1 dBc | -38.8 dBc | -49.0 dBc |
-| -10 mV | -48.0 dBc | -43.5 dBc | -44.1 dBc | -40.9 dBc | -50.0 dBc |
-| +15 mV | -51.5 dBc | -43.1 dBc | -47.6 dBc | -42.7 dBc | -55.0 dBc |
-| +20 mV | -50.9 dBc | -41.5 dBc | -48.3 dBc | -40.9 dBc | -55.8 dBc |
-| +25 mV | -50.5 dBc | -40.0 dBc | -48.0 dBc | -39.3 dBc | -54.4 dBc |
+| -25 mV | -43.3 dBc | -39.3 dBc | -41.0 dBc | -35.7 dBc | -46.2 dBc |
+| -20 mV | -44.7 dBc | -40.6 dBc | -41.8 dBc | -37.3 dBc | -47.7 dBc |
+| -15 mV | -46.3 dBc | -42.0 dBc | -42.6 dBc | -39.0 dBc | -49.3 dBc |
+| -10 mV | -48.0 dBc | -43.5 dBc | -43.5 dBc | -40.9 dBc | -50.9 dBc |
+| +15 mV | -53.0 dBc | -44.3 dBc | -47.5 dBc | -43.2 dBc | -54.8 dBc |
+| +20 mV | -51.5 dBc | -42.8 dBc | -48.0 dBc | -41.3 dBc | -53.8 dBc |
+| +25 mV | -50.0 dBc | -41.3 dBc | -48.4 dBc | -39.6 dBc | -52.0 dBc |
 
-The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.8 to -55.8 dBc). It leaves 0.8 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides. `make input-window` sweeps d from -25 to +25 mV at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window, from a copy of the configuration without the rows that sweep another parameter): THD at 100 mVpp and 200 kHz stays under -40 dBc from -10 to +20 mV at ff_1v98_m40 (-40.8 and -40.9 dBc at the edges) and from -20 to +25 mV at ss_1v62_m40, the gain at 100 kHz stays within -0.24 to -0.13 dB and f-3dB within 0.982 to 1.007 MHz over the whole sweep. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
+The stated window is vcm - 10 mV to vcm + 20 mV, 30 mV wide against revision 4's 20 mV, held by thd_input_dc at both edges at the five corners (-40.9 to -53.8 dBc). It leaves 0.9 dB at ff_1v98_m40, where the pair runs at the least current of any corner and its linear range is smallest, and the -/+25 mV that revision 5 aimed for misses there on both sides and at ss_1v62_m40 on the low side. `make input-window` sweeps d from -25 to +25 mV in 5 mV steps at ff_1v98_m40 and ss_1v62_m40 with the cal and thd benches (run into build/input_window, from a copy of the configuration without the rows that sweep another parameter): THD at 100 mVpp and 200 kHz stays under -40 dBc from -10 to +20 mV at ff_1v98_m40 (-40.9 and -41.3 dBc at the edges) and from -20 to +25 mV at ss_1v62_m40, the gain at 100 kHz stays within -0.24 to -0.14 dB and f-3dB within 0.981 to 1.007 MHz over the whole sweep. The run exits 1, since the points outside the window miss the THD row by design, and it lists them. doc/plots/input_window.png shows that sweep.
 
 The load on vout adds to C2 but not to the replica, so the calibration does not see it. It raises Q more than it lowers f0, so f-3dB hardly moves: with 0.5 pF more than the bench's next stage the corners read 0.976 to 1.006 MHz with a Q rise of 3.2 to 6.2% (rows f3db_load, q_rise_load and peaking_load). With 1 pF more, ff_1v98_m40 reads 1.000 MHz with a Q rise of 11.1%, over the specification's 10% (`signoff sim signoff/hortune.toml cal --corner ff_1v98_m40 --at vout_load=1p`, outside CI). The stated window is one hortune_ota input and up to 0.5 pF more.
 
@@ -210,7 +210,7 @@ The load on vout adds to C2 but not to the replica, so the calibration does not 
 |---|---|---|---|---|---|
 | tt_1v80_27 (the row) | `signoff run signoff/hortune.toml` | 0.941 to 1.024 MHz | 2.34% | 0.990 MHz | none of 0.93 to 1.07 MHz: met; samples 8 at 0.941 MHz and 12 at 0.949 MHz (both code 9) are under the 0.95 MHz of the own 5% row |
 | ff_1v98_m40, outside CI | `make mc CORNER=ff_1v98_m40` | 0.910 to 1.090 MHz | 4.60% | 1.003 MHz | samples 8 and 14 at code 1 (0.910 and 0.926 MHz) under 0.93 MHz and sample 5 at code 3 (1.090 MHz) over 1.07 MHz: not met, listed |
-| tt_1v80_27, narrow high, outside CI, revision 5's analog side | `make mc NARROW=1` (narrow bench) | 0.479 to 0.517 MHz | 1.92% | 0.503 MHz | none of 0.465 to 0.535 MHz: met |
+| tt_1v80_27, narrow high, outside CI | `make mc NARROW=1` (narrow bench) | 0.477 to 0.520 MHz | 2.35% | 0.503 MHz | none of 0.465 to 0.535 MHz: met |
 | ss_1v62_85 at iref 9 uA, outside CI | `make mc CORNER=ss_1v62_85 IREF=9u` | 0.941 to 1.033 MHz | 2.32% | 0.995 MHz | none of 0.93 to 1.07 MHz: met |
 
 Every set is the extracted analog side with the same fixed seeds. The mismatch draw follows each device's place in the extracted netlist, so a change of the layout draws the samples afresh. The search rounds to the nearest code, and a code step near code 10 is about 2.5% of gm at tt_1v80_27 and about 6.8% near code 2 at ff_1v98_m40, so single samples move by a whole step when their target sits near a boundary. The budget of the spread, term by term, is in doc/design_review.rst (Mismatch budget): the transconductors' gm mismatch is the largest term, and the mirror is most of it, so the mirror's size was chosen between its pole and its matching (doc/failures.md). The shorter pair redrew the core, so the set at tt_1v80_27 is a fresh draw: 0.941 to 1.024 MHz with sigma 2.34%, against 0.942 to 1.030 MHz and 2.41% on revision 6's analog side, 1.90% on revision 5's and 2.40% in revision 4. A sigma from 20 samples is known to about 16%, so the draws agree within about two of those steps. The sets outside CI were run again on this design, and the ff_1v98_m40 set spreads further than before (3.56% on revision 5's analog side, doc/failures.md). The own row that holds the set within 5% misses by two samples and is listed in signoff/pending after four attempts.
@@ -231,18 +231,16 @@ The share follows f0/p. The model's biquad has no layout wiring, so it sits 7 to
 
 ### Range crossings, outside CI
 
-The figures of this section are revision 4's (mirror w=24 l=2, vcm 0.82 V, vthr 1.181 V, iref rows at 9.5 and 10.5 uA and the input DC at -5 and +15 mV); `make crossings` was not rerun on revision 5.
+`make crossings` adds four corners to a copy of the configuration (build/crossings/hortune.toml) and runs the ota, dac, comparator, replica and cosim benches and the calibrated cal and thd benches at each (extracted analog side, DAC and comparator, run into build/crossings), on the design with the pair of w=5 l=5. `signoff sim --corner` runs every chosen row at those corners in place of the row's own corners (`signoff help spec`), so the supply-current row, which the specification bounds at typical only, is judged at each crossing too. It misses at xff_1v62_85_high (102.0 uA), and the stretch rows thd_200mvpp and thd_target miss at the cold crossings as at the cold corners; the run exits 1, and the target prints those misses before it exits.
 
-`make crossings` adds four corners to a copy of the configuration (build/crossings/hortune.toml) and runs the ota, dac, comparator, replica and cosim benches and the calibrated cal and thd benches at each (extracted analog side, DAC and comparator, run into build/crossings). `signoff sim --corner` runs every chosen row at those corners in place of the row's own corners (`signoff help spec`), so the supply-current row, which the specification bounds at typical only, is judged at each crossing too. It misses at xff_1v62_85_high (101.9 uA), the run exits 1, and the target prints that miss before it exits; it is the only miss.
-
-| Crossing | Code | f-3dB | f-3dB at 9.5 and 10.5 uA | THD | THD at -5 and +15 mV | Q rise | Supply | gm span | PM, worse code | Mirror pole, code 0 | Ramp ratio | Comparator offset | Cosim code error |
+| Crossing | Code | f-3dB | f-3dB at 9 and 11 uA | THD | THD at -10 and +20 mV | Q rise | Supply | gm span | PM, worse code | Mirror pole, code 0 | Ramp ratio | Comparator offset | Cosim code error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| xss_1v62_m40_typ (ss, 1.62 V, -40 C, passives typical) | 6 | 1.031 MHz | 1.039, 1.019 MHz | -44.8 dBc | -43.4, -42.9 dBc | 3.7% | 50.0 uA | 2.19 | 86.6 deg | 10.77 MHz | 0.875 | 0.29 mV | 0 |
-| xff_1v62_85_low (ff, 1.62 V, 85 C, res and cap low) | 10 | 1.004 MHz | 1.004, 1.001 MHz | -50.9 dBc | -50.0, -50.5 dBc | 3.9% | 67.8 uA | 2.09 | 86.7 deg | 10.15 MHz | 0.989 | 0.31 mV | 0 |
-| xff_1v62_85_high (ff, 1.62 V, 85 C, res and cap high) | 20 | 0.974 MHz | 0.981, 0.980 MHz | -50.9 dBc | -50.4, -50.1 dBc | 1.0% | 101.9 uA | 2.09 | 87.5 deg | 10.18 MHz | 0.795 | 0.24 mV | 0 |
-| xss_1v98_m40_low (ss, 1.98 V, -40 C, res and cap low) | 3 | 1.037 MHz | 1.007, 1.014 MHz | -44.9 dBc | -43.1, -44.4 dBc | 4.7% | 41.5 uA | 2.23 | 86.4 deg | 13.42 MHz | 0.979 | 0.27 mV | 0 |
+| xss_1v62_m40_typ (ss, 1.62 V, -40 C, passives typical) | 6 | 1.010 MHz | 1.021, 1.024 MHz | -45.4 dBc | -42.3, -42.5 dBc | 0.2% | 50.0 uA | 2.21 | 88.7 deg | 23.52 MHz | 0.838 | 0.24 mV | 0 |
+| xff_1v62_85_low (ff, 1.62 V, 85 C, res and cap low) | 9 | 0.991 MHz | 0.991, 1.009 MHz | -53.7 dBc | -50.5, -51.3 dBc | 0.3% | 64.4 uA | 2.11 | 88.8 deg | 20.79 MHz | 0.954 | 0.17 mV | 0 |
+| xff_1v62_85_high (ff, 1.62 V, 85 C, res and cap high) | 20 | 0.988 MHz | 0.985, 0.981 MHz | -53.0 dBc | -51.3, -51.4 dBc | -1.4% | 102.0 uA | 2.11 | 89.3 deg | 20.82 MHz | 0.762 | 0.15 mV | 0 |
+| xss_1v98_m40_low (ss, 1.98 V, -40 C, res and cap low) | 3 | 1.023 MHz | 1.009, 1.027 MHz | -45.7 dBc | -41.8, -43.0 dBc | 1.0% | 41.5 uA | 2.24 | 88.6 deg | 27.53 MHz | 0.941 | 0.32 mV | 0 |
 
-Every crossing calibrates inside 0.95 to 1.05 MHz, also at the edges of the iref window, and meets every row that these benches print, apart from the supply current above. The narrow, noise, tone and mode benches and the mismatch sets were not run at the crossings. The comparator offset here is the nominal one of the extracted comparator, without mismatch.
+Every crossing calibrates inside 0.95 to 1.05 MHz, also at the edges of the iref window (codes 2 to 23), and meets every row that these benches print, apart from the supply current above and the two stretch rows. The narrow, noise, tone and mode benches and the mismatch sets were not run at the crossings. The comparator offset here is the nominal one of the extracted comparator, without mismatch.
 
 ### The drawn analog side
 

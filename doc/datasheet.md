@@ -170,7 +170,7 @@ The macro's own sign-off, `signoff run signoff/hortune_macro.toml`, calibrates t
 |---|---|---|---|
 | f-3dB over 20 mismatch samples, tt_1v80_27 | 0.941 to 1.024 MHz, sigma 2.34% | 0.93 to 1.07 MHz | extracted |
 | f-3dB over 20 mismatch samples, ff_1v98_m40 | 0.910 to 1.090 MHz, sigma 4.60%, samples 8 and 14 under 0.93 MHz and sample 5 over 1.07 MHz (not met, listed) | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ff_1v98_m40` |
-| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.479 to 0.517 MHz, sigma 1.92% | 0.465 to 0.535 MHz (own) | extracted (revision 5's analog side), `make mc NARROW=1` |
+| f-3dB over 20 mismatch samples, tt_1v80_27, narrow high | 0.477 to 0.520 MHz, sigma 2.35% | 0.465 to 0.535 MHz (own) | extracted, `make mc NARROW=1` |
 | f-3dB over 20 mismatch samples, ss_1v62_85 at iref 9 uA | 0.941 to 1.033 MHz, sigma 2.32%, codes 24 to 31 (six at 31) | 0.93 to 1.07 MHz | extracted, `make mc CORNER=ss_1v62_85 IREF=9u` |
 | Comparator offset sigma, 30 samples, tt_1v80_27 | 1.27 mV | at most 2 mV | extracted comparator |
 | Output offset sigma before calibration, 20 samples | 2.77 mV | | extracted |
@@ -189,11 +189,11 @@ The noise is from .noise at the calibrated code with the logic stopped, since ng
 
 ![Input DC window](plots/input_window.png)
 
-*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two cold corners (extracted analog side, `make input-window`), with the stated window, vcm - 10 mV to vcm + 20 mV, shaded. It leaves 0.8 dB to -40 dBc at ff_1v98_m40.*
+*THD at 100 mVpp, 200 kHz and gain at 100 kHz against the input's DC level at the two cold corners (extracted analog side, `make input-window`), with the stated window, vcm - 10 mV to vcm + 20 mV, shaded. It leaves 0.9 dB to -40 dBc at ff_1v98_m40.*
 
 ![Mismatch sets](plots/mismatch.png)
 
-*f-3dB after calibration over 20 mismatch samples: at tt_1v80_27 (the sign-off run) and ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`) with the 0.93 to 1.07 MHz window, and at tt_1v80_27 with narrow high (`make mc NARROW=1`) with the 0.465 to 0.535 MHz window, extracted analog side. The sets outside CI were run on revision 5's analog side, before the power-down devices changed the draw.*
+*f-3dB after calibration over 20 mismatch samples: at tt_1v80_27 (the sign-off run) and ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`) with the 0.93 to 1.07 MHz window, and at tt_1v80_27 with narrow high (`make mc NARROW=1`) with the 0.465 to 0.535 MHz window, extracted analog side. Every set is a draw on the design with the pair of w=5 l=5.*
 
 ## Model
 
