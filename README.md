@@ -178,7 +178,7 @@ The same run gives, at each corner (extracted analog side):
 
 The codes equal those of the filter's cal bench at four corners. At tt_1v80_27 the macro finds code 10 (1.003 MHz) and the cal bench code 9 (0.976 MHz): the replica's ramp ends there within a fraction of a code step of the rounding boundary, so the two benches' transients fall on different sides of it. In revision 6's run, where both benches found code 10 at typical, the macro's supply after calibration was 0.1 uA over the analog side's alone, the logic's leakage and its clock input with the clock gate closed. In power-down the analog side draws 0.03 to 0.15 uA once settled (benches/analog_pd.sp on the extracted analog side in `signoff run signoff/hortune_analog.toml`, 3.5 us after pd) and the logic about 0.07 uA at typical (a transistor transient of its gate-level netlist with the kit's cell SPICE, run once outside the project's benches); the rest is the clock's edges at the logic's input and the nodes still settling in the macro's window, which starts 0.5 us after pd rises (0.31 uA at typical and 1.08 uA at ss_1v62_85 when it started 1 us after, in a revision 6 run before the windows were cut). In revision 6's run, with little else on the machine, a corner's two decks took 5.9 minutes on one core at tt_1v80_27 and 10.2 minutes at ff_1v98_m40, whose faster edges need the most time steps. The figures of the table come from the run on the pair of w=5 l=5, which shared the machine with other runs.
 
-The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. After revision 6 the input pair went from w=8 l=8 to w=5 l=5, C1 and C1b from ten to nine units, every MIM unit from 22.2 to 23.1 um, and vthr from 1.196 to 1.176 V, with the same mirror, tail, DAC and vcm (doc/failures.md, Lag of the pair's channel in the fitted doublet). Against revision 6 the codes are the same or one lower, the corners read 0.976 to 1.007 MHz against 0.979 to 1.007 MHz, the worst THD at 100 mVpp stays at -44.8 dBc (ff_1v98_m40), the worst noise moves from 91.7 to 92.4 uVrms and the typical supply from 66.9 to 63.4 uA. Q sits at -0.9 to 1.0% over 1/sqrt(2) against 0.0 to 2.3%, and with narrow high at -4.6 to -3.0% against -6.3 to -4.4%. The supply reaches vout through every mirror, at -31 to -36 dB at 100 kHz and -28 to -33 dB at 1 MHz. The tables above come from `signoff run signoff/hortune.toml` on this design, whose spec step took 1062 s on five cores beside other runs. In revision 6 the whole of `.ci/run`, with hortune_macro.toml and the four small configurations beside the filter's, passed on a clean clone of 9cdfce0 with an empty HOME in 23.2 minutes on an otherwise idle machine (spec step of hortune.toml 1216 s, of hortune_macro.toml 1152 s), and doc/failures.md gives the two slower runs before it.
+The supply current is bounded at typical only; at ss_1v62_85 the calibration asks for about twice the typical tail current. After revision 6 the input pair went from w=8 l=8 to w=5 l=5, C1 and C1b from ten to nine units, every MIM unit from 22.2 to 23.1 um, and vthr from 1.196 to 1.176 V, with the same mirror, tail, DAC and vcm (doc/failures.md, Lag of the pair's channel in the fitted doublet). Against revision 6 the codes are the same or one lower, the corners read 0.976 to 1.007 MHz against 0.979 to 1.007 MHz, the worst THD at 100 mVpp stays at -44.8 dBc (ff_1v98_m40), the worst noise moves from 91.7 to 92.4 uVrms and the typical supply from 66.9 to 63.4 uA. Q sits at -0.9 to 1.0% over 1/sqrt(2) against 0.0 to 2.3%, and with narrow high at -4.6 to -3.0% against -6.3 to -4.4%. The supply reaches vout through every mirror, at -31 to -36 dB at 100 kHz and -28 to -33 dB at 1 MHz. The tables above come from `signoff run signoff/hortune.toml` on this design, whose spec step took 1062 s on five cores beside other runs, and the whole of `.ci/run` on a clean clone of 64f8d68 with an empty HOME then passed in 21.5 minutes on an otherwise idle machine (spec step of hortune.toml 1110 s, of hortune_macro.toml 1081 s) with the same figures. In revision 6 the whole of `.ci/run`, with hortune_macro.toml and the four small configurations beside the filter's, passed on a clean clone of 9cdfce0 with an empty HOME in 23.2 minutes on an otherwise idle machine (spec step of hortune.toml 1216 s, of hortune_macro.toml 1152 s), and doc/failures.md gives the two slower runs before it.
 
 ### Windows of iref, the input DC and the output load
 

@@ -342,7 +342,7 @@ Fix: the pair is w=5 l=5. `make model CORNER=... MODEL_CODE=...` at each corner'
 
 ## Q and the replica after the shorter pair
 
-With the pair at w=5 l=5 and nothing else changed, the cal bench at the five corners (`signoff sim build/typ/hortune.toml cal`, the configuration without the sweeps) read Q 4.9% under 1/sqrt(2) at tt_1v80_27 and f-3dB 0.947 to 0.982 MHz. Two units of C1 had balanced about 0.7 pF of gate load on vout (G2's and G4's inputs and the next stage), and the gates now carry 0.084 pF each against 0.219 pF. The replica's - input sees the 50 mV step through Caz, divided against the same gate, so its ramp rose by about 3% at a given gm. vthr at 1.214 V centred f-3dB (0.976 to 1.033 MHz) but put ss_1v62_85 at code 30 at 10 uA and 31 at 9 uA: the higher ramp runs into the replica's output knee there, and the calibration asked for the lower Q's higher f0 on top.
+With the pair at w=5 l=5 and nothing else changed, the cal bench at the five corners (`signoff sim build/typ/hortune.toml cal`, the configuration without the sweeps) read Q 4.9% under 1/sqrt(2) at tt_1v80_27 and f-3dB 0.947 to 0.977 MHz. Two units of C1 had balanced about 0.7 pF of gate load on vout (G2's and G4's inputs and the next stage), and the gates now carry 0.084 pF each against 0.219 pF. The replica's - input sees the 50 mV step through Caz, divided against the same gate, so its ramp rose by about 3% at a given gm. vthr at 1.214 V centred f-3dB (0.995 to 1.029 MHz) but put ss_1v62_85 at code 30 at 10 uA and 31 at 9 uA: the higher ramp runs into the replica's output knee there, and the calibration asked for the lower Q's higher f0 on top.
 
 Fix: C1 and C1b went to nine units each, which brings Q back to 1/sqrt(2) (Q rise -0.9 to +1.0% on the extracted analog side), and vthr to 1.176 V, since the filter's corner per unit of gm rose by about 11% against the replica's 3%. The codes then fell by about one, and the ff_1v98_m40 corner sat at code 2 at 1.033 MHz with its narrow corner at 0.5258 MHz, over the 0.525 MHz row, with the MIM unit at 22.8 um. Every MIM unit is now 23.1 um on a side (+8.3% of area against 22.2 um), which moves every code up by about half a step near code 2 and keeps the top clear: the sign-off run (`signoff run signoff/hortune.toml --only spec` on the drawn analog side) reads codes 1 to 28 at 9 and 11 uA, f-3dB 0.976 to 1.007 MHz and the narrow corner 0.496 to 0.512 MHz. At ss_1v62_85 code 31 the tail now sits at its Vdsat (0.079 V, 11 mV over it before), and gm_span reads 2.04.
 
