@@ -271,9 +271,11 @@ Fix: the limits were derived again by the same rule, the extracted envelope of t
 
 ## ff_1v98_m40 mismatch set with the shorter mirror
 
+### Attempt 1: the mirror at w=20 l=1.5
+
 The set at ff_1v98_m40 (`make mc CORNER=ff_1v98_m40`, outside CI) read 0.929 to 1.068 MHz, sigma 3.56% and mean 1.014 MHz, with sample 7 at code 1 and 0.929 MHz, 0.1% under the 0.93 MHz of the f3db_mismatch window; revision 4 read 0.956 to 1.058 MHz (sigma 3.05%). A code step at that corner is 6.8% of gm, so the search's rounding alone spreads a sample by up to 3.4%, and the mirror of 30 um2 against revision 4's 48 um2 raises the gm mismatch from 1.04 to 1.22% a transconductor. The set at tt_1v80_27, which the locked row holds, reads 0.948 to 1.022 MHz.
 
-Not fixed. One attempt was run; signoff/pending lists it as mismatch_ff.
+Not fixed; signoff/pending lists it as mismatch_ff.
 
 ### Attempt 2: the shorter pair and the nine-unit C1
 
