@@ -419,6 +419,11 @@ P8 to P10 belong to revision 6 (hortune_macro and power-down). They are covered 
      - medium
      - Confirmed and fixed. An nfet_01v8 w=10 l=0.15 switch, its gate on pdb, opens the pin from the diode (14.5 mV at 11 uA at ss_1v62_m40 when closed), and a w=1 pull-down holds the diode's gate at vss. The benches feed iref from a pfet mirror on vdd with its own source.
      - pd_current in hortune_analog.toml: 0.030 to 0.148 uA; on the macro 0.35 to 1.53 uA. The planted fault reference_switch_gate (the switch's gate on vdd, so the pull-down shorts the pin) reads 10.04 to 10.21 uA and fails pd_current.
+   * - P21
+     - README and datasheet claimed one calibration held the corner over -40 to 85 C, but the code stays fixed while gm drifts with temperature.
+     - medium
+     - Claim narrowed to the calibration's conditions; reset to recalibrate.
+     - Documents only, not run.
 
 Mismatch budget
 ---------------

@@ -1,6 +1,6 @@
 # hortune
 
-hortune is a self-calibrating second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver. Its -3 dB corner is 1.00 MHz and is held within 5% over process, supply (1.62 to 1.98 V) and temperature (-40 to 85 C) by a replica gm/C calibration that runs once after reset. A static pin, narrow, halves the corner to 500 kHz by switching a capacitor bank onto each integrator, and the same calibration serves both modes. You supply a 10 uA reference current, a 10 MHz clock and three reference voltages.
+hortune is a self-calibrating second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver. Its -3 dB corner is 1.00 MHz. A replica gm/C calibration runs once after reset and holds the corner within 5% at the process, supply and temperature at which it ran, anywhere in a supply of 1.62 to 1.98 V and -40 to 85 C. A static pin, narrow, halves the corner to 500 kHz by switching a capacitor bank onto each integrator, and the same calibration serves both modes. You supply a 10 uA reference current, a 10 MHz clock and three reference voltages.
 
 Every block is a hand-written SPICE subcircuit on the SKY130 kit, and the calibration logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim and Verilator. The whole analog side, hortune_analog, is drawn in Magic from the kit's device generators and standard cells and extracted: the filter core (the four filter transconductors, the replica integrator, every capacitor and the two bank switches), the DAC, the comparator, the drivers and the power-down switches. You receive the IP as one drawn block, hortune_macro: one short Magic script places hortune_analog beside the logic as the stock OpenROAD flow routed it, joins them and writes the macro's LEF, and the macro's own sign-off calibrates the extracted macro on its transistors, logic included, at every corner. A pin, pd, powers the filter down and keeps the code. The whole-filter benches of the filter's sign-off run the logic from its source, which is faster. A Verilog-A model of the transconductor, fitted at each corner from block runs, carries the records too long for CI. The logic has its own self-checking testbench and goes through the kit's stock OpenROAD flow.
 

@@ -1,6 +1,6 @@
 # hortune datasheet
 
-hortune is a second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver, with a -3 dB corner of 1.00 MHz. A replica gm/C calibration runs once after reset and sets a 5-bit tail-current code, which holds the corner within 5% over process, a supply of 1.62 to 1.98 V and -40 to 85 C. A static pin, narrow, halves the corner to 500 kHz, and the same calibration serves both modes. hortune draws 63 to 67 uA at typical after calibration, and a pin, pd, powers it down to 0.36 uA at typical and keeps the code.
+hortune is a second-order gm-C Butterworth low-pass filter for the baseband of a SKY130 receiver, with a -3 dB corner of 1.00 MHz. A replica gm/C calibration runs once after reset and sets a 5-bit tail-current code, which holds the corner within 5% at the process, supply and temperature at which the calibration ran, anywhere in a supply of 1.62 to 1.98 V and -40 to 85 C. A static pin, narrow, halves the corner to 500 kHz, and the same calibration serves both modes. hortune draws 63 to 67 uA at typical after calibration, and a pin, pd, powers it down to 0.36 uA at typical and keeps the code.
 
 The filter is a biquad of four transconductors (G1 to G4) with two MIM capacitors. A fifth transconductor (G5), on the same tail bias, integrates a 50 mV step onto a replica capacitor for four clock periods, and a StrongARM comparator compares that ramp with vthr. A successive-approximation search in hortune_sar sets the DAC code, from the top bit down, and a half unit of tail current that turns on with done makes the result the code nearest its target. Because the filter and the replica share the bias and the capacitor type, the filter's gm/C follows. With narrow high, a bank equal to each integrating capacitor joins it through a switch at its bottom plate, so gm is unchanged and the corner halves.
 
@@ -80,7 +80,7 @@ After rst_n rises, the reset is synchronised by two flops, and then each of the 
 | 4 | integration | the step (vcal to vcm) drives G5, which charges the replica capacitor |
 | 1 | compare | the comparator decides; a ramp above vthr clears the trial bit |
 
-done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code then holds, the comparator clock stops and the replica stays in reset. A new calibration needs a new reset. During the search the DAC carries 8.5 + code units of tail current, and once done is high 9 + code, so the filter runs on the code nearest the current that the replica asked for.
+done rises 57.5 clock periods after rst_n rises (5.75 us at 10 MHz). The code then holds, the comparator clock stops and the replica stays in reset. The code does not follow temperature after done, so the corner moves as the chip warms or cools. A new calibration needs a new reset, so after a change of temperature you reset hortune to calibrate it again. During the search the DAC carries 8.5 + code units of tail current, and once done is high 9 + code, so the filter runs on the code nearest the current that the replica asked for.
 
 ![Calibration at tt_1v80_27](plots/calibration.png)
 
